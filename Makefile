@@ -1,0 +1,79 @@
+# ------------------------------------------------------------------------------
+# Makefile    build, benches and tests of sram16x16
+# ------------------------------------------------------------------------------
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+BUILD      := build
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG     := signoff/sram16x16.toml
+CORNER     ?= tt_1v20_25c
+JOBS       ?= $(shell nproc)
+
+LEAF_SCH   := $(wildcard xschem/*.sch)
+LEAF_SPICE := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(LEAF_SCH))
+RTL        := rtl/batt_controller.sv
+COSIM      := $(BUILD)/rtl/macro_cosim.vvp
+RTL_TB     := $(BUILD)/rtl/tb_batt_controller.vvp
+
+.PHONY: all netlists rtl rtl-test macro bench test unit signoff clean
+
+all: netlists rtl
+
+# ------------------------------------------------------------------------------
+# Leaf cells
+# ------------------------------------------------------------------------------
+
+netlists: $(LEAF_SPICE)
+
+# xschem needs its own folder under HOME, and an undo store in memory, when
+# several netlisters start together. It keeps only the last --tcl option.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	    -o $(@D) -N $(@F) $< > $(BUILD)/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; cat $(BUILD)/xschem/$*.log; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Controller
+# ------------------------------------------------------------------------------
+
+rtl: $(COSIM) $(RTL_TB)
+
+$(COSIM): $(RTL) benches/macro_tester.sv benches/macro_cosim_top.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+$(RTL_TB): $(RTL) tests/rtl/tb_batt_controller.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+rtl-test: $(RTL_TB)
+	vvp -n $(RTL_TB)
+
+# ------------------------------------------------------------------------------
+# Benches and sign-off
+# ------------------------------------------------------------------------------
+
+macro: all
+	signoff sim $(CONFIG) macro --corner $(CORNER)
+
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(BUILD)/sim/$(BENCH)
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG) -j $(JOBS)
+
+test: all unit rtl-test signoff
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,89 @@
+* sa_offset.sp    sense-amplifier input offset by binary search
+* ----------------------------------------------------------------------------
+
+.include spice/column.sp
+.include build/xschem/out_latch.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and static controls
+* ----------------------------------------------------------------------------
+Vsupply    vdd 0 {vdd}
+Rprecharge vdd pch_b 1k
+Rwrite     we_en 0 1k
+
+* ----------------------------------------------------------------------------
+* Bitline drive
+* ----------------------------------------------------------------------------
+Vbl     bl_src  0 {vdd}
+Vblb    blb_src 0 {vdd}
+Rbl     bl_src  bl  2k
+Rblb    blb_src blb 2k
+
+* ----------------------------------------------------------------------------
+* Sense enable
+* ----------------------------------------------------------------------------
+Vsae    sae_src 0 pwl(0 0 0.1n 0 0.15n {vdd})
+Rsae    sae_src sae 300
+
+* ----------------------------------------------------------------------------
+* Column and output latch
+* ----------------------------------------------------------------------------
+Xcolumn bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++       pch_b we_en 0 sae so sob vdd 0 column
+Xlatch  so sob sae q vdd 0 out_latch
+* DOUT driver input
+XCq     q 0 cparasitic c=2f
+
+.ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd}
+.ic v(xcolumn.xcell1.q)=0 v(xcolumn.xcell1.qb)={vdd}
+.ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd}
+.ic v(xcolumn.xcell3.q)=0 v(xcolumn.xcell3.qb)={vdd}
+.ic v(xcolumn.xcell4.q)=0 v(xcolumn.xcell4.qb)={vdd}
+.ic v(xcolumn.xcell5.q)=0 v(xcolumn.xcell5.qb)={vdd}
+.ic v(xcolumn.xcell6.q)=0 v(xcolumn.xcell6.qb)={vdd}
+.ic v(xcolumn.xcell7.q)=0 v(xcolumn.xcell7.qb)={vdd}
+.ic v(xcolumn.xcell8.q)=0 v(xcolumn.xcell8.qb)={vdd}
+.ic v(xcolumn.xcell9.q)=0 v(xcolumn.xcell9.qb)={vdd}
+.ic v(xcolumn.xcell10.q)=0 v(xcolumn.xcell10.qb)={vdd}
+.ic v(xcolumn.xcell11.q)=0 v(xcolumn.xcell11.qb)={vdd}
+.ic v(xcolumn.xcell12.q)=0 v(xcolumn.xcell12.qb)={vdd}
+.ic v(xcolumn.xcell13.q)=0 v(xcolumn.xcell13.qb)={vdd}
+.ic v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)={vdd}
+.ic v(xcolumn.xcell15.q)=0 v(xcolumn.xcell15.qb)={vdd}
+.ic v(xlatch.s)=0 v(xlatch.sb)={vdd}
+
+* ----------------------------------------------------------------------------
+* Binary search
+* ----------------------------------------------------------------------------
+* The lower bitline sits below the precharge level by the search value and the
+* other stays at it, as in a read. SO is read at the end of each transient, and
+* a high SO means the threshold lies below the applied difference.
+.control
+save v(so) v(sob) v(vdd)
+op
+let supply = v(vdd)
+set supply_level = "$&supply"
+set low  = -0.064
+set high = 0.064
+
+repeat 9
+  let middle    = ($low + $high) / 2
+  let bl_level  = $supply_level - 0.5 * (abs(middle) - middle)
+  let blb_level = $supply_level - 0.5 * (abs(middle) + middle)
+  set middle_level = "$&middle"
+  alter vbl  dc = $&bl_level
+  alter vblb dc = $&blb_level
+  tran 10p 0.4n
+  let last = length(v(so)) - 1
+  if v(so)[last] > v(sob)[last]
+    set high = "$middle_level"
+  else
+    set low = "$middle_level"
+  end
+end
+
+let offset_mv = 1000 * ($low + $high) / 2
+print offset_mv
+.endc
+
+.end

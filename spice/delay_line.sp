@@ -1,0 +1,40 @@
+* delay_line.sp    tapped SAE delay line of sram16x16
+* ------------------------------------------------------------------------------
+
+.include build/xschem/inv_1.spice
+.include build/xschem/delay_stage.spice
+.include build/xschem/code_decoder.spice
+.include build/xschem/tgate.spice
+.include build/xschem/sae_driver.spice
+
+.subckt delay_line RDET CODE0 CODE1 SAE_EN SAE VDD VSS
+
+* code decoder
+Xdecoder  CODE0 CODE1 sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b VDD VSS code_decoder
+
+* inverter chain, three stages (six inverters) a code step
+* Taps are taken after an odd number of inverters, so they fall as RDET rises
+* and the SAE driver needs only three gates.
+Xhead     RDET   T0     VDD VSS inv_1
+Xstage1   T0     chain1 VDD VSS delay_stage
+Xstage2   chain1 chain2 VDD VSS delay_stage
+Xstage3   chain2 T1     VDD VSS delay_stage
+Xstage4   T1     chain4 VDD VSS delay_stage
+Xstage5   chain4 chain5 VDD VSS delay_stage
+Xstage6   chain5 T2     VDD VSS delay_stage
+Xstage7   T2     chain7 VDD VSS delay_stage
+Xstage8   chain7 chain8 VDD VSS delay_stage
+Xstage9   chain8 T3     VDD VSS delay_stage
+
+* tap select
+Xtap0     T0 tap_b sel0 sel0_b VDD VSS tgate
+Xtap1     T1 tap_b sel1 sel1_b VDD VSS tgate
+Xtap2     T2 tap_b sel2 sel2_b VDD VSS tgate
+Xtap3     T3 tap_b sel3 sel3_b VDD VSS tgate
+
+* SAE driver and wire
+Xdriver   tap_b SAE_EN SAE VDD VSS sae_driver
+* SAE wire across 16 columns of 2.0 um plus 10 um, 42 um x 0.2 fF/um
+XCsae     SAE VSS cparasitic c=8.4f
+
+.ends delay_line

@@ -1,0 +1,86 @@
+* row_decoder.sp    predecoders and wordline drivers of sram16x16
+* ----------------------------------------------------------------------------
+
+.include build/xschem/inv_4.spice
+.include build/xschem/nand2_1.spice
+.include build/xschem/wl_driver.spice
+
+.subckt row_decoder A0 A1 A2 A3 A0B A1B A2B A3B WL_EN
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+
+* ----------------------------------------------------------------------------
+* Predecoders
+* ----------------------------------------------------------------------------
+* Addresses settle while CLK is low, so the predecoders are off the clock path.
+
+* A1 A0
+Xlow0_nand  A0B  A1B  low0_b VDD VSS nand2_1
+Xlow0_inv   low0_b low0 VDD VSS inv_4
+Xlow1_nand  A0   A1B  low1_b VDD VSS nand2_1
+Xlow1_inv   low1_b low1 VDD VSS inv_4
+Xlow2_nand  A0B  A1   low2_b VDD VSS nand2_1
+Xlow2_inv   low2_b low2 VDD VSS inv_4
+Xlow3_nand  A0   A1   low3_b VDD VSS nand2_1
+Xlow3_inv   low3_b low3 VDD VSS inv_4
+
+* A3 A2
+Xhigh0_nand  A2B  A3B  high0_b VDD VSS nand2_1
+Xhigh0_inv   high0_b high0 VDD VSS inv_4
+Xhigh1_nand  A2   A3B  high1_b VDD VSS nand2_1
+Xhigh1_inv   high1_b high1 VDD VSS inv_4
+Xhigh2_nand  A2B  A3   high2_b VDD VSS nand2_1
+Xhigh2_inv   high2_b high2 VDD VSS inv_4
+Xhigh3_nand  A2   A3   high3_b VDD VSS nand2_1
+Xhigh3_inv   high3_b high3 VDD VSS inv_4
+
+* predecode and WL_EN lines along 16 rows, 16 x 2.6 um = 41.6 um x 0.2 fF/um
+XClow0   low0   VSS cparasitic c=8.3f
+XClow1   low1   VSS cparasitic c=8.3f
+XClow2   low2   VSS cparasitic c=8.3f
+XClow3   low3   VSS cparasitic c=8.3f
+XChigh0  high0  VSS cparasitic c=8.3f
+XChigh1  high1  VSS cparasitic c=8.3f
+XChigh2  high2  VSS cparasitic c=8.3f
+XChigh3  high3  VSS cparasitic c=8.3f
+XCWL_EN  WL_EN  VSS cparasitic c=8.3f
+
+* ----------------------------------------------------------------------------
+* Wordline drivers
+* ----------------------------------------------------------------------------
+
+Xrow0   WL_EN low0 high0 WL0  VDD VSS wl_driver
+Xrow1   WL_EN low1 high0 WL1  VDD VSS wl_driver
+Xrow2   WL_EN low2 high0 WL2  VDD VSS wl_driver
+Xrow3   WL_EN low3 high0 WL3  VDD VSS wl_driver
+Xrow4   WL_EN low0 high1 WL4  VDD VSS wl_driver
+Xrow5   WL_EN low1 high1 WL5  VDD VSS wl_driver
+Xrow6   WL_EN low2 high1 WL6  VDD VSS wl_driver
+Xrow7   WL_EN low3 high1 WL7  VDD VSS wl_driver
+Xrow8   WL_EN low0 high2 WL8  VDD VSS wl_driver
+Xrow9   WL_EN low1 high2 WL9  VDD VSS wl_driver
+Xrow10  WL_EN low2 high2 WL10 VDD VSS wl_driver
+Xrow11  WL_EN low3 high2 WL11 VDD VSS wl_driver
+Xrow12  WL_EN low0 high3 WL12 VDD VSS wl_driver
+Xrow13  WL_EN low1 high3 WL13 VDD VSS wl_driver
+Xrow14  WL_EN low2 high3 WL14 VDD VSS wl_driver
+Xrow15  WL_EN low3 high3 WL15 VDD VSS wl_driver
+
+* wordline wire across 16 columns, 16 x 2.0 um + 5 um = 37 um x 0.2 fF/um
+XCwl0   WL0  VSS cparasitic c=7.4f
+XCwl1   WL1  VSS cparasitic c=7.4f
+XCwl2   WL2  VSS cparasitic c=7.4f
+XCwl3   WL3  VSS cparasitic c=7.4f
+XCwl4   WL4  VSS cparasitic c=7.4f
+XCwl5   WL5  VSS cparasitic c=7.4f
+XCwl6   WL6  VSS cparasitic c=7.4f
+XCwl7   WL7  VSS cparasitic c=7.4f
+XCwl8   WL8  VSS cparasitic c=7.4f
+XCwl9   WL9  VSS cparasitic c=7.4f
+XCwl10  WL10 VSS cparasitic c=7.4f
+XCwl11  WL11 VSS cparasitic c=7.4f
+XCwl12  WL12 VSS cparasitic c=7.4f
+XCwl13  WL13 VSS cparasitic c=7.4f
+XCwl14  WL14 VSS cparasitic c=7.4f
+XCwl15  WL15 VSS cparasitic c=7.4f
+
+.ends row_decoder

@@ -1,0 +1,47 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=RBL}
+C {devices/ipin.sym} -400 -160 0 0 {name=p2 lab=WL}
+C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} -400 -80 0 0 {name=p4 lab=VSS}
+T {bitcell access device, pulls RBL} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MA1 l=2.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=RBL}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=WL}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=Q}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+T {bitcell pull-down, held on} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=Q}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=VDD}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
+T {bitcell pull-up, held off} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=Q}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=VDD}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=VDD}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
+T {bitcell access device, wordline load only} 40 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MA2 l=2.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l13 lab=VDD}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l14 lab=WL}
+C {devices/lab_pin.sym} 20 290 0 0 {name=l15 lab=VDD}
+C {devices/lab_pin.sym} 20 260 0 0 {name=l16 lab=VSS}
+T {bitcell pull-down, held off} 340 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 260 0 0 {name=MN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 280 260 0 0 {name=l18 lab=Q}
+C {devices/lab_pin.sym} 320 290 0 0 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 320 260 0 0 {name=l20 lab=VSS}
+T {bitcell pull-up, drain on VDD} 640 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=MP2 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l21 lab=VDD}
+C {devices/lab_pin.sym} 580 260 0 0 {name=l22 lab=Q}
+C {devices/lab_pin.sym} 620 290 0 0 {name=l23 lab=VDD}
+C {devices/lab_pin.sym} 620 260 0 0 {name=l24 lab=VDD}
+T {QB is tied to VDD, so Q always holds 0 and the cell pulls RBL low when WL is high.} -400 -320 0 0 0.25 0.25 {}
