@@ -60,4 +60,4 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pend
 Ten cycles of the transistor core at tt_1v20_25c were timed on one core before the macro bench entered the run:
 631 s for 12 cycles, 53 s a cycle, with a 50 ps step limit and Gear integration. A macro run of about 150 cycles
 would take about 130 minutes, 5.3 times the plan's 25 minutes, so the macro bench stays out of CI and its rows are
-pending. No speed-up has been tried yet. The CI wall time is printed at the end of each CI run.
+pending. No speed-up has been tried yet. One CI run on a clean clone took 108 s of wall time and about 11 core-minutes on 8 cores.
