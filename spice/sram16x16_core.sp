@@ -8,7 +8,7 @@
 .include spice/delay_line.sp
 .include spice/column.sp
 
-.subckt sram16x16_core CLK EN WE ADDR0 ADDR1 ADDR2 ADDR3
+.subckt sram16x16_core CLK RST EN WE ADDR0 ADDR1 ADDR2 ADDR3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + CODE0 CODE1
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD VSS
@@ -24,7 +24,7 @@ xio LAT_OPEN EN WE ADDR0 ADDR1 ADDR2 ADDR3
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD VSS io
 
 * self timing
-xtiming CLK EN_L WE_L RDET SAE PCH_B WL_EN DWL WE_EN LAT_OPEN SAE_EN VDD VSS timing_control
+xtiming CLK RST EN_L WE_L RDET SAE PCH_B WL_EN DWL WE_EN LAT_OPEN SAE_EN VDD VSS timing_control
 xreplica DWL PCH_B RDET VDD VSS replica_column
 xdelay RDET CODE0 CODE1 SAE_EN SAE VDD VSS delay_line
 

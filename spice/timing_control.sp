@@ -11,7 +11,7 @@
 .include build/xschem/wl_driver.spice
 .include build/xschem/dwl_load.spice
 
-.subckt timing_control CLK EN_L WE_L RDET SAE PCH_B WL_EN DWL WE_EN LAT_OPEN SAE_EN
+.subckt timing_control CLK RST EN_L WE_L RDET SAE PCH_B WL_EN DWL WE_EN LAT_OPEN SAE_EN
 + VDD VSS
 
 * ------------------------------------------------------------------------------
