@@ -59,8 +59,10 @@ rtl-test: $(RTL_TB)
 # Benches and sign-off
 # ------------------------------------------------------------------------------
 
-macro: all
-	signoff sim $(CONFIG) macro --corner $(CORNER)
+# The macro bench reads the leaf netlists and the compiled cosimulation top,
+# and keeps its run apart from the sign-off run's folder.
+macro: netlists $(COSIM)
+	signoff sim $(CONFIG) macro --corner $(CORNER) --out $(BUILD)/sim/macro
 
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(BUILD)/sim/$(BENCH)

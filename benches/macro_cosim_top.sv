@@ -11,13 +11,13 @@
 module macro_cosim_top (
     input  logic [40:9]  digital_in_upper,
     input  logic [8:0]   digital_in_lower,
-    output logic [67:36] digital_out_upper,
-    output logic [35:4]  digital_out_middle,
-    output logic [3:0]   digital_out_lower
+    output logic [76:45] digital_out_upper,
+    output logic [44:13] digital_out_middle,
+    output logic [12:0]  digital_out_lower
 );
 
     logic [40:0] digital_in;
-    logic [67:0] digital_out;
+    logic [76:0] digital_out;
 
     assign digital_in = {digital_in_upper, digital_in_lower};
     assign {digital_out_upper, digital_out_middle, digital_out_lower} = digital_out;
@@ -35,7 +35,7 @@ module macro_cosim_top (
     // Controller (product)
     // ------------------------------------------------------------------------
 
-    logic        core_en, core_we;
+    logic        core_rst, core_en, core_we;
     logic [3:0]  core_addr;
     logic [15:0] core_din;
     logic [1:0]  core_code;
@@ -50,6 +50,7 @@ module macro_cosim_top (
         .user_addr (pin_addr),
         .user_din  (pin_din),
         .core_dout (core_dout),
+        .core_rst  (core_rst),
         .core_en   (core_en),
         .core_we   (core_we),
         .core_addr (core_addr),
@@ -68,26 +69,27 @@ module macro_cosim_top (
     logic [3:0]  user_addr;
     logic [15:0] user_din;
     logic        phase, finished;
-    logic [7:0]  march_errors, hold_errors;
+    logic [7:0]  march_errors, hold_errors, reads_checked;
 
     macro_tester tester (
-        .clk          (clk),
-        .rst_n        (rst_n),
-        .cal_done     (pin_cal_done),
-        .dout         (core_dout),
-        .en           (user_en),
-        .we           (user_we),
-        .addr         (user_addr),
-        .din          (user_din),
-        .phase        (phase),
-        .finished     (finished),
-        .march_errors (march_errors),
-        .hold_errors  (hold_errors)
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .cal_done      (pin_cal_done),
+        .dout          (core_dout),
+        .en            (user_en),
+        .we            (user_we),
+        .addr          (user_addr),
+        .din           (user_din),
+        .phase         (phase),
+        .finished      (finished),
+        .march_errors  (march_errors),
+        .hold_errors   (hold_errors),
+        .reads_checked (reads_checked)
     );
 
-    assign digital_out = {core_en, core_we, core_addr, core_din, core_code,
+    assign digital_out = {core_rst, core_en, core_we, core_addr, core_din, core_code,
                           cal_done, cal_pass, cal_code,
                           user_en, user_we, user_addr, user_din,
-                          phase, finished, march_errors, hold_errors};
+                          phase, finished, march_errors, hold_errors, reads_checked};
 
 endmodule

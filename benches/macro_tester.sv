@@ -18,7 +18,8 @@ module macro_tester (
     output logic        phase,
     output logic        finished,
     output logic [7:0]  march_errors,
-    output logic [7:0]  hold_errors
+    output logic [7:0]  hold_errors,
+    output logic [7:0]  reads_checked
 );
 
     typedef enum logic [2:0] {
@@ -32,6 +33,11 @@ module macro_tester (
     localparam int MARCH_STEPS = 64;
     localparam int PHASE_STEPS = 13;
     localparam int LAST_STEP   = MARCH_STEPS + PHASE_STEPS - 1;
+
+    // Idle cycles (EN low) before the march, between the march and the
+    // alternating phase, and after the phase. The core's access latch must
+    // come through each of them without hanging.
+    localparam logic [1:0] IDLE_LAST = 2'd1;
 
     // ------------------------------------------------------------------------
     // Alternating phase
@@ -116,7 +122,7 @@ module macro_tester (
 
                 GAP: begin
                     count <= count + 2'd1;
-                    if (count == 2'd1)
+                    if (count == IDLE_LAST)
                         state <= RUN;
                 end
 
@@ -131,17 +137,22 @@ module macro_tester (
                     if (step == MARCH_STEPS)
                         phase <= 1'b1;
                     step <= step + 7'd1;
+                    if (step == MARCH_STEPS - 1) begin
+                        count <= 2'd0;
+                        state <= GAP;
+                    end
                     if (step == LAST_STEP) begin
                         count <= 2'd0;
                         state <= DRAIN;
                     end
                 end
 
-                // phase ends on the falling edge after the last read's cycle
+                // The phase marker falls on the launch edge after the last
+                // access, so it spans exactly the phase's launch edges.
                 DRAIN: begin
+                    phase <= 1'b0;
                     count <= count + 2'd1;
-                    if (count == 2'd1) begin
-                        phase    <= 1'b0;
+                    if (count == IDLE_LAST) begin
                         finished <= 1'b1;
                         state    <= END;
                     end
@@ -160,14 +171,19 @@ module macro_tester (
     logic cycle_read;
     logic cycle_expect_one;
 
+    // Every read that reaches this check is counted, right or wrong, so that
+    // the bench can count the reads that were due and never made.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cycle_read       <= 1'b0;
             cycle_expect_one <= 1'b0;
             march_errors     <= 8'd0;
+            reads_checked    <= 8'd0;
         end else begin
             if (cycle_read && dout !== {16{cycle_expect_one}} && march_errors != 8'hff)
                 march_errors <= march_errors + 8'd1;
+            if (cycle_read && reads_checked != 8'hff)
+                reads_checked <= reads_checked + 8'd1;
             cycle_read       <= check;
             cycle_expect_one <= expect_one;
         end
@@ -187,11 +203,17 @@ module macro_tester (
             cal_done_seen <= 1'b1;
     end
 
-    always @(dout or negedge rst_n) begin
+    // The count starts at zero and follows the reset level, because RST_N can
+    // be low from time zero with no edge for an edge-triggered reset to see.
+    logic [7:0] hold_count = 8'd0;
+
+    always @(dout or rst_n) begin
         if (!rst_n)
-            hold_errors <= 8'd0;
-        else if (cal_done_seen && !cycle_read && hold_errors != 8'hff)
-            hold_errors <= hold_errors + 8'd1;
+            hold_count <= 8'd0;
+        else if (cal_done_seen && !cycle_read && hold_count != 8'hff)
+            hold_count <= hold_count + 8'd1;
     end
+
+    assign hold_errors = hold_count;
 
 endmodule

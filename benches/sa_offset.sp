@@ -7,8 +7,8 @@
 * ----------------------------------------------------------------------------
 * Supplies and static controls
 * ----------------------------------------------------------------------------
-Vsupply    vdd 0 {vdd}
-Rprecharge vdd pch_b 1k
+Vsupply    VSUP 0 {vdd}
+Rprecharge VSUP pch_b 1k
 Rwrite     we_en 0 1k
 
 * ----------------------------------------------------------------------------
@@ -29,8 +29,8 @@ Rsae    sae_src sae 300
 * Column and output latch
 * ----------------------------------------------------------------------------
 Xcolumn bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+       pch_b we_en 0 sae so sob vdd 0 column
-Xlatch  so sob sae q vdd 0 out_latch
++       pch_b we_en 0 sae so sob VSUP 0 column
+Xlatch  so sob sae q VSUP 0 out_latch
 * DOUT driver input
 XCq     q 0 cparasitic c=2f
 
@@ -58,15 +58,19 @@ XCq     q 0 cparasitic c=2f
 * The lower bitline sits below the precharge level by the search value and the
 * other stays at it, as in a read. SO is read at the end of each transient, and
 * a high SO means the threshold lies below the applied difference.
+*
+* Eleven halvings of +-256 mV leave a step of 0.25 mV. A result within one step
+* of either bound is refused, because a threshold beyond the range would
+* otherwise read as the bound itself.
 .control
-save v(so) v(sob) v(vdd)
+save v(so) v(sob) v(vsup)
 op
-let supply = v(vdd)
+let supply = v(vsup)
 set supply_level = "$&supply"
-set low  = -0.064
-set high = 0.064
+set low   = -0.256
+set high  = 0.256
 
-repeat 9
+repeat 11
   let middle    = ($low + $high) / 2
   let bl_level  = $supply_level - 0.5 * (abs(middle) - middle)
   let blb_level = $supply_level - 0.5 * (abs(middle) + middle)
@@ -82,8 +86,15 @@ repeat 9
   end
 end
 
-let offset_mv = 1000 * ($low + $high) / 2
-print offset_mv
+let offset    = ($low + $high) / 2
+let step      = $high - ($low)
+let clearance = 0.256 - abs(offset)
+if clearance < step
+  echo "Error: the offset search ended within one step of its +-256 mV bound"
+else
+  let offset_mv = 1000 * offset
+  print offset_mv
+end
 .endc
 
 .end

@@ -96,3 +96,102 @@ covers it. Where that part is not built yet, the entry names its row in signoff/
      - minor
      - 0.5 ns setup and 0.3 ns hold at the pins. Benches launch on the falling edge.
      - Macro bench at ss_1v08_100c.
+
+2. Findings on the first cut
+============================
+
+The first cut was reviewed by reading every netlist and bench, by writes and reads of rows 15, 14 and 0 at five
+supply, process and temperature points on nominal devices, and by one more reading pass over the changed plan.
+Findings 14 to 22 are repairs of the first cut, and 23 to 26 are faults in the changed plan. The table gives each
+case with the fix that the core now carries and the run of this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The far row gives 271 mV at code 0 and 488 mV at code 3 at tt, against an offset sigma of 7 mV, so every
+       die keeps code 1. Wordline to SAE is about 640 ps at code 0.
+     - blocker
+     - DWL starts from the access latch, all 16 replica cells are on it, the detect inverter trips about 0.5 V
+       below the supply, and WL_EN lags DWL through a copy of the delay line's fixed part and two delay-line
+       stages.
+     - Bitline bench ``dv0_mv`` to ``dv3_mv`` at every corner, the ``bitline_differential`` row and the
+       project's ``code0_window`` row.
+   * - 15
+     - SAE_EN and WL_EN were gated by the clock level. At ss, 1.08 V, -20 C and code 3 SAE rose 30 ps before
+       the falling edge, and a later one would never fire.
+     - major
+     - An access latch, set by the rising edge on an enabled cycle and reset by SAE, the write timer or RST,
+       ends every access. The falling clock only gates precharge and the input latches.
+     - Project rows ``read_margin`` and ``sae_fall_margin`` (bitline bench, code 3, every corner).
+   * - 16
+     - At four of six points the rising cell node crossed 50% only after the wordline fell, because the pull-up
+       (0.15/1.5 um) was shorter than the access device (0.15/2.0 um).
+     - major
+     - Longer cell pull-up, and a write timer sized on the flip time at mean plus 4.5 sigma.
+     - Project row ``write_margin`` (write bench at sf and ss, which also runs ss at -20 C).
+   * - 17
+     - The macro bench never ran: a syntax error in its control section, and CEN held at 0.017 V because the
+       top-level VDD node became ``{vdd}`` inside the cosimulation subcircuit. It printed 0 errors with no read.
+     - blocker
+     - Supply nodes named apart from parameters, the control section mended, and every read that was due and
+       not made counted as a wrong word.
+     - ``function_typical``, ``function_corners`` and ``calibration_pass`` (macro bench).
+   * - 18
+     - ``make macro`` failed on a clean clone because the configuration had no macro bench.
+     - major
+     - The macro bench is in the configuration and ``make macro`` builds what it needs.
+     - ``make macro`` run from a clean clone (README, section 4).
+   * - 19
+     - Without a step cap the trapezoidal rule read wrong words at four of five points.
+     - major
+     - Trapezoidal integration, reltol 1e-3, KLU and a 20 ps step cap in every deck.
+     - The delay-line bench under the old and the new settings at tt and ss (README, section 4).
+   * - 20
+     - DWL carried 48 access gates against 32 on a wordline, and RBL swung to +1.4 V to +1.8 V and -0.45 V on
+       DWL edges.
+     - minor
+     - 16 replica cells on DWL and no other load. The replica precharge holds RBL until DWL is high and again
+       before DWL falls, because RDET holds DWL up until RBL is recharged.
+     - Bitline bench ``rbl_max_v`` and ``rbl_min_v`` at every corner.
+   * - 21
+     - The offset search clipped at plus and minus 64 mV with no error.
+     - minor
+     - A wider search, and a result within one step of a bound fails the run.
+     - ``sa_offset_sigma`` (a clipped sample fails the row).
+   * - 22
+     - The input latches closed after WL_EN rose, so the 0.3 ns pin hold had no margin at ss.
+     - minor
+     - The latches now close about 0.5 ns ahead of WL_EN at tt, because WL_EN waits for the access latch and
+       its lag.
+     - Bitline bench ``latch_lead_ps`` at every corner.
+   * - 23
+     - An access latch set by every rising edge hangs on an idle cycle, and the core stops.
+     - blocker
+     - The latch is set only when the latched EN is high, and the core's RST pin, driven by the controller's
+       synchronized reset, clears it and opens the input latches.
+     - Idle cycles before, between and after the accesses of the macro bench.
+   * - 24
+     - A code-0 window made of two unrelated paths can turn negative at ss and sf.
+     - major
+     - The lag of WL_EN is built from the delay line's own cells, so the window is the replica discharge less
+       four inverter delays at every corner.
+     - Project row ``code0_window`` (bitline bench, every corner).
+   * - 25
+     - A write window sized on the weakest of 20 samples covers about 1.9 sigma, while 256,000 cells reach
+       about 4.6 sigma.
+     - major
+     - The write margin is taken at mean minus 4.5 sigma of 32 flips with mismatch, and the flip time's mean
+       and sigma are printed for the model.
+     - Project row ``write_margin``. The model rows stay in signoff/pending.
+   * - 26
+     - Precharge waited for WL_EN, but the selected wordline falls a gate and a driver later.
+     - minor
+     - Precharge and the input latches wait for a far-end copy of the wordline (NAND3, driver and 32 gates).
+     - W(a, X), W(a+1, ~X), R(a) in the macro bench's final phase.

@@ -14,6 +14,7 @@ module batt_controller (
     input  logic [15:0] user_din,
 
     input  logic [15:0] core_dout,
+    output logic        core_rst,
     output logic        core_en,
     output logic        core_we,
     output logic [3:0]  core_addr,
@@ -58,6 +59,10 @@ module batt_controller (
     end
 
     assign reset_n = reset_pipe[1];
+
+    // The core's reset follows the synchronizer, so it is asserted at once
+    // and released on a launch edge like every other core input.
+    assign core_rst = !reset_n;
 
     // ------------------------------------------------------------------------
     // March state, launched on the falling edge

@@ -75,6 +75,17 @@ def marker_window(time, marker, level):
     return float(rises[0]), float(falls[0])
 
 
+def clock_window(time, clock, marker, level):
+    """From the first rising clock edge after a marker rises to the first one after it falls. A marker
+    launched on the falling edges that launch a run of accesses then spans exactly their cycles."""
+    start, end = marker_window(time, marker, level)
+    edges = crossings(time, clock, level, "rise")
+    first, last = edges[edges >= start], edges[edges >= end]
+    if last.size == 0:
+        raise WaveError("no rising clock edge after the marker fell")
+    return float(first[0]), float(last[0])
+
+
 # ------------------------------------------------------------------------------
 # Access time
 # ------------------------------------------------------------------------------

@@ -3,49 +3,50 @@
 
 .include build/xschem/replica_cell.spice
 .include build/xschem/precharge.spice
-.include build/xschem/inv_1.spice
+.include build/xschem/detect_inv.spice
+.include build/xschem/write_driver.spice
+.include build/xschem/sense_amp.spice
 
-.subckt replica_column DWL PCH_B RDET VDD VSS
+.subckt replica_column DWL RPCH_B RDET VDD VSS
 
 * ----------------------------------------------------------------------------
 * Replica cells and wire
 * ----------------------------------------------------------------------------
-* k = 12: rows 0 to 11 are on DWL, so RBL falls about 12 times faster than a
-* data bitline and RDET rises well ahead of the data differential. The rows
-* above stay on the line as load with their wordline tied low.
+* k = 16: every replica cell is on DWL, so DWL carries the 32 access gates of a
+* real wordline and RBL falls about 16 times faster than a data bitline.
 * Each row adds 2.6 um of Metal2 at 0.2 fF/um (0.52 fF), as on a data bitline.
 Xreplica0   RBL DWL VDD VSS  replica_cell
-XCrbl0      RBL VSS  cparasitic c=0.52f
+XCrbl0       RBL VSS  cparasitic c=0.52f
 Xreplica1   RBL DWL VDD VSS  replica_cell
-XCrbl1      RBL VSS  cparasitic c=0.52f
+XCrbl1       RBL VSS  cparasitic c=0.52f
 Xreplica2   RBL DWL VDD VSS  replica_cell
-XCrbl2      RBL VSS  cparasitic c=0.52f
+XCrbl2       RBL VSS  cparasitic c=0.52f
 Xreplica3   RBL DWL VDD VSS  replica_cell
-XCrbl3      RBL VSS  cparasitic c=0.52f
+XCrbl3       RBL VSS  cparasitic c=0.52f
 Xreplica4   RBL DWL VDD VSS  replica_cell
-XCrbl4      RBL VSS  cparasitic c=0.52f
+XCrbl4       RBL VSS  cparasitic c=0.52f
 Xreplica5   RBL DWL VDD VSS  replica_cell
-XCrbl5      RBL VSS  cparasitic c=0.52f
+XCrbl5       RBL VSS  cparasitic c=0.52f
 Xreplica6   RBL DWL VDD VSS  replica_cell
-XCrbl6      RBL VSS  cparasitic c=0.52f
+XCrbl6       RBL VSS  cparasitic c=0.52f
 Xreplica7   RBL DWL VDD VSS  replica_cell
-XCrbl7      RBL VSS  cparasitic c=0.52f
+XCrbl7       RBL VSS  cparasitic c=0.52f
 Xreplica8   RBL DWL VDD VSS  replica_cell
-XCrbl8      RBL VSS  cparasitic c=0.52f
+XCrbl8       RBL VSS  cparasitic c=0.52f
 Xreplica9   RBL DWL VDD VSS  replica_cell
-XCrbl9      RBL VSS  cparasitic c=0.52f
+XCrbl9       RBL VSS  cparasitic c=0.52f
 Xreplica10  RBL DWL VDD VSS  replica_cell
-XCrbl10     RBL VSS  cparasitic c=0.52f
+XCrbl10      RBL VSS  cparasitic c=0.52f
 Xreplica11  RBL DWL VDD VSS  replica_cell
-XCrbl11     RBL VSS  cparasitic c=0.52f
-Xreplica12  RBL VSS VDD VSS  replica_cell
-XCrbl12     RBL VSS  cparasitic c=0.52f
-Xreplica13  RBL VSS VDD VSS  replica_cell
-XCrbl13     RBL VSS  cparasitic c=0.52f
-Xreplica14  RBL VSS VDD VSS  replica_cell
-XCrbl14     RBL VSS  cparasitic c=0.52f
-Xreplica15  RBL VSS VDD VSS  replica_cell
-XCrbl15     RBL VSS  cparasitic c=0.52f
+XCrbl11      RBL VSS  cparasitic c=0.52f
+Xreplica12  RBL DWL VDD VSS  replica_cell
+XCrbl12      RBL VSS  cparasitic c=0.52f
+Xreplica13  RBL DWL VDD VSS  replica_cell
+XCrbl13      RBL VSS  cparasitic c=0.52f
+Xreplica14  RBL DWL VDD VSS  replica_cell
+XCrbl14      RBL VSS  cparasitic c=0.52f
+Xreplica15  RBL DWL VDD VSS  replica_cell
+XCrbl15      RBL VSS  cparasitic c=0.52f
 
 * ----------------------------------------------------------------------------
 * Periphery
@@ -53,9 +54,18 @@ XCrbl15     RBL VSS  cparasitic c=0.52f
 * periphery run, 10 um at 0.2 fF/um
 XCrblp      RBL VSS  cparasitic c=2f
 
-* The second precharge side is tied to VDD, so the equalizer acts as a
-* second pull-up and PCH_B sees the same gate load as in a column.
-Xprecharge  RBL VDD PCH_B VDD VSS  precharge
-Xdetect     RBL RDET VDD VSS       inv_1
+* Two precharge cells, their second side tied to VDD so the equalizer pulls up
+* too. They hold RBL against the channel charge of 16 access gates while DWL
+* switches, and RDET, and then SAE, fall only once RBL is precharged again.
+Xprecharge1 RBL VDD RPCH_B VDD VSS  precharge
+Xprecharge2 RBL VDD RPCH_B VDD VSS  precharge
+
+* An idle write driver and sense amplifier give RBL the junction load of a
+* data bitline, so RBL falls k times faster than the bitline being read.
+Xwrite      RBL VDD VSS VSS VDD VSS              write_driver
+Xsense      RBL VDD VDD sense_dum sense_dum_b VDD VSS sense_amp
+
+* RDET rises once RBL has fallen about 0.5 V.
+Xdetect     RBL RDET VDD VSS     detect_inv
 
 .ends replica_column

@@ -1,4 +1,4 @@
-* timing_control.sp    clock, self-timed access and write timer
+* timing_control.sp    access latch, wordline lead, precharge and write timer
 * ------------------------------------------------------------------------------
 
 .include build/xschem/inv_1.spice
@@ -8,81 +8,152 @@
 .include build/xschem/nor2_1.spice
 .include build/xschem/nor3_1.spice
 .include build/xschem/delay_stage.spice
+.include build/xschem/tgate.spice
+.include build/xschem/sae_driver.spice
 .include build/xschem/wl_driver.spice
 .include build/xschem/dwl_load.spice
 
-.subckt timing_control CLK RST EN_L WE_L RDET SAE PCH_B WL_EN DWL WE_EN LAT_OPEN SAE_EN
-+ VDD VSS
+.subckt timing_control CLK RST EN_L WE_L RDET SAE PCH_B WL_EN DWL RPCH_B WE_EN LAT_OPEN
++ SAE_EN VDD VSS
 
 * ------------------------------------------------------------------------------
-* Clock buffer
+* Clock buffer and set pulse
 * ------------------------------------------------------------------------------
 
-Xclk_b     CLK     clk_b    VDD VSS inv_4
-Xclk       clk_b   clk_int  VDD VSS inv_4
+Xclk_b     CLK      clk_b     VDD VSS inv_4
+Xclk       clk_b    clk_int   VDD VSS inv_4
+
+* The set pulse lasts five inverter delays after the rising edge, far shorter
+* than the earliest reset, which comes from SAE or the write timer.
+Xpulse1    clk_int  pulse1    VDD VSS inv_1
+Xpulse2    pulse1   pulse2    VDD VSS inv_1
+Xpulse3    pulse2   pulse3    VDD VSS inv_1
+Xpulse4    pulse3   pulse4    VDD VSS inv_1
+Xpulse5    pulse4   pulse5    VDD VSS inv_1
+Xset_b     clk_int  pulse5 EN_L set_b VDD VSS nand3_1
+
+* ------------------------------------------------------------------------------
+* Access latch
+* ------------------------------------------------------------------------------
+* Set only on an enabled cycle, reset by SAE, by the write timer or by RST.
+* Its reset never waits for the falling clock, so a late read still ends.
+* The latch nodes drive one inverter each, so the short set pulse flips them.
+
+Xreset_b   SAE wdone RST reset_b VDD VSS nor3_1
+Xact       set_b    act_b     ACT   VDD VSS nand2_1
+Xact_b     reset_b  ACT       act_b VDD VSS nand2_1
+Xact_n     ACT      act_n     VDD VSS inv_1
+Xact_buf   act_n    ACTB      VDD VSS inv_4
+Xact_nb    ACTB     act_nb    VDD VSS inv_4
+
+* ------------------------------------------------------------------------------
+* Dummy wordline
+* ------------------------------------------------------------------------------
+* DWL starts at once from the access latch, through the same driver as a row.
+* Its load is the 32 access gates of the replica column and a wordline's wire.
+* RDET holds DWL up after the latch resets until RBL is back above the detect
+* threshold, and the replica precharge lets go only once DWL is high. RBL is
+* therefore held high on both DWL edges, where the channel charge of 16 long
+* access gates would otherwise push it 0.3 V above the supply and 0.5 V below
+* ground.
+
+Xrdet_n    RDET     rdet_n    VDD VSS inv_1
+Xdwl_in    act_n rdet_n dwl_in VDD VSS nand2_1
+Xdwl       dwl_in VDD VDD DWL VDD VSS wl_driver
+XCdwl      DWL VSS cparasitic c=7.4f
+
+Xdwl_b     DWL      dwl_b     VDD VSS inv_1
+Xrpch      dwl_b act_nb RPCH_B VDD VSS nor2_1
+
+* ------------------------------------------------------------------------------
+* Wordline enable, lagging DWL
+* ------------------------------------------------------------------------------
+* The lag copies the fixed part of the delay line cell for cell: head inverter,
+* a transmission gate with three idle ones on its output, and the SAE driver
+* into a load close to 16 amplifiers. One more delay-line stage ahead of it
+* sets the code-0 window so that code 0 gives 20 mV to 40 mV at typical. The
+* window is then the replica discharge less two inverters, and both scale
+* with the same devices across corners. WL_EN
+* falls as soon as the latch resets, because the access latch also drives the
+* driver's enable input.
+
+Xlead1     ACTB     lead1     VDD VSS delay_stage
+Xlead_head lead1    lead_b    VDD VSS inv_1
+Xlead_dum  lead_b   lead_dum  VDD VSS delay_stage
+Xlead_tg   lead_b   lead_tap  VDD VSS VDD VSS tgate
+Xlead_off1 VSS      lead_tap  VSS VDD VDD VSS tgate
+Xlead_off2 VSS      lead_tap  VSS VDD VDD VSS tgate
+Xlead_off3 VSS      lead_tap  VSS VDD VDD VSS tgate
+Xlead_drv  lead_tap ACTB WL_EN VDD VSS sae_driver
+* WL_EN wire along 16 rows, 41.6 um at 0.2 fF/um
+XCwl_en    WL_EN VSS cparasitic c=8.3f
+
+* ------------------------------------------------------------------------------
+* Far-end copy of a wordline
+* ------------------------------------------------------------------------------
+* Precharge and the input latches wait for this copy to fall, because the
+* selected wordline falls a NAND3 and a driver after WL_EN.
+
+Xwl_far    WL_EN VDD VDD wl_far VDD VSS wl_driver
+XCwl_far   wl_far VSS cparasitic c=7.4f
+Xfar_load1 wl_far VDD VSS dwl_load
+Xfar_load2 wl_far VDD VSS dwl_load
+Xfar_load3 wl_far VDD VSS dwl_load
+Xfar_load4 wl_far VDD VSS dwl_load
 
 * ------------------------------------------------------------------------------
 * Write timer
 * ------------------------------------------------------------------------------
-* RDET itself is an input of the NAND as well as the delayed copy, so WDONE
-* drops as soon as precharge lowers RDET and never blocks the next access.
+* RDET plus a fixed delay that no code changes. RDET is also an input of the
+* NAND, so wdone drops as soon as the replica is precharged.
 
-Xtimer1    RDET    timer1   VDD VSS delay_stage
-Xtimer2    timer1  timer2   VDD VSS delay_stage
-Xwdone_b   WE_L RDET timer2 wdone_b VDD VSS nand3_1
-Xwdone     wdone_b wdone    VDD VSS inv_1
-
-* ------------------------------------------------------------------------------
-* Wordline enable
-* ------------------------------------------------------------------------------
-
-Xstop      SAE wdone stop   VDD VSS nor2_1
-* Three gates in parallel drive the 17 NAND3 inputs on WL_EN.
-Xwl_en_b1  clk_int EN_L stop wl_en_b VDD VSS nand3_1
-Xwl_en_b2  clk_int EN_L stop wl_en_b VDD VSS nand3_1
-Xwl_en_b3  clk_int EN_L stop wl_en_b VDD VSS nand3_1
-Xwl_en1    wl_en_b WL_EN    VDD VSS inv_4
-Xwl_en2    wl_en_b WL_EN    VDD VSS inv_4
-Xwl_en3    wl_en_b WL_EN    VDD VSS inv_4
-
-* dummy wordline, the same gate and load as a far wordline
-Xdwl       WL_EN VDD VDD DWL VDD VSS wl_driver
-* DWL wire as long as a wordline, 37 um x 0.2 fF/um
-XCdwl      DWL VSS cparasitic c=7.4f
-* 24 access gates here and 8 in the replica column (k = 4) make the 32 of a row
-Xdwl_load1 DWL VDD VSS dwl_load
-Xdwl_load2 DWL VDD VSS dwl_load
-Xdwl_load3 DWL VDD VSS dwl_load
+Xtimer1    RDET     timer1    VDD VSS delay_stage
+Xtimer2    timer1   timer2    VDD VSS delay_stage
+Xtimer3    timer2   timer3    VDD VSS delay_stage
+Xtimer4    timer3   timer4    VDD VSS delay_stage
+Xtimer5    timer4   timer5    VDD VSS delay_stage
+Xtimer6    timer5   timer6    VDD VSS delay_stage
+Xtimer7    timer6   timer7    VDD VSS delay_stage
+Xtimer8    timer7   timer8    VDD VSS delay_stage
+Xwdone_b   WE_L RDET timer8 wdone_b VDD VSS nand3_1
+Xwdone     wdone_b  wdone     VDD VSS inv_1
 
 * ------------------------------------------------------------------------------
 * Write enable and sense enable
 * ------------------------------------------------------------------------------
 
 Xwe_en_b   WL_EN WE_L we_en_b VDD VSS nand2_1
-Xwe_en     we_en_b WE_EN    VDD VSS inv_4
-* WE_EN wire across 16 columns, 42 um x 0.2 fF/um
+Xwe_en     we_en_b  WE_EN     VDD VSS inv_4
+* WE_EN wire across 16 columns, 42 um at 0.2 fF/um
 XCwe_en    WE_EN VSS cparasitic c=8.4f
 
-Xread      WE_L read        VDD VSS inv_1
-Xsae_en_b  clk_int read sae_en_b VDD VSS nand2_1
-Xsae_en    sae_en_b SAE_EN  VDD VSS inv_4
+* SAE_EN follows DWL, so SAE falls once the replica is precharged and DWL has
+* dropped, without waiting for RDET's fall to run through the delay line.
+Xread      WE_L     read      VDD VSS inv_1
+Xsae_en_b  read DWL sae_en_b  VDD VSS nand2_1
+Xsae_en    sae_en_b SAE_EN    VDD VSS inv_4
 
 * ------------------------------------------------------------------------------
 * Precharge and latch open
 * ------------------------------------------------------------------------------
 
-* SAE is in the interlock too, so no latch opens while an amplifier drives.
-Xidle      WL_EN DWL SAE idle VDD VSS nor3_1
+* Precharge needs only the data wordlines down. The amplifiers are isolated
+* from the bitlines while SAE is high, and the replica has its own precharge.
+Xidle      wl_far   idle      VDD VSS inv_1
 Xpch_n     clk_b idle pch_n VDD VSS nand2_1
 Xpch       pch_n pch        VDD VSS inv_1
 Xpch_b     pch   PCH_B      VDD VSS inv_4
-* PCH_B wire across 16 columns and the replica, 44 um x 0.2 fF/um
-XCpch_b    PCH_B VSS cparasitic c=8.8f
+* PCH_B wire across 16 columns, 42 um at 0.2 fF/um
+XCpch_b    PCH_B VSS cparasitic c=8.4f
 
-* The latches open two gates after precharge, but close at once.
+* The latches open two gates after precharge, and only once SAE is low too,
+* but close at once. RST holds them open so that the core starts idle whatever
+* its power-up state.
+Xquiet     wl_far DWL SAE quiet VDD VSS nor3_1
 Xlate1     clk_b  late1     VDD VSS inv_1
 Xlate2     late1  clk_late  VDD VSS inv_1
-Xlat_n     clk_b idle clk_late lat_n VDD VSS nand3_1
-Xlat       lat_n LAT_OPEN   VDD VSS inv_4
+Xlat_n     clk_b quiet clk_late lat_n VDD VSS nand3_1
+Xrst_b     RST    rst_b     VDD VSS inv_1
+Xlat       lat_n rst_b LAT_OPEN VDD VSS nand2_1
 
 .ends timing_control

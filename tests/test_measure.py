@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import macro_figures  # noqa: E402
-from measure import (WaveError, access_times, average_power, crossings, marker_window,  # noqa: E402
-                     read_wave, worst_access)
+from measure import (WaveError, access_times, average_power, clock_window, crossings,  # noqa: E402
+                     marker_window, read_wave, worst_access)
 
 VDD = 1.2
 STEP = 1e-12
@@ -72,6 +72,21 @@ def test_marker_that_never_rises_fails():
     time = np.arange(0, 1e-9, STEP)
     with pytest.raises(WaveError):
         marker_window(time, np.zeros_like(time), VDD / 2)
+
+
+def test_clock_window_spans_the_cycles_of_the_launch_edges():
+    time = np.arange(0, 8 * PERIOD, STEP)
+    marker = ramp(time, 1.5 * PERIOD + 100e-12, 0, VDD) - ramp(time, 4.5 * PERIOD + 100e-12, 0, VDD)
+    start, end = clock_window(time, clock(time), marker, VDD / 2)
+    assert start == pytest.approx(2 * PERIOD + 25e-12, abs=2e-15)
+    assert end == pytest.approx(5 * PERIOD + 25e-12, abs=2e-15)
+
+
+def test_clock_window_without_a_closing_edge_fails():
+    time = np.arange(0, 4 * PERIOD, STEP)
+    marker = ramp(time, 1.5 * PERIOD, 0, VDD) - ramp(time, 3.5 * PERIOD, 0, VDD)
+    with pytest.raises(WaveError):
+        clock_window(time, clock(time), marker, VDD / 2)
 
 
 # ------------------------------------------------------------------------------
@@ -150,18 +165,43 @@ def write_wave(path, columns):
             handle.write(" " + "  ".join(f"{value:.8e}" for value in row) + "\n")
 
 
-def test_macro_figures_known_answer(tmp_path):
-    time = np.arange(0, 8 * PERIOD, 2 * STEP)
+def macro_wave(path, last_launch=14.5):
+    """A phase marker from the launch edge at 1.5 periods to last_launch, every output toggling on every
+    rising edge, and 1 mA drawn for 1 ns late in each cycle of the phase."""
+    time = np.arange(0, 17 * PERIOD, 2 * STEP)
     columns = {"time": time, "clk": clock(time)}
-    columns["phase"] = ramp(time, 2.5 * PERIOD, 0, VDD) - ramp(time, 7.5 * PERIOD, 0, VDD)
-    columns["vcore#branch"] = np.full_like(time, -300e-6)
+    columns["phase"] = ramp(time, 1.5 * PERIOD + 100e-12, 0, VDD) - ramp(time, last_launch * PERIOD + 100e-12, 0, VDD)
+    current = np.zeros_like(time)
+    for edge in range(2, round(last_launch + 0.5)):
+        start = edge * PERIOD + 3e-9
+        current -= ramp(time, start, 0, 1e-3) - ramp(time, start + 1e-9, 0, 1e-3)
+    columns["vcore#branch"] = current
     for bit in range(16):
-        delays = [0.5e-9] * 3 + [1.0e-9 + 0.05e-9 * bit, 1.0e-9, 1.0e-9, 1.0e-9]
+        # edges 1 and 15 lie outside the phase and are slower than any inside it
+        delays = [3.0e-9] + [1.0e-9] * 13 + [3.0e-9, 0.5e-9]
+        delays[7] = 1.0e-9 + 0.05e-9 * bit
         columns[f"dout{bit}"] = toggling(time, delays)
-    write_wave(tmp_path / "macro_wave.txt", columns)
+    write_wave(path, columns)
+
+
+def test_macro_figures_known_answer(tmp_path):
+    macro_wave(tmp_path / "macro_wave.txt")
     values = macro_figures.figures(tmp_path / "macro_wave.txt", VDD)
     assert values["access_ns"] == pytest.approx(1.75, abs=0.004)
-    assert values["power_mw"] == pytest.approx(0.36, rel=1e-6)
+    # 13 pulses of 1 pC in 13 cycles of 5 ns at 1.2 V
+    assert values["power_mw"] == pytest.approx(0.24, rel=1e-3)
+
+
+def test_macro_figures_phase_of_the_wrong_length_fails(tmp_path):
+    macro_wave(tmp_path / "macro_wave.txt", last_launch=15.5)
+    with pytest.raises(WaveError):
+        macro_figures.figures(tmp_path / "macro_wave.txt", VDD)
+
+
+def test_macro_figures_phase_that_never_ends_fails(tmp_path):
+    macro_wave(tmp_path / "macro_wave.txt", last_launch=30)
+    with pytest.raises(WaveError):
+        macro_figures.figures(tmp_path / "macro_wave.txt", VDD)
 
 
 def test_missing_wave_fails(tmp_path):

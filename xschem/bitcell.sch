@@ -21,8 +21,8 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=Q}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=QB}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-T {weaker than the access device, a write pulls Q to 0.2 V} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fastest flip at mean plus 4.5 sigma. Longer slows the rising node, shorter loses write ratio at sf} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=Q}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=QB}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=VDD}
@@ -39,8 +39,8 @@ C {devices/lab_pin.sym} 320 230 0 0 {name=l17 lab=QB}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l18 lab=Q}
 C {devices/lab_pin.sym} 320 290 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 320 260 0 0 {name=l20 lab=VSS}
-T {weaker than the access device, a write pulls Q to 0.2 V} 640 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=MP2 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fastest flip at mean plus 4.5 sigma. Longer slows the rising node, shorter loses write ratio at sf} 640 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=MP2 l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l21 lab=QB}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l22 lab=Q}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l23 lab=VDD}

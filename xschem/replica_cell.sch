@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
 T {bitcell pull-up, held off} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=Q}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=VDD}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 280 260 0 0 {name=l18 lab=Q}
 C {devices/lab_pin.sym} 320 290 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 320 260 0 0 {name=l20 lab=VSS}
 T {bitcell pull-up, drain on VDD} 640 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=MP2 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=MP2 l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l22 lab=Q}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l23 lab=VDD}

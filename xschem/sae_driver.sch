@@ -24,18 +24,18 @@ C {devices/lab_pin.sym} 220 0 0 0 {name=l6 lab=TAP_B}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 260 0 0 0 {name=l8 lab=VSS}
 T {drives the 8 um NAND input} 200 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MP2 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MP2 l=0.13u w=5.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l10 lab=tap}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l11 lab=sae_b}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l12 lab=VDD}
-T {SAE fall is not critical} 440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MP3 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fast fall, WL_EN uses this cell too} 440 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MP3 l=0.13u w=5.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l14 lab=SAE_EN}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l15 lab=sae_b}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l16 lab=VDD}
-T {SAE fall is not critical} 680 50 0 0 0.2 0.2 {}
+T {fast fall, WL_EN uses this cell too} 680 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MN2 l=0.13u w=6.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -30 0 0 {name=l17 lab=sae_b}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l18 lab=tap}
@@ -59,4 +59,4 @@ C {devices/lab_pin.sym} 1700 -30 0 0 {name=l29 lab=SAE}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l30 lab=sae_b}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l32 lab=VSS}
-T {falls with CLK, not critical} 1640 50 0 0 0.2 0.2 {}
+T {fall follows the fast NAND pull-up} 1640 50 0 0 0.2 0.2 {}

@@ -11,14 +11,14 @@ C {devices/opin.sym} -250 -80 0 0 {name=p4 lab=SO}
 C {devices/opin.sym} -250 -40 0 0 {name=p5 lab=SOB}
 C {devices/iopin.sym} -400 0 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -400 40 0 0 {name=p7 lab=VSS}
-T {passes the bitline while SAE is low} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide, so SO follows the bitline closely up to SAE} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=SO}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=SAE}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=BL}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {passes the bitline while SAE is low} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide, so SO follows the bitline closely up to SAE} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=SOB}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=SAE}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=BLB}

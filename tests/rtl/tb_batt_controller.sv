@@ -18,6 +18,7 @@ module tb_batt_controller;
     logic [15:0] user_din = 16'd0;
 
     logic [15:0] core_dout = 16'd0;
+    logic        core_rst;
     logic        core_en, core_we;
     logic [3:0]  core_addr;
     logic [15:0] core_din;
@@ -34,6 +35,7 @@ module tb_batt_controller;
         .user_addr (user_addr),
         .user_din  (user_din),
         .core_dout (core_dout),
+        .core_rst  (core_rst),
         .core_en   (core_en),
         .core_we   (core_we),
         .core_addr (core_addr),
@@ -105,9 +107,12 @@ module tb_batt_controller;
         logic [15:0] expect_din;
         if (monitor_on) begin
             // $isunknown of a concatenation is wrong in Icarus, so reduce it
-            if ((^{core_en, core_we, core_addr, core_din, core_code,
+            if ((^{core_rst, core_en, core_we, core_addr, core_din, core_code,
                    cal_done, cal_pass, cal_code}) === 1'bx)
                 report_error("unknown controller output");
+
+            if (core_rst === 1'b1 && core_en !== 1'b0)
+                report_error("core enabled while its reset is asserted");
 
             if (rst_n && !cal_done && core_en === 1'b1) begin
                 if (step == 0) begin
@@ -154,11 +159,23 @@ module tb_batt_controller;
         for (int w = 0; w < 16; w++)
             memory[w] = 16'h5a5a ^ w;
         repeat (3) @(negedge clk);
+        if (core_rst !== 1'b1)
+            report_error("core_rst not asserted in reset");
         monitor_on = 1'b1;
 
         // release 20 ps before a falling edge
         @(posedge clk);
         #2.48 rst_n = 1'b1;
+
+        // core reset held for two launch edges by the synchronizer
+        @(negedge clk);
+        #0.1;
+        if (core_rst !== 1'b1)
+            report_error("core_rst released on the first falling edge");
+        @(negedge clk);
+        #0.1;
+        if (core_rst !== 1'b0)
+            report_error("core_rst not released on the second falling edge");
     endtask
 
     task automatic wait_calibration(output bit finished);
@@ -260,8 +277,8 @@ module tb_batt_controller;
             #0.5;
             if ({core_en, core_we, core_addr, core_din} !== {user_en, user_we, user_addr, user_din})
                 report_error("core port does not follow the user port");
-            if (core_code !== 2'd2 || cal_done !== 1'b1)
-                report_error("code or cal_done moved in user mode");
+            if (core_code !== 2'd2 || cal_done !== 1'b1 || core_rst !== 1'b0)
+                report_error("code, cal_done or core_rst moved in user mode");
             if (held !== {dut.state, dut.word, dut.code, dut.drain_count, dut.failed, dut.pass,
                           dut.launch_en, dut.launch_we, dut.launch_addr, dut.launch_data,
                           dut.launch_check, dut.check_sampled, dut.check_captured,
@@ -299,6 +316,8 @@ module tb_batt_controller;
         #0.1;
         if ({core_en, cal_done, cal_pass, core_code} !== 5'b0)
             report_error("outputs not cleared by asynchronous reset");
+        if (core_rst !== 1'b1)
+            report_error("core_rst not asserted by asynchronous reset");
 
         reset_and_calibrate(finished);
         if (!finished || cal_code !== 2'd3 || cal_pass !== 1'b1 || marches != 3)
