@@ -44,7 +44,6 @@ Xact       set_b    act_b     ACT   VDD VSS nand2_1
 Xact_b     reset_b  ACT       act_b VDD VSS nand2_1
 Xact_n     ACT      act_n     VDD VSS inv_1
 Xact_buf   act_n    ACTB      VDD VSS inv_4
-Xact_nb    ACTB     act_nb    VDD VSS inv_4
 
 * ------------------------------------------------------------------------------
 * Dummy wordline
@@ -58,12 +57,15 @@ Xact_nb    ACTB     act_nb    VDD VSS inv_4
 * ground.
 
 Xrdet_n    RDET     rdet_n    VDD VSS inv_1
-Xdwl_in    act_n rdet_n dwl_in VDD VSS nand2_1
+Xrdet_p    rdet_n   rdet_p    VDD VSS inv_1
+* Two gates in parallel drive the DWL driver and SAE_EN.
+Xdwl_in1   act_n rdet_n dwl_in VDD VSS nand2_1
+Xdwl_in2   act_n rdet_n dwl_in VDD VSS nand2_1
 Xdwl       dwl_in VDD VDD DWL VDD VSS wl_driver
 XCdwl      DWL VSS cparasitic c=7.4f
 
-Xdwl_b     DWL      dwl_b     VDD VSS inv_1
-Xrpch      dwl_b act_nb RPCH_B VDD VSS nor2_1
+Xrpch_n    DWL ACT rpch_n    VDD VSS nand2_1
+Xrpch      rpch_n   RPCH_B    VDD VSS inv_4
 
 * ------------------------------------------------------------------------------
 * Wordline enable, lagging DWL
@@ -105,9 +107,11 @@ Xfar_load4 wl_far VDD VSS dwl_load
 * Write timer
 * ------------------------------------------------------------------------------
 * RDET plus a fixed delay that no code changes. RDET is also an input of the
-* NAND, so wdone drops as soon as the replica is precharged.
+* NAND, so wdone drops as soon as the replica is precharged. The detector
+* drives only the delay line's head and one inverter, and everything else
+* hangs on that inverter, so RDET moves quickly both ways.
 
-Xtimer1    RDET     timer1    VDD VSS delay_stage
+Xtimer1    rdet_p   timer1    VDD VSS delay_stage
 Xtimer2    timer1   timer2    VDD VSS delay_stage
 Xtimer3    timer2   timer3    VDD VSS delay_stage
 Xtimer4    timer3   timer4    VDD VSS delay_stage
@@ -115,7 +119,7 @@ Xtimer5    timer4   timer5    VDD VSS delay_stage
 Xtimer6    timer5   timer6    VDD VSS delay_stage
 Xtimer7    timer6   timer7    VDD VSS delay_stage
 Xtimer8    timer7   timer8    VDD VSS delay_stage
-Xwdone_b   WE_L RDET timer8 wdone_b VDD VSS nand3_1
+Xwdone_b   WE_L rdet_p timer8 wdone_b VDD VSS nand3_1
 Xwdone     wdone_b  wdone     VDD VSS inv_1
 
 * ------------------------------------------------------------------------------
@@ -127,10 +131,11 @@ Xwe_en     we_en_b  WE_EN     VDD VSS inv_4
 * WE_EN wire across 16 columns, 42 um at 0.2 fF/um
 XCwe_en    WE_EN VSS cparasitic c=8.4f
 
-* SAE_EN follows DWL, so SAE falls once the replica is precharged and DWL has
-* dropped, without waiting for RDET's fall to run through the delay line.
+* SAE_EN is high while the latch is set or RBL is still low, so SAE falls
+* once the replica is precharged, without waiting for RDET's fall to run
+* through the delay line.
 Xread      WE_L     read      VDD VSS inv_1
-Xsae_en_b  read DWL sae_en_b  VDD VSS nand2_1
+Xsae_en_b  read dwl_in sae_en_b VDD VSS nand2_1
 Xsae_en    sae_en_b SAE_EN    VDD VSS inv_4
 
 * ------------------------------------------------------------------------------
@@ -146,10 +151,11 @@ Xpch_b     pch   PCH_B      VDD VSS inv_4
 * PCH_B wire across 16 columns, 42 um at 0.2 fF/um
 XCpch_b    PCH_B VSS cparasitic c=8.4f
 
-* The latches open two gates after precharge, and only once SAE is low too,
+* The latches open two gates after precharge, and only once DWL is low too,
 * but close at once. RST holds them open so that the core starts idle whatever
-* its power-up state.
-Xquiet     wl_far DWL SAE quiet VDD VSS nor3_1
+* its power-up state. SAE may still be high, because the output latches have
+* long been set by then and a new WE_L only ends SAE sooner.
+Xquiet     wl_far DWL quiet   VDD VSS nor2_1
 Xlate1     clk_b  late1     VDD VSS inv_1
 Xlate2     late1  clk_late  VDD VSS inv_1
 Xlat_n     clk_b quiet clk_late lat_n VDD VSS nand3_1
