@@ -119,8 +119,8 @@ case with the fix that the core now carries and the run of this project that cov
        die keeps code 1. Wordline to SAE is about 640 ps at code 0.
      - blocker
      - DWL starts from the access latch, all 16 replica cells are on it, the detect inverter trips about 0.5 V
-       below the supply, and WL_EN lags DWL through a copy of the delay line's fixed part and two delay-line
-       stages.
+       below the supply, and WL_EN lags DWL through a copy of the delay line's fixed part and one delay-line
+       stage. Code 0 now gives 30.7 mV at tt and 26 mV to 32 mV at the other corners.
      - Bitline bench ``dv0_mv`` to ``dv3_mv`` at every corner, the ``bitline_differential`` row and the
        project's ``code0_window`` row.
    * - 15
@@ -158,7 +158,8 @@ case with the fix that the core now carries and the run of this project that cov
        DWL edges.
      - minor
      - 16 replica cells on DWL and no other load. The replica precharge holds RBL until DWL is high and again
-       before DWL falls, because RDET holds DWL up until RBL is recharged.
+       before DWL falls, because RDET holds DWL up until RBL is recharged. RBL now stays between -0.007 V and
+       0.14 V above the supply.
      - Bitline bench ``rbl_max_v`` and ``rbl_min_v`` at every corner.
    * - 21
      - The offset search clipped at plus and minus 64 mV with no error.
@@ -168,8 +169,8 @@ case with the fix that the core now carries and the run of this project that cov
    * - 22
      - The input latches closed after WL_EN rose, so the 0.3 ns pin hold had no margin at ss.
      - minor
-     - The latches now close about 0.5 ns ahead of WL_EN at tt, because WL_EN waits for the access latch and
-       its lag.
+     - The latches now close 0.40 ns (ff) to 0.97 ns (ss) ahead of WL_EN, because WL_EN waits for the access
+       latch and its lag. The hold that the latches need is stated in the README.
      - Bitline bench ``latch_lead_ps`` at every corner.
    * - 23
      - An access latch set by every rising edge hangs on an idle cycle, and the core stops.
@@ -181,7 +182,7 @@ case with the fix that the core now carries and the run of this project that cov
      - A code-0 window made of two unrelated paths can turn negative at ss and sf.
      - major
      - The lag of WL_EN is built from the delay line's own cells, so the window is the replica discharge less
-       four inverter delays at every corner.
+       two inverter delays at every corner. W0 is 120 ps to 326 ps over the five corners.
      - Project row ``code0_window`` (bitline bench, every corner).
    * - 25
      - A write window sized on the weakest of 20 samples covers about 1.9 sigma, while 256,000 cells reach

@@ -8,6 +8,6 @@ wrong word at tt, sf, ff and fs although the bitline differential at SAE was 12 
 kicks the bitline of the discharging side up by about 25 mV, and SO, behind a 0.3 um isolation device, still
 lagged that kick when SAE rose, so the latch saw the opposite sign.
 
-The isolation devices are now 0.8 um wide and the lag holds one delay-line stage. W0 is 205 ps at tt and 136 ps to
-350 ps over the five corners, and code 0 gives 35 mV to 40 mV and reads correctly at every corner on nominal
-devices (core runs with reads of rows 15 and 14 at codes 0 to 3, schematic).
+The isolation devices are now 0.8 um wide and the lag holds one delay-line stage. The bitline bench on nominal
+devices gives W0 of 184 ps and code 0 of 30.7 mV at tt, and W0 of 120 ps to 326 ps with code 0 of 26 mV to 32 mV
+over the five corners, each read correct.

@@ -10,40 +10,123 @@ guard step.
  +------------------------- batt_controller (SystemVerilog) -------------------+
  |  reset sync, march engine, code search, DOUT capture, port mux              |
  +---+-------------------------------------------------------------^----------+
-     | addr din we en code[1:0]  (launched on the falling edge)     | dout
+     | rst addr din we en code[1:0]  (launched on the falling edge) | dout
  +---v------------------------------ sram16x16_core ----------------+---------+
  | io: input latches --> row_decoder --> WL[15:0] --> 16 columns --> SA       |
- | timing_control --> DWL --> replica_column --RDET--> delay_line --SAE-->    |
+ | timing_control: access latch --> DWL --> replica_column --RDET-->          |
+ |                 delay_line --SAE--> (SAE resets the access latch)          |
+ |                 lag of WL_EN built from delay-line cells --> WL_EN         |
  | io: output latches (change only while SAE is high) --> DOUT                |
  +---------------------------------------------------------------------------+
 ```
 
+A rising clock edge on an enabled cycle sets an access latch in the core. The latch launches the dummy wordline
+DWL at once, and WL_EN a fixed lag later through a copy of the delay line's own cells. All 16 replica cells pull
+the replica bitline down about 16 times faster than a data bitline, the detect inverter raises RDET, and the delay
+line adds the coded delay before SAE. SAE resets the access latch, so every read ends by itself, and a write ends
+by a write timer that starts at RDET and does not depend on the code. The falling clock edge only lets precharge
+and the input latches back on.
+
 ## 1 Results
 
-The table below gives every figure measured so far, with the run that made it. All come from schematics
-(no layout is drawn yet). Rows not listed here stand in signoff/pending.
+The table below gives the figures measured on the present design. Every figure comes from the schematic with
+estimated wire loads (no layout is drawn yet). Runs named `signoff sim` used the command
+`signoff sim signoff/sram16x16.toml BENCH` on this revision, and the CI run is `make test` on a clean clone.
 
-| Figure | Value | Run |
-|---|---|---|
-| Core function, 10 cycles of writes, reads and an idle cycle at code 1 | all words correct, DOUT held through the write and the idle cycle | build/work core run, tt_1v20_25c, schematic |
-| CPU time of one 5 ns core cycle, one core | 53 s (631 s for 12 cycles) | the same run |
-| Sense-amplifier offset sigma, 40 mismatch samples | 7.0 to 7.33 mV over the five corners (limit 15) | `signoff run`, bench sa_offset, schematic |
-| Smallest delay step | 102.9 ps at ff_1v32_m20c, up to 252 ps at ss (limit 80) | `signoff run`, bench delay_line, schematic with wire loads |
-| Planted fault, delay taps out of order | caught by delay_step (-279 ps at ss) | `signoff run`, faults |
-| Controller Icarus testbench | 10 passed, 0 failed | `make rtl-test` |
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Post-calibration march and alternating phase, words read wrong (38 reads due) | 0 at tt, ss, sf and fs | 0 words | `signoff sim`, macro, each corner |
+| Calibration pass and chosen code | pass, code 1 at tt, ss, sf and fs | pass | the same runs |
+| DOUT held through writes and idle cycles, selected tap against CAL_CODE | 0 changes, taps match, at every corner run | 0 changes, match | the same runs |
+| Clock-to-DOUT access at the chosen code | 1.58 ns (tt), 2.61 ns (ss), 2.03 ns (sf), 1.42 ns (fs) | 4.0 ns, stretch 2.0 ns at tt | the same runs |
+| Average power at 200 MHz, alternating writes and reads | 0.601 mW at tt, not met (pending) | 0.5 mW | `signoff sim`, macro, tt_1v20_25c |
+| Bitline differential at code 3, far row 15, nominal devices | 199.6 mV (ss) to 269.3 mV (ff) | 90 mV as mean minus 3 sigma | `signoff sim`, bitline, `--samples 0`, five corners |
+| Bitline differential at code 3, 20 mismatch samples | 173.8 mV as mean minus 3 sigma at ss (mean 200.1 mV, sigma 8.6 mV) | 90 mV | `signoff sim`, bitline, ss_1v08_100c, 20 samples |
+| Code 0, 20 mismatch samples at ss | 24.4 mV to 39.7 mV (sigma 3.5 mV) | none | the same run |
+| Code 0 on the nominal far cell | 30.7 mV at tt, 26.2 mV to 32.2 mV over five corners | 20 mV to 40 mV at tt | the same run |
+| Code-0 window W0 (far wordline to SAE) | 119.8 ps (ff) to 325.5 ps (ss) | 0 ps or more | the same run |
+| Read access through DOUT at code 3 | 1.29 ns (ff) to 3.11 ns (ss) | none, the macro bench holds 4.0 ns | the same run |
+| Read margin at code 3, output latch set to latest precharge start | 1400 ps (ss) to 3550 ps (ff) | 0 ps or more | the same run |
+| SAE low ahead of the next rising edge at code 3 | 756 ps (ss) to 3236 ps (ff) | 0 ps or more | the same run |
+| Replica bitline extremes | -0.007 V to 1.464 V (fs, supply 1.32 V) | within the rails | the same run |
+| Write margin, far-cell flip to wordline fall, mean minus 4.5 sigma of 32 flips with mismatch | 600 ps (sf), 705 ps (ss), 906 ps (ss at -20 C) | 0 ps or more | `signoff sim`, write, sf and ss |
+| Flip time of the far cell, mean and sigma | 745 and 18.4 ps (sf), 1042 and 27.2 ps (ss), 803 and 16.1 ps (ss at -20 C) | none | the same run |
+| Sense-amplifier offset sigma, 40 mismatch samples | 7.31 mV to 7.51 mV over five corners | 15 mV | `signoff sim`, sa_offset, five corners |
+| Smallest delay step | 101.1 ps at ff_1v32_m20c, up to 251.3 ps at ss | 80 ps | `signoff sim`, delay_line, five corners |
+| Planted fault, delay taps out of order | caught by delay_step | must fail | CI run, faults |
+| Controller Icarus testbench | 10 passed, 0 failed | all pass | `make rtl-test` |
 
 ## 2 Use
 
 Two commands do all the set-up on a fresh machine:
 
-- `make macro` runs the whole macro at typical (the macro bench is not yet part of the sign-off run, see 4).
+- `make macro` runs the whole macro (controller and transistor core) at typical and prints the chosen code, the
+  pass flag, the words read wrong, the access time and the power.
 - `make test` builds every netlist and the controller from source, runs the unit tests, the controller's
   Icarus testbench and `signoff run` on signoff/sram16x16.toml, then prints signoff/pending. CI runs it.
 
 The project needs `signoff`, the sign-off tool on the chip machine. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
-## 3 Layout of the sources
+## 3 The sense-enable ladder
+
+The ladder is the bitline differential of the far cell at each code. Code 0 must be aggressive enough that some
+dies fail it, and code 3 must leave 90 mV on the weakest cell. The table below sets the plan's design targets
+beside the figures measured by the bitline bench on nominal devices and by the delay-line bench.
+
+| Corner | Slew, plan (mV/ps) | Slew, measured (mV/ps) | Step, plan (ps) | Step, measured (ps) | Code 0, plan (mV) | Code 0, measured (mV) | Code 3, plan (mV) | Code 3, measured (mV) | W0, measured (ps) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt 1.20 V 25 C | 0.30 | 0.41 | 150 | 154 | 20-40 | 30.7 | 175 | 240.1 | 184 |
+| ss 1.08 V 100 C | 0.17 | 0.20 | 250 | 251 | 35 | 32.2 | 160 | 199.6 | 326 |
+| ff 1.32 V -20 C | 0.45 | 0.71 | 100 | 101 | 45 | 26.2 | 180 | 269.3 | 120 |
+| sf 1.08 V -20 C | 0.17 | 0.32 | 175 | 195 | 30 | 30.1 | 120 | 236.5 | 210 |
+| fs 1.32 V 100 C | - | 0.42 | - | 135 | - | 31.1 | - | 217.7 | 197 |
+
+The measured slew is the rise of the differential from code 0 to code 1 over the first step. Steps are the
+smallest of the three at each corner.
+
+Code 0 no longer scales with the cell current, because the code-0 window is the replica discharge time less two
+inverter delays. The replica discharges 16 cells into a bitline with the junction load of a data bitline, so code
+0 stays near 0.5 V over 16, less the wordline's dead time, at every corner. The design values that set the ladder
+differ from the plan's budget as listed below.
+
+| Item | Plan | Design | Reason |
+|---|---|---|---|
+| Replica cells on DWL (k) | set from the ladder | 16, every cell | DWL then carries the 32 access gates of a wordline |
+| Detect threshold | set from the ladder | about 0.7 V (4/0.3 um) | a replica swing of about 0.5 V |
+| DWL lead over WL_EN | from the delay line's cells | SAE driver, transmission gate, head inverter and one delay stage | W0 is the replica time less two inverters |
+| Cell pull-up | longer than the access device | 0.15/1.0 um | a longer pull-up slowed every write (see doc/notes) |
+| Isolation devices of the amplifier | - | 0.8 um | SO follows the bitline past the wordline kick at code 0 |
+| Write timer | RDET plus a fixed delay | RDET, two inverters and eight delay stages | covers the flip at mean plus 4.5 sigma with about 0.5 ns to spare |
+
+## 4 Timing at the pins
+
+EN, WE, ADDR and DIN need 0.5 ns of setup before the rising CLK edge and 0.3 ns of hold after it, at the pins.
+The input latches close 0.09 ns (ff) to 0.20 ns (ss) after the CLK pin rises, and 0.40 ns (ff) to 0.97 ns (ss)
+ahead of WL_EN, as the bitline bench measures on nominal devices at the five corners (the second figure is its
+`latch_lead_ps`). An input must therefore hold at least 0.20 ns at ss, inside the 0.3 ns of the pin rule. A sweep
+of the hold time itself has not been run. Inputs should change on the falling edge, as the controller does.
+
+## 5 Simulator settings and CPU budget
+
+Every deck runs trapezoidal integration with reltol 1e-3, the KLU solver and a 20 ps step cap. The delay-line
+bench gave the same delays under these settings as under Gear at reltol 1e-4, as the table below shows.
+
+| Corner | Gear, reltol 1e-4: d0 / d1 / d2 / d3 (ps) | Trapezoidal, reltol 1e-3, KLU (ps) | Largest change |
+|---|---|---|---|
+| tt_1v20_25c | 302.5 / 474.1 / 646.2 / 801.5 | 302.2 / 472.6 / 643.4 / 797.3 | 4.2 ps |
+| ss_1v08_100c | 500.5 / 779.3 / 1058.6 / 1310.8 | 500.3 / 778.4 / 1057.0 / 1308.4 | 2.4 ps |
+
+A whole macro run (reset, one calibration march, the user march and the alternating phase, 158 cycles) took
+57 minutes of CPU at tt, 49 at ss, 51 at sf and 56 at fs, about 22 s a cycle, with eight simulations sharing
+eight cores. A corner whose code 0 fails adds a march of 69 cycles, about 25 minutes. A bitline run takes about
+150 s of CPU, so its 105 runs take about 260 core-minutes. One CI run therefore needs about 550 core-minutes, and
+its wall time is set by the five macro runs, which start first. This is over the specification's aim of
+30 minutes because the transistor core costs 22 s a cycle and the macro run cannot be shorter than one
+calibration march and one user march. A 2-core machine would need about 280 minutes, past the 120 minutes of a CI
+run, so CI assumes 8 cores.
+
+## 6 Layout of the sources
 
 | Folder | Contents |
 |---|---|
@@ -51,13 +134,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pend
 | spice | blocks above the leaf cells and the core netlist |
 | rtl | batt_controller |
 | benches | sign-off benches and the macro bench's digital side |
-| scripts | waveform measurements (access time and power) |
+| scripts | waveform measurements (access time and power) and the write-margin bench |
 | tests | unit tests, the controller testbench, planted faults, test inputs |
 | signoff | configuration, locked limits, pending list |
-
-## 4 CPU budget
-
-Ten cycles of the transistor core at tt_1v20_25c were timed on one core before the macro bench entered the run:
-631 s for 12 cycles, 53 s a cycle, with a 50 ps step limit and Gear integration. A macro run of about 150 cycles
-would take about 130 minutes, 5.3 times the plan's 25 minutes, so the macro bench stays out of CI and its rows are
-pending. No speed-up has been tried yet. One CI run on a clean clone took 108 s of wall time and about 11 core-minutes on 8 cores.
+| doc | design review table and design notes |
