@@ -35,10 +35,10 @@ estimated wire loads (no layout is drawn yet). Runs named `signoff sim` used the
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Post-calibration march and alternating phase, words read wrong (38 reads due) | 0 at tt, ss, sf and fs | 0 words | `signoff sim`, macro, each corner |
-| Calibration pass and chosen code | pass, code 1 at tt, ss, sf and fs | pass | the same runs |
+| Post-calibration march and alternating phase, words read wrong (38 reads due) | 0 at every corner | 0 words | `signoff sim`, macro, each corner |
+| Calibration pass and chosen code | pass, code 1 at every corner | pass | the same runs |
 | DOUT held through writes and idle cycles, selected tap against CAL_CODE | 0 changes, taps match, at every corner run | 0 changes, match | the same runs |
-| Clock-to-DOUT access at the chosen code | 1.58 ns (tt), 2.61 ns (ss), 2.03 ns (sf), 1.42 ns (fs) | 4.0 ns, stretch 2.0 ns at tt | the same runs |
+| Clock-to-DOUT access at the chosen code | 1.58 ns (tt), 2.61 ns (ss), 1.06 ns (ff), 2.03 ns (sf), 1.42 ns (fs) | 4.0 ns, stretch 2.0 ns at tt | the same runs |
 | Average power at 200 MHz, alternating writes and reads | 0.601 mW at tt, not met (pending) | 0.5 mW | `signoff sim`, macro, tt_1v20_25c |
 | Bitline differential at code 3, far row 15, nominal devices | 199.6 mV (ss) to 269.3 mV (ff) | 90 mV as mean minus 3 sigma | `signoff sim`, bitline, `--samples 0`, five corners |
 | Bitline differential at code 3, 20 mismatch samples | 173.8 mV as mean minus 3 sigma at ss (mean 200.1 mV, sigma 8.6 mV) | 90 mV | `signoff sim`, bitline, ss_1v08_100c, 20 samples |
@@ -85,6 +85,11 @@ beside the figures measured by the bitline bench on nominal devices and by the d
 The measured slew is the rise of the differential from code 0 to code 1 over the first step. Steps are the
 smallest of the three at each corner.
 
+On nominal devices code 0 passes at every corner, so the macro bench keeps code 1 everywhere. With mismatch,
+code 0 spreads from 24.4 mV to 39.7 mV over 20 samples at ss, against an offset sigma of 7.3 mV to 7.5 mV, so
+the worst of 16 columns fails code 0 on part of the dies and calibration then keeps code 2. That share has not
+been counted yet. The seeded model population will count it.
+
 Code 0 no longer scales with the cell current, because the code-0 window is the replica discharge time less two
 inverter delays. The replica discharges 16 cells into a bitline with the junction load of a data bitline, so code
 0 stays near 0.5 V over 16, less the wordline's dead time, at every corner. The design values that set the ladder
@@ -118,7 +123,7 @@ bench gave the same delays under these settings as under Gear at reltol 1e-4, as
 | ss_1v08_100c | 500.5 / 779.3 / 1058.6 / 1310.8 | 500.3 / 778.4 / 1057.0 / 1308.4 | 2.4 ps |
 
 A whole macro run (reset, one calibration march, the user march and the alternating phase, 158 cycles) took
-57 minutes of CPU at tt, 49 at ss, 51 at sf and 56 at fs, about 22 s a cycle, with eight simulations sharing
+57 minutes of CPU at tt, 49 at ss, 66 at ff, 51 at sf and 56 at fs, about 22 s a cycle, with eight simulations sharing
 eight cores. A corner whose code 0 fails adds a march of 69 cycles, about 25 minutes. A bitline run takes about
 150 s of CPU, so its 105 runs take about 260 core-minutes. One CI run therefore needs about 550 core-minutes, and
 its wall time is set by the five macro runs, which start first. This is over the specification's aim of
