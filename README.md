@@ -41,7 +41,7 @@ estimated wire loads (no layout is drawn yet). Runs named `signoff sim` used the
 | Clock-to-DOUT access at the chosen code | 1.58 ns (tt), 2.61 ns (ss), 1.06 ns (ff), 2.03 ns (sf), 1.42 ns (fs) | 4.0 ns, stretch 2.0 ns at tt | the same runs |
 | Average power at 200 MHz, alternating writes and reads | 0.601 mW at tt, not met (pending) | 0.5 mW | `signoff sim`, macro, tt_1v20_25c |
 | Bitline differential at code 3, far row 15, nominal devices | 199.6 mV (ss) to 269.3 mV (ff) | 90 mV as mean minus 3 sigma | `signoff sim`, bitline, `--samples 0`, five corners |
-| Bitline differential at code 3, 20 mismatch samples | 173.8 mV as mean minus 3 sigma at ss (mean 200.1 mV, sigma 8.6 mV) | 90 mV | `signoff sim`, bitline, ss_1v08_100c, 20 samples |
+| Bitline differential at code 3, 20 mismatch samples a corner | 173.8 mV (ss) to 301.1 mV as mean minus 3 sigma over five corners (at ss mean 200.1 mV, sigma 8.6 mV) | 90 mV | CI run, and `signoff sim`, bitline, ss_1v08_100c, 20 samples |
 | Code 0, 20 mismatch samples at ss | 24.4 mV to 39.7 mV (sigma 3.5 mV) | none | the same run |
 | Code 0 on the nominal far cell | 30.7 mV at tt, 26.2 mV to 32.2 mV over five corners | 20 mV to 40 mV at tt | the same run |
 | Code-0 window W0 (far wordline to SAE) | 119.8 ps (ff) to 325.5 ps (ss) | 0 ps or more | the same run |
@@ -126,7 +126,8 @@ A whole macro run (reset, one calibration march, the user march and the alternat
 57 minutes of CPU at tt, 49 at ss, 66 at ff, 51 at sf and 56 at fs, about 22 s a cycle, with eight simulations sharing
 eight cores. A corner whose code 0 fails adds a march of 69 cycles, about 25 minutes. A bitline run takes about
 150 s of CPU, so its 105 runs take about 260 core-minutes. One CI run therefore needs about 550 core-minutes, and
-its wall time is set by the five macro runs, which start first. This is over the specification's aim of
+its wall time is set by the five macro runs, which start first. One CI run on a clean clone with an empty HOME
+took 78.5 minutes of wall time and 611 core-minutes on 8 cores (verdict SIGNOFF OPEN). This is 48.5 minutes over the specification's aim of
 30 minutes because the transistor core costs 22 s a cycle and the macro run cannot be shorter than one
 calibration march and one user march. A 2-core machine would need about 280 minutes, past the 120 minutes of a CI
 run, so CI assumes 8 cores.
