@@ -125,11 +125,11 @@ bench gave the same delays under these settings as under Gear at reltol 1e-4, as
 A whole macro run (reset, one calibration march, the user march and the alternating phase, 158 cycles) took
 57 minutes of CPU at tt, 49 at ss, 66 at ff, 51 at sf and 56 at fs, about 22 s a cycle, with eight simulations sharing
 eight cores. A corner whose code 0 fails adds a march of 69 cycles, about 25 minutes. A bitline run takes about
-150 s of CPU, so its 105 runs take about 260 core-minutes. One CI run therefore needs about 550 core-minutes, and
+150 s of CPU, so its 105 runs take about 260 core-minutes. These add up to about 550 core-minutes a CI run, and
 its wall time is set by the five macro runs, which start first. One CI run on a clean clone with an empty HOME
 took 78.5 minutes of wall time and 611 core-minutes on 8 cores (verdict SIGNOFF OPEN). This is 48.5 minutes over the specification's aim of
 30 minutes because the transistor core costs 22 s a cycle and the macro run cannot be shorter than one
-calibration march and one user march. A 2-core machine would need about 280 minutes, past the 120 minutes of a CI
+calibration march and one user march. A 2-core machine would need about 300 minutes, past the 120 minutes of a CI
 run, so CI assumes 8 cores.
 
 ## 6 Layout of the sources
