@@ -19,7 +19,7 @@ RTL        := rtl/batt_controller.sv
 COSIM      := $(BUILD)/rtl/macro_cosim.vvp
 RTL_TB     := $(BUILD)/rtl/tb_batt_controller.vvp
 
-.PHONY: all netlists rtl rtl-test macro bench test unit signoff clean
+.PHONY: all netlists rtl rtl-test macro bench crossings test unit signoff clean
 
 all: netlists rtl
 
@@ -66,6 +66,20 @@ macro: netlists $(COSIM)
 
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(BUILD)/sim/$(BENCH)
+
+# Each block's shortest bench once at the crossings of the ranges, outside CI.
+# A bench that fails there is recorded and the others go on.
+CROSSINGS       := ss_1v08_m20c ff_1v08_100c ss_1v08_100c_bcs ff_1v32_m20c_wcs
+CROSSING_RUNS   := $(foreach bench,delay_line sa_offset write ladder,$(foreach corner,$(CROSSINGS),$(bench)@$(corner)))
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@printf '%s\n' $(CROSSING_RUNS) | xargs -P $(JOBS) -I{} sh -c \
+	    'run={}; bench=$${run%@*}; corner=$${run#*@}; samples=0; [ $$bench = sa_offset ] && samples=40; \
+	     signoff sim benches/crossings.toml $$bench --corner $$corner --samples $$samples -j 1 \
+	         --out $(BUILD)/crossings/$$bench-$$corner > $(BUILD)/crossings/$$bench-$$corner.log 2>&1; \
+	     echo "$$bench $$corner exit $$?"'
+	@for run in $(CROSSING_RUNS); do log=$(BUILD)/crossings/$${run/@/-}.log; echo "--- $$run"; grep -v '^ *$$' $$log | tail -n 12; done
 
 unit:
 	python3 -m pytest -q tests

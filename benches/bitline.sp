@@ -1,4 +1,4 @@
-* bitline.sp    far-row bitline differential at each delay code
+* bitline.sp    far-row bitline differential at the longest code
 * ------------------------------------------------------------------------------
 
 .include spice/sram16x16_core.sp
@@ -7,10 +7,12 @@
 * defaults for runs by hand
 .param vdd=1.2
 
-* rshunt puts 1e12 ohm from every node to ground, because the operating point
-* of a mismatch sample otherwise fails on floating internal nodes and falls back
-* to a transient one of over ten minutes.
-.option rshunt=1e12
+* The run starts from the stored data with uic, so no operating point is
+* solved. Every node without an initial condition starts at 0 V and settles
+* ahead of the first edge, with RST high for the first nanosecond. Two reads
+* keep each mismatch sample short. The read of row 0 ahead of the read of row 15
+* leaves each bitline pair just restored from the opposite data, which gives
+* about 1% less differential than a read after an idle cycle.
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -22,17 +24,7 @@ vdrv  VDRV 0 {vdd}
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* The clock rises at 2.5 ns and every 5 ns after, and each input changes on the
-* falling edge ahead of its cycle.
-*
-*   Edge (ns)   EN  Row  Code
-*   2.5         0   -    -
-*   7.5         1   15   0
-*   12.5        1   15   1
-*   17.5        1   15   2
-*   22.5        1   0    3
-*   27.5        1   15   3
-*   32.5        0   -    -
+* A read of row 0 at 2.5 ns and of row 15 at 7.5 ns, both at code 3.
 
 vclk   clk_src   0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 xclk   CLK       clk_src   VDRV 0 sg13g2_buf_4
@@ -40,23 +32,22 @@ xclk   CLK       clk_src   VDRV 0 sg13g2_buf_4
 vrst   rst_src   0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 xrst   RST       rst_src   VDRV 0 sg13g2_buf_1
 
-ven    en_src    0 pwl(0 0 5n 0 5.05n {vdd} 30n {vdd} 30.05n 0)
+ven    en_src    0 {vdd}
 xen    EN        en_src    VDRV 0 sg13g2_buf_1
 
 vwe    we_src    0 0
 xwe    WE        we_src    VDRV 0 sg13g2_buf_1
 
 * one source for all four address bits
-vaddr  addr_src  0 pwl(0 {vdd} 20n {vdd} 20.05n 0 25n 0 25.05n {vdd})
+vaddr  addr_src  0 pwl(0 0 5n 0 5.05n {vdd})
 xaddr0 ADDR0     addr_src  VDRV 0 sg13g2_buf_1
 xaddr1 ADDR1     addr_src  VDRV 0 sg13g2_buf_1
 xaddr2 ADDR2     addr_src  VDRV 0 sg13g2_buf_1
 xaddr3 ADDR3     addr_src  VDRV 0 sg13g2_buf_1
 
-vcode0 code0_src 0 pwl(0 0 10n 0 10.05n {vdd} 15n {vdd} 15.05n 0 20n 0 20.05n {vdd})
-xcode0 CODE0     code0_src VDRV 0 sg13g2_buf_1
-vcode1 code1_src 0 pwl(0 0 15n 0 15.05n {vdd})
-xcode1 CODE1     code1_src VDRV 0 sg13g2_buf_1
+vcode  code_src  0 {vdd}
+xcode0 CODE0     code_src  VDRV 0 sg13g2_buf_1
+xcode1 CODE1     code_src  VDRV 0 sg13g2_buf_1
 
 * write data, held low
 vdin   din_src   0 0
@@ -383,142 +374,51 @@ cload15  DOUT15   0       20f
 .ic v(xcore.xcolumn15.xcell14.q)={vdd}       v(xcore.xcolumn15.xcell14.qb)=0
 .ic v(xcore.xcolumn15.xcell15.q)=0           v(xcore.xcolumn15.xcell15.qb)={vdd}
 
+* bitlines and the replica bitline start precharged
+.ic v(xcore.bl0)={vdd} v(xcore.blb0)={vdd}
+.ic v(xcore.bl1)={vdd} v(xcore.blb1)={vdd}
+.ic v(xcore.bl2)={vdd} v(xcore.blb2)={vdd}
+.ic v(xcore.bl3)={vdd} v(xcore.blb3)={vdd}
+.ic v(xcore.bl4)={vdd} v(xcore.blb4)={vdd}
+.ic v(xcore.bl5)={vdd} v(xcore.blb5)={vdd}
+.ic v(xcore.bl6)={vdd} v(xcore.blb6)={vdd}
+.ic v(xcore.bl7)={vdd} v(xcore.blb7)={vdd}
+.ic v(xcore.bl8)={vdd} v(xcore.blb8)={vdd}
+.ic v(xcore.bl9)={vdd} v(xcore.blb9)={vdd}
+.ic v(xcore.bl10)={vdd} v(xcore.blb10)={vdd}
+.ic v(xcore.bl11)={vdd} v(xcore.blb11)={vdd}
+.ic v(xcore.bl12)={vdd} v(xcore.blb12)={vdd}
+.ic v(xcore.bl13)={vdd} v(xcore.blb13)={vdd}
+.ic v(xcore.bl14)={vdd} v(xcore.blb14)={vdd}
+.ic v(xcore.bl15)={vdd} v(xcore.blb15)={vdd}
+.ic v(xcore.xreplica.rbl)={vdd}
+
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
-* Each event time starts at -1 and must land inside its own cycle, otherwise the
-* deck prints an error line and no figure. A measure that misses keeps its old
-* value, and one that finds the event a cycle late would credit a code with the
-* signal of the next.
-*
-* read_margin_ps runs from q15 settling to the latest start of precharge for the
-* next cycle, which is the next rising CLK edge less the precharge time (PCH_B
-* falling to BL15 back within 5% of the supply) measured after the same read.
+* SAE must rise inside the read of row 15, otherwise the deck prints an error
+* line and no figure.
 
 .control
-save clk dout15 vsup xcore.sae xcore.wl15 xcore.wl_en xcore.pch_b xcore.lat_open
-save xcore.bl15 xcore.blb15 xcore.xio.q15 xcore.xreplica.rbl
+save vsup xcore.sae xcore.bl15 xcore.blb15
 * The trapezoidal rule needs the 20 ps step cap, without which the core reads
 * wrong words.
-tran 20p 34n 0 20p
+tran 20p 12.5n 0 20p uic
 
-let supply   = v(vsup)[0]
-let half     = supply / 2
-let restored = 0.95 * supply
-let broken   = 0
+let supply = v(vsup)[0]
+let half   = supply / 2
 
 * row 15 stores 0 in column 15, so BL15 falls on a right read
 let signal = v(xcore.blb15) - v(xcore.bl15)
 
-* events
-let t_wl0       = -1
-let t_sae0      = -1
-let t_sae1      = -1
-let t_sae2      = -1
-let t_sae3      = -1
-let t_clk3      = -1
-let t_latch3    = -1
-let t_wl_en3    = -1
-let t_q3        = -1
-let t_dout3     = -1
-let t_sae_off3  = -1
-let t_pch3      = -1
-let t_next      = -1
-let dout_before = -1
-
-meas tran t_wl0      when v(xcore.wl15)=$&half     rise=1 td=7.5n
-meas tran t_sae0     when v(xcore.sae)=$&half      rise=1 td=7.5n
-meas tran t_sae1     when v(xcore.sae)=$&half      rise=1 td=12.5n
-meas tran t_sae2     when v(xcore.sae)=$&half      rise=1 td=17.5n
-meas tran t_sae3     when v(xcore.sae)=$&half      rise=1 td=27.5n
-meas tran t_clk3     when v(clk)=$&half            rise=1 td=27.5n
-meas tran t_latch3   when v(xcore.lat_open)=$&half fall=1 td=27.5n
-meas tran t_wl_en3   when v(xcore.wl_en)=$&half    rise=1 td=27.5n
-meas tran t_q3       when v(xcore.xio.q15)=$&half  fall=1 td=27.5n
-meas tran t_dout3    when v(dout15)=$&half         fall=1 td=27.5n
-meas tran t_sae_off3 when v(xcore.sae)=$&half      fall=1 td=27.5n
-meas tran t_pch3     when v(xcore.pch_b)=$&half    fall=1 td=27.5n
-meas tran t_next     when v(clk)=$&half            rise=1 td=32.5n
-meas tran dout_before find v(dout15) at=27.5n
-
-* cycle windows
-foreach event t_wl0 t_sae0
-  let moment = $event
-  if moment lt 7.5n | moment gt 12.5n
-    echo "Error: $event at $&moment s is outside the code-0 read"
-    let broken = 1
-  end
-end
-if t_sae1 lt 12.5n | t_sae1 gt 17.5n
-  echo "Error: SAE did not rise in the code-1 read"
-  let broken = 1
-end
-if t_sae2 lt 17.5n | t_sae2 gt 22.5n
-  echo "Error: SAE did not rise in the code-2 read"
-  let broken = 1
-end
-foreach event t_sae3 t_clk3 t_latch3 t_wl_en3 t_q3 t_dout3
-  let moment = $event
-  if moment lt 27.5n | moment gt 32.5n
-    echo "Error: $event at $&moment s is outside the code-3 read"
-    let broken = 1
-  end
-end
-if t_next lt 32.5n
-  echo "Error: the CLK pin did not rise after the code-3 read"
-  let broken = 1
-end
-
-* order within the code-3 read
-if t_sae_off3 lt t_sae3
-  echo "Error: SAE did not fall after the code-3 read"
-  let broken = 1
-end
-if t_pch3 lt t_sae3
-  echo "Error: precharge started ahead of SAE on the code-3 read"
-  let broken = 1
-end
-if dout_before lt 0.9 * supply
-  echo "Error: DOUT15 was not high after the read of row 0"
-  let broken = 1
-end
-
-if broken eq 0
-  meas tran dv0 find signal at=$&t_sae0
-  meas tran dv1 find signal at=$&t_sae1
-  meas tran dv2 find signal at=$&t_sae2
-  meas tran dv3 find signal at=$&t_sae3
-
-  * precharge time, zero when BL15 is already within 5% as precharge starts
-  let precharge = 0
-  meas tran bl15_at_precharge find v(xcore.bl15) at=$&t_pch3
-  if bl15_at_precharge lt restored
-    let t_restore3 = -1
-    meas tran t_restore3 when v(xcore.bl15)=$&restored rise=1 td=$&t_pch3
-    if t_restore3 lt t_pch3
-      echo "Error: BL15 did not return within 5% of the supply after the code-3 read"
-      let broken = 1
-    end
-    let precharge = t_restore3 - t_pch3
-  end
-end
-
-if broken eq 0
-  let dv0_mv         = 1000 * dv0
-  let dv1_mv         = 1000 * dv1
-  let dv2_mv         = 1000 * dv2
-  let dv3_mv         = 1000 * dv3
-  let dv_mv          = dv3_mv
-  let w0_ps          = 1e12 * (t_sae0 - t_wl0)
-  let access3_ns     = 1e9 * (t_dout3 - t_clk3)
-  let read_margin_ps = 1e12 * (t_next - precharge - t_q3)
-  let sae_margin_ps  = 1e12 * (t_next - t_sae_off3)
-  let rbl_max_v      = vecmax(v(xcore.xreplica.rbl))
-  let rbl_min_v      = vecmin(v(xcore.xreplica.rbl))
-  let latch_lead_ps  = 1e12 * (t_wl_en3 - t_latch3)
-  let precharge_ps   = 1e12 * precharge
-  print dv_mv dv0_mv dv1_mv dv2_mv dv3_mv w0_ps access3_ns read_margin_ps sae_margin_ps
-  print rbl_max_v rbl_min_v latch_lead_ps precharge_ps
+let t_sae = -1
+meas tran t_sae when v(xcore.sae)=$&half rise=1 td=7.5n
+if t_sae lt 7.5n
+  echo "Error: SAE did not rise in the code-3 read"
+else
+  meas tran dv find signal at=$&t_sae
+  let dv_mv = 1000 * dv
+  print dv_mv
 end
 .endc
 

@@ -34,7 +34,8 @@ Xsae_en   sae_en_in sae_en vbench 0 inv_1
 * Delay line
 * ------------------------------------------------------------------------------
 
-Xdut      rdet code0 code1 sae_en sae vdd 0 delay_line
+* a read: the head passes RDET
+Xdut      rdet vdd code0 code1 sae_en sae vdd 0 delay_line
 
 * write timer input on RDET
 Xtimer    rdet timer_b vdd 0 inv_1

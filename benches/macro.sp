@@ -36,14 +36,11 @@ xrst  RST_N rst_src VDRV 0 sg13g2_buf_1
 * Controller and tester (Icarus through d_cosim)
 * ------------------------------------------------------------------------------
 
-xcosim CLK RST_N EN WE ADDR0 ADDR1 ADDR2 ADDR3
-+ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
+xcosim CLK RST_N
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 + CRST CEN CWE CADDR0 CADDR1 CADDR2 CADDR3
 + CDIN0 CDIN1 CDIN2 CDIN3 CDIN4 CDIN5 CDIN6 CDIN7 CDIN8 CDIN9 CDIN10 CDIN11 CDIN12 CDIN13 CDIN14 CDIN15
 + CODE0 CODE1 CAL_DONE CAL_PASS CAL_CODE0 CAL_CODE1
-+ EN WE ADDR0 ADDR1 ADDR2 ADDR3
-+ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + PHASE FINISHED MERR0 MERR1 MERR2 MERR3 MERR4 MERR5 MERR6 MERR7 HERR0 HERR1 HERR2 HERR3 HERR4 HERR5 HERR6 HERR7
 + RCHK0 RCHK1 RCHK2 RCHK3 RCHK4 RCHK5 RCHK6 RCHK7
 + VSUP VDRV 0 macro_cosim

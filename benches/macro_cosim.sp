@@ -5,16 +5,13 @@
 
 * Supply ports are VSUP and VDRV, never VDD, because a deck's .param vdd can
 * replace a node of that name in the expansion and leave the buffers unpowered.
-.subckt macro_cosim CLK RST_N EN WE ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3
-+ DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 DOUT0 DOUT1
-+ DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13
-+ DOUT14 DOUT15 CRST CEN CWE CADDR0 CADDR1 CADDR2 CADDR3 CDIN0 CDIN1 CDIN2 CDIN3
-+ CDIN4 CDIN5 CDIN6 CDIN7 CDIN8 CDIN9 CDIN10 CDIN11 CDIN12 CDIN13 CDIN14 CDIN15
-+ CODE0 CODE1 CAL_DONE CAL_PASS CAL_CODE0 CAL_CODE1 UEN UWE UADDR0 UADDR1 UADDR2
-+ UADDR3 UDIN0 UDIN1 UDIN2 UDIN3 UDIN4 UDIN5 UDIN6 UDIN7 UDIN8 UDIN9 UDIN10
-+ UDIN11 UDIN12 UDIN13 UDIN14 UDIN15 PHASE FINISHED MERR0 MERR1 MERR2 MERR3
-+ MERR4 MERR5 MERR6 MERR7 HERR0 HERR1 HERR2 HERR3 HERR4 HERR5 HERR6 HERR7 RCHK0
-+ RCHK1 RCHK2 RCHK3 RCHK4 RCHK5 RCHK6 RCHK7 VSUP VDRV VSS
+.subckt macro_cosim CLK RST_N DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7
++ DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 CRST CEN CWE CADDR0
++ CADDR1 CADDR2 CADDR3 CDIN0 CDIN1 CDIN2 CDIN3 CDIN4 CDIN5 CDIN6 CDIN7 CDIN8
++ CDIN9 CDIN10 CDIN11 CDIN12 CDIN13 CDIN14 CDIN15 CODE0 CODE1 CAL_DONE CAL_PASS
++ CAL_CODE0 CAL_CODE1 PHASE FINISHED MERR0 MERR1 MERR2 MERR3 MERR4 MERR5 MERR6
++ MERR7 HERR0 HERR1 HERR2 HERR3 HERR4 HERR5 HERR6 HERR7 RCHK0 RCHK1 RCHK2 RCHK3
++ RCHK4 RCHK5 RCHK6 RCHK7 VSUP VDRV VSS
 
 * ----------------------------------------------------------------------------
 * Bridge models
@@ -35,30 +32,21 @@
 
 * Node lists run from the most significant bit of the top module's vectors.
 * CAL_DONE is sensed back from its own pin for the tester.
-Asense [ CLK RST_N EN WE ADDR3 ADDR2 ADDR1 ADDR0 DIN15 DIN14 DIN13 DIN12 DIN11
-+ DIN10 DIN9 DIN8 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0 DOUT15 DOUT14 DOUT13
-+ DOUT12 DOUT11 DOUT10 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1
-+ DOUT0 CAL_DONE ]
-+ [ CLK_IN RST_N_IN EN_IN WE_IN ADDR3_IN ADDR2_IN ADDR1_IN ADDR0_IN DIN15_IN
-+ DIN14_IN DIN13_IN DIN12_IN DIN11_IN DIN10_IN DIN9_IN DIN8_IN DIN7_IN DIN6_IN
-+ DIN5_IN DIN4_IN DIN3_IN DIN2_IN DIN1_IN DIN0_IN DOUT15_IN DOUT14_IN DOUT13_IN
-+ DOUT12_IN DOUT11_IN DOUT10_IN DOUT9_IN DOUT8_IN DOUT7_IN DOUT6_IN DOUT5_IN
-+ DOUT4_IN DOUT3_IN DOUT2_IN DOUT1_IN DOUT0_IN CAL_DONE_IN ]
+Asense [ CLK RST_N DOUT15 DOUT14 DOUT13 DOUT12 DOUT11 DOUT10 DOUT9 DOUT8 DOUT7
++ DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 CAL_DONE ]
++ [ CLK_IN RST_N_IN DOUT15_IN DOUT14_IN DOUT13_IN DOUT12_IN DOUT11_IN DOUT10_IN
++ DOUT9_IN DOUT8_IN DOUT7_IN DOUT6_IN DOUT5_IN DOUT4_IN DOUT3_IN DOUT2_IN
++ DOUT1_IN DOUT0_IN CAL_DONE_IN ]
 + pin_sense
 
-Acosim [ CLK_IN RST_N_IN EN_IN WE_IN ADDR3_IN ADDR2_IN ADDR1_IN ADDR0_IN
-+ DIN15_IN DIN14_IN DIN13_IN DIN12_IN DIN11_IN DIN10_IN DIN9_IN DIN8_IN DIN7_IN
-+ DIN6_IN DIN5_IN DIN4_IN DIN3_IN DIN2_IN DIN1_IN DIN0_IN DOUT15_IN DOUT14_IN
-+ DOUT13_IN DOUT12_IN DOUT11_IN DOUT10_IN DOUT9_IN DOUT8_IN DOUT7_IN DOUT6_IN
-+ DOUT5_IN DOUT4_IN DOUT3_IN DOUT2_IN DOUT1_IN DOUT0_IN CAL_DONE_IN ]
+Acosim [ CLK_IN RST_N_IN DOUT15_IN DOUT14_IN DOUT13_IN DOUT12_IN DOUT11_IN
++ DOUT10_IN DOUT9_IN DOUT8_IN DOUT7_IN DOUT6_IN DOUT5_IN DOUT4_IN DOUT3_IN
++ DOUT2_IN DOUT1_IN DOUT0_IN CAL_DONE_IN ]
 + [ CRST_OUT CEN_OUT CWE_OUT CADDR3_OUT CADDR2_OUT CADDR1_OUT CADDR0_OUT
 + CDIN15_OUT CDIN14_OUT CDIN13_OUT CDIN12_OUT CDIN11_OUT CDIN10_OUT CDIN9_OUT
 + CDIN8_OUT CDIN7_OUT CDIN6_OUT CDIN5_OUT CDIN4_OUT CDIN3_OUT CDIN2_OUT
 + CDIN1_OUT CDIN0_OUT CODE1_OUT CODE0_OUT CAL_DONE_OUT CAL_PASS_OUT
-+ CAL_CODE1_OUT CAL_CODE0_OUT UEN_OUT UWE_OUT UADDR3_OUT UADDR2_OUT UADDR1_OUT
-+ UADDR0_OUT UDIN15_OUT UDIN14_OUT UDIN13_OUT UDIN12_OUT UDIN11_OUT UDIN10_OUT
-+ UDIN9_OUT UDIN8_OUT UDIN7_OUT UDIN6_OUT UDIN5_OUT UDIN4_OUT UDIN3_OUT
-+ UDIN2_OUT UDIN1_OUT UDIN0_OUT PHASE_OUT FINISHED_OUT MERR7_OUT MERR6_OUT
++ CAL_CODE1_OUT CAL_CODE0_OUT PHASE_OUT FINISHED_OUT MERR7_OUT MERR6_OUT
 + MERR5_OUT MERR4_OUT MERR3_OUT MERR2_OUT MERR1_OUT MERR0_OUT HERR7_OUT
 + HERR6_OUT HERR5_OUT HERR4_OUT HERR3_OUT HERR2_OUT HERR1_OUT HERR0_OUT
 + RCHK7_OUT RCHK6_OUT RCHK5_OUT RCHK4_OUT RCHK3_OUT RCHK2_OUT RCHK1_OUT
@@ -109,42 +97,6 @@ Xbuf_cal_done   CAL_DONE   CAL_DONE_DRV   VSUP VSS sg13g2_buf_1
 Xbuf_cal_pass   CAL_PASS   CAL_PASS_DRV   VSUP VSS sg13g2_buf_1
 Xbuf_cal_code1  CAL_CODE1  CAL_CODE1_DRV  VSUP VSS sg13g2_buf_1
 Xbuf_cal_code0  CAL_CODE0  CAL_CODE0_DRV  VSUP VSS sg13g2_buf_1
-
-* ----------------------------------------------------------------------------
-* Tester drivers on the bench driver supply
-* ----------------------------------------------------------------------------
-
-Auser [ UEN_OUT UWE_OUT UADDR3_OUT UADDR2_OUT UADDR1_OUT UADDR0_OUT UDIN15_OUT
-+ UDIN14_OUT UDIN13_OUT UDIN12_OUT UDIN11_OUT UDIN10_OUT UDIN9_OUT UDIN8_OUT
-+ UDIN7_OUT UDIN6_OUT UDIN5_OUT UDIN4_OUT UDIN3_OUT UDIN2_OUT UDIN1_OUT
-+ UDIN0_OUT ]
-+ [ UEN_DRV UWE_DRV UADDR3_DRV UADDR2_DRV UADDR1_DRV UADDR0_DRV UDIN15_DRV
-+ UDIN14_DRV UDIN13_DRV UDIN12_DRV UDIN11_DRV UDIN10_DRV UDIN9_DRV UDIN8_DRV
-+ UDIN7_DRV UDIN6_DRV UDIN5_DRV UDIN4_DRV UDIN3_DRV UDIN2_DRV UDIN1_DRV
-+ UDIN0_DRV ] logic_level
-
-Xbuf_uen        UEN        UEN_DRV        VDRV VSS sg13g2_buf_1
-Xbuf_uwe        UWE        UWE_DRV        VDRV VSS sg13g2_buf_1
-Xbuf_uaddr3     UADDR3     UADDR3_DRV     VDRV VSS sg13g2_buf_1
-Xbuf_uaddr2     UADDR2     UADDR2_DRV     VDRV VSS sg13g2_buf_1
-Xbuf_uaddr1     UADDR1     UADDR1_DRV     VDRV VSS sg13g2_buf_1
-Xbuf_uaddr0     UADDR0     UADDR0_DRV     VDRV VSS sg13g2_buf_1
-Xbuf_udin15     UDIN15     UDIN15_DRV     VDRV VSS sg13g2_buf_1
-Xbuf_udin14     UDIN14     UDIN14_DRV     VDRV VSS sg13g2_buf_1
-Xbuf_udin13     UDIN13     UDIN13_DRV     VDRV VSS sg13g2_buf_1
-Xbuf_udin12     UDIN12     UDIN12_DRV     VDRV VSS sg13g2_buf_1
-Xbuf_udin11     UDIN11     UDIN11_DRV     VDRV VSS sg13g2_buf_1
-Xbuf_udin10     UDIN10     UDIN10_DRV     VDRV VSS sg13g2_buf_1
-Xbuf_udin9      UDIN9      UDIN9_DRV      VDRV VSS sg13g2_buf_1
-Xbuf_udin8      UDIN8      UDIN8_DRV      VDRV VSS sg13g2_buf_1
-Xbuf_udin7      UDIN7      UDIN7_DRV      VDRV VSS sg13g2_buf_1
-Xbuf_udin6      UDIN6      UDIN6_DRV      VDRV VSS sg13g2_buf_1
-Xbuf_udin5      UDIN5      UDIN5_DRV      VDRV VSS sg13g2_buf_1
-Xbuf_udin4      UDIN4      UDIN4_DRV      VDRV VSS sg13g2_buf_1
-Xbuf_udin3      UDIN3      UDIN3_DRV      VDRV VSS sg13g2_buf_1
-Xbuf_udin2      UDIN2      UDIN2_DRV      VDRV VSS sg13g2_buf_1
-Xbuf_udin1      UDIN1      UDIN1_DRV      VDRV VSS sg13g2_buf_1
-Xbuf_udin0      UDIN0      UDIN0_DRV      VDRV VSS sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Bench observers

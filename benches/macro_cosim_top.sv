@@ -9,62 +9,26 @@
 // order with the most significant bit first, which keeps the node lists in the
 // d_cosim instance in the bit order of the whole vectors.
 module macro_cosim_top (
-    input  logic [40:9]  digital_in_upper,
-    input  logic [8:0]   digital_in_lower,
-    output logic [76:45] digital_out_upper,
-    output logic [44:13] digital_out_middle,
-    output logic [12:0]  digital_out_lower
+    input  logic [18:0]  digital_in,
+    output logic [54:23] digital_out_upper,
+    output logic [22:0]  digital_out_lower
 );
 
-    logic [40:0] digital_in;
-    logic [76:0] digital_out;
+    logic [54:0] digital_out;
 
-    assign digital_in = {digital_in_upper, digital_in_lower};
-    assign {digital_out_upper, digital_out_middle, digital_out_lower} = digital_out;
+    assign {digital_out_upper, digital_out_lower} = digital_out;
 
     logic        clk, rst_n;
-    logic        pin_en, pin_we;
-    logic [3:0]  pin_addr;
-    logic [15:0] pin_din;
     logic [15:0] core_dout;
     logic        pin_cal_done;
 
-    assign {clk, rst_n, pin_en, pin_we, pin_addr, pin_din, core_dout, pin_cal_done} = digital_in;
+    assign {clk, rst_n, core_dout, pin_cal_done} = digital_in;
 
     // ------------------------------------------------------------------------
-    // Controller (product)
+    // Tester (bench)
     // ------------------------------------------------------------------------
 
-    logic        core_rst, core_en, core_we;
-    logic [3:0]  core_addr;
-    logic [15:0] core_din;
-    logic [1:0]  core_code;
-    logic        cal_done, cal_pass;
-    logic [1:0]  cal_code;
-
-    batt_controller controller (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .user_en   (pin_en),
-        .user_we   (pin_we),
-        .user_addr (pin_addr),
-        .user_din  (pin_din),
-        .core_dout (core_dout),
-        .core_rst  (core_rst),
-        .core_en   (core_en),
-        .core_we   (core_we),
-        .core_addr (core_addr),
-        .core_din  (core_din),
-        .core_code (core_code),
-        .cal_done  (cal_done),
-        .cal_pass  (cal_pass),
-        .cal_code  (cal_code)
-    );
-
-    // ------------------------------------------------------------------------
-    // Tester (bench), fed back through the macro pins
-    // ------------------------------------------------------------------------
-
+    // The user pins stay in logic, since the controller is their only load.
     logic        user_en, user_we;
     logic [3:0]  user_addr;
     logic [15:0] user_din;
@@ -87,9 +51,38 @@ module macro_cosim_top (
         .reads_checked (reads_checked)
     );
 
+    // ------------------------------------------------------------------------
+    // Controller (product)
+    // ------------------------------------------------------------------------
+
+    logic        core_rst, core_en, core_we;
+    logic [3:0]  core_addr;
+    logic [15:0] core_din;
+    logic [1:0]  core_code;
+    logic        cal_done, cal_pass;
+    logic [1:0]  cal_code;
+
+    batt_controller controller (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .user_en   (user_en),
+        .user_we   (user_we),
+        .user_addr (user_addr),
+        .user_din  (user_din),
+        .core_dout (core_dout),
+        .core_rst  (core_rst),
+        .core_en   (core_en),
+        .core_we   (core_we),
+        .core_addr (core_addr),
+        .core_din  (core_din),
+        .core_code (core_code),
+        .cal_done  (cal_done),
+        .cal_pass  (cal_pass),
+        .cal_code  (cal_code)
+    );
+
     assign digital_out = {core_rst, core_en, core_we, core_addr, core_din, core_code,
                           cal_done, cal_pass, cal_code,
-                          user_en, user_we, user_addr, user_din,
                           phase, finished, march_errors, hold_errors, reads_checked};
 
 endmodule

@@ -29,7 +29,7 @@ covers it. Where that part is not built yet, the entry names its row in signoff/
      - blocker
      - About 150 cycles a run, CPU time of ten cycles measured before the bench was written, ``minutes`` set from
        it, CI budget kept in core-minutes.
-     - CPU time per cycle and CI totals in the README, section 4.
+     - CPU time per cycle and CI totals in the README, section 5.
    * - 2
      - A small cell slews a bitline at 2 to 5 mV/ps, so code 0 already gives 270 mV and no offset can force a
        longer code.
@@ -121,15 +121,15 @@ case with the fix that the core now carries and the run of this project that cov
      - DWL starts from the access latch, all 16 replica cells are on it, the detect inverter trips about 0.5 V
        below the supply, and WL_EN lags DWL through a copy of the delay line's fixed part and one delay-line
        stage. Code 0 now gives 30.7 mV at tt and 26 mV to 32 mV at the other corners.
-     - Bitline bench ``dv0_mv`` to ``dv3_mv`` at every corner, the ``bitline_differential`` row and the
-       project's ``code0_window`` row.
+     - Ladder bench ``dv0_mv`` to ``dv3_mv`` at every corner, the ``bitline_differential`` row (bitline bench)
+       and the project's ``code0_window`` row.
    * - 15
      - SAE_EN and WL_EN were gated by the clock level. At ss, 1.08 V, -20 C and code 3 SAE rose 30 ps before
        the falling edge, and a later one would never fire.
      - major
      - An access latch, set by the rising edge on an enabled cycle and reset by SAE, the write timer or RST,
        ends every access. The falling clock only gates precharge and the input latches.
-     - Project rows ``read_margin`` and ``sae_fall_margin`` (bitline bench, code 3, every corner).
+     - Project rows ``read_margin`` and ``sae_fall_margin`` (ladder bench, code 3, every corner).
    * - 16
      - At four of six points the rising cell node crossed 50% only after the wordline fell, because the pull-up
        (0.15/1.5 um) was shorter than the access device (0.15/2.0 um).
@@ -147,12 +147,13 @@ case with the fix that the core now carries and the run of this project that cov
      - ``make macro`` failed on a clean clone because the configuration had no macro bench.
      - major
      - The macro bench is in the configuration and ``make macro`` builds what it needs.
-     - ``make macro`` run from a clean clone (README, section 4).
+     - ``make macro`` run from a clean clone (README, section 2).
    * - 19
      - Without a step cap the trapezoidal rule read wrong words at four of five points.
      - major
      - Trapezoidal integration, reltol 1e-3, KLU and a 20 ps step cap in every deck.
-     - The delay-line bench under the old and the new settings at tt and ss (README, section 4).
+     - The delay-line bench under the old and the new settings at tt and ss, and the bitline bench under
+       larger step caps (README, section 5).
    * - 20
      - DWL carried 48 access gates against 32 on a wordline, and RBL swung to +1.4 V to +1.8 V and -0.45 V on
        DWL edges.
@@ -160,7 +161,7 @@ case with the fix that the core now carries and the run of this project that cov
      - 16 replica cells on DWL and no other load. The replica precharge holds RBL until DWL is high and again
        before DWL falls, because RDET holds DWL up until RBL is recharged. RBL now stays between -0.007 V and
        0.14 V above the supply.
-     - Bitline bench ``rbl_max_v`` and ``rbl_min_v`` at every corner.
+     - Ladder bench ``rbl_max_v`` and ``rbl_min_v`` at every corner.
    * - 21
      - The offset search clipped at plus and minus 64 mV with no error.
      - minor
@@ -171,7 +172,7 @@ case with the fix that the core now carries and the run of this project that cov
      - minor
      - The latches now close 0.40 ns (ff) to 0.97 ns (ss) ahead of WL_EN, because WL_EN waits for the access
        latch and its lag. The hold that the latches need is stated in the README.
-     - Bitline bench ``latch_lead_ps`` at every corner.
+     - Ladder bench ``latch_lead_ps`` at every corner.
    * - 23
      - An access latch set by every rising edge hangs on an idle cycle, and the core stops.
      - blocker
@@ -183,7 +184,7 @@ case with the fix that the core now carries and the run of this project that cov
      - major
      - The lag of WL_EN is built from the delay line's own cells, so the window is the replica discharge less
        two inverter delays at every corner. W0 is 120 ps to 326 ps over the five corners.
-     - Project row ``code0_window`` (bitline bench, every corner).
+     - Project row ``code0_window`` (ladder bench, every corner).
    * - 25
      - A write window sized on the weakest of 20 samples covers about 1.9 sigma, while 256,000 cells reach
        about 4.6 sigma.
@@ -194,5 +195,6 @@ case with the fix that the core now carries and the run of this project that cov
    * - 26
      - Precharge waited for WL_EN, but the selected wordline falls a gate and a driver later.
      - minor
-     - Precharge and the input latches wait for a far-end copy of the wordline (NAND3, driver and 32 gates).
+     - Precharge and the input latches wait for a far-end copy of the wordline (NAND3, driver, gates and wire
+       at a quarter of a row, which keeps a row's RC).
      - W(a, X), W(a+1, ~X), R(a) in the macro bench's final phase.

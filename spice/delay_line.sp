@@ -2,20 +2,22 @@
 * ------------------------------------------------------------------------------
 
 .include build/xschem/inv_1.spice
+.include build/xschem/nand2_1.spice
 .include build/xschem/delay_stage.spice
 .include build/xschem/code_decoder.spice
 .include build/xschem/tgate.spice
 .include build/xschem/sae_driver.spice
 
-.subckt delay_line RDET CODE0 CODE1 SAE_EN SAE VDD VSS
+.subckt delay_line RDET READ CODE0 CODE1 SAE_EN SAE VDD VSS
 
 * code decoder
 Xdecoder  CODE0 CODE1 sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b VDD VSS code_decoder
 
 * inverter chain, three stages (six inverters) a code step
 * Taps are taken after an odd number of inverters, so they fall as RDET rises
-* and the SAE driver needs only three gates.
-Xhead     RDET   T0     VDD VSS inv_1
+* and the SAE driver needs only three gates. The head NAND holds the chain
+* still on writes, which never fire SAE.
+Xhead     RDET   READ   T0     VDD VSS nand2_1
 Xstage1   T0     chain1 VDD VSS delay_stage
 Xstage2   chain1 chain2 VDD VSS delay_stage
 Xstage3   chain2 T1     VDD VSS delay_stage

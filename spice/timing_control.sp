@@ -11,10 +11,11 @@
 .include build/xschem/tgate.spice
 .include build/xschem/sae_driver.spice
 .include build/xschem/wl_driver.spice
+.include build/xschem/wl_copy_driver.spice
 .include build/xschem/dwl_load.spice
 
 .subckt timing_control CLK RST EN_L WE_L RDET SAE PCH_B WL_EN DWL RPCH_B WE_EN LAT_OPEN
-+ SAE_EN VDD VSS
++ SAE_EN READ VDD VSS
 
 * ------------------------------------------------------------------------------
 * Clock buffer and set pulse
@@ -57,7 +58,6 @@ Xact_buf   act_n    ACTB      VDD VSS inv_4
 * ground.
 
 Xrdet_n    RDET     rdet_n    VDD VSS inv_1
-Xrdet_p    rdet_n   rdet_p    VDD VSS inv_1
 * Two gates in parallel drive the DWL driver and SAE_EN.
 Xdwl_in1   act_n rdet_n dwl_in VDD VSS nand2_1
 Xdwl_in2   act_n rdet_n dwl_in VDD VSS nand2_1
@@ -70,7 +70,7 @@ Xrpch      rpch_n   RPCH_B    VDD VSS inv_4
 * ------------------------------------------------------------------------------
 * Wordline enable, lagging DWL
 * ------------------------------------------------------------------------------
-* The lag copies the fixed part of the delay line cell for cell: head inverter,
+* The lag copies the fixed part of the delay line cell for cell: head NAND,
 * a transmission gate with three idle ones on its output, and the SAE driver
 * into a load close to 16 amplifiers. One more delay-line stage ahead of it
 * sets the code-0 window so that code 0 gives 20 mV to 40 mV at typical. The
@@ -80,7 +80,7 @@ Xrpch      rpch_n   RPCH_B    VDD VSS inv_4
 * driver's enable input.
 
 Xlead1     ACTB     lead1     VDD VSS delay_stage
-Xlead_head lead1    lead_b    VDD VSS inv_1
+Xlead_head lead1    VDD       lead_b    VDD VSS nand2_1
 Xlead_dum  lead_b   lead_dum  VDD VSS delay_stage
 Xlead_tg   lead_b   lead_tap  VDD VSS VDD VSS tgate
 Xlead_off1 VSS      lead_tap  VSS VDD VDD VSS tgate
@@ -94,24 +94,25 @@ XCwl_en    WL_EN VSS cparasitic c=8.3f
 * Far-end copy of a wordline
 * ------------------------------------------------------------------------------
 * Precharge and the input latches wait for this copy to fall, because the
-* selected wordline falls a NAND3 and a driver after WL_EN.
+* selected wordline falls a NAND3 and a driver after WL_EN. The copy is a
+* quarter of a row, driver, gates and wire alike, so it keeps a row's RC at a
+* quarter of its energy.
 
-Xwl_far    WL_EN VDD VDD wl_far VDD VSS wl_driver
-XCwl_far   wl_far VSS cparasitic c=7.4f
-Xfar_load1 wl_far VDD VSS dwl_load
-Xfar_load2 wl_far VDD VSS dwl_load
-Xfar_load3 wl_far VDD VSS dwl_load
-Xfar_load4 wl_far VDD VSS dwl_load
+Xwl_far    WL_EN VDD VDD wl_far VDD VSS wl_copy_driver
+XCwl_far   wl_far VSS cparasitic c=1.85f
+Xfar_load  wl_far VDD VSS dwl_load
 
 * ------------------------------------------------------------------------------
 * Write timer
 * ------------------------------------------------------------------------------
-* RDET plus a fixed delay that no code changes. RDET is also an input of the
-* NAND, so wdone drops as soon as the replica is precharged. The detector
-* drives only the delay line's head and one inverter, and everything else
-* hangs on that inverter, so RDET moves quickly both ways.
+* RDET plus a fixed delay that no code changes, started on writes only so that
+* reads do not toggle the chain. RDET is also an input of the NAND, so wdone
+* drops as soon as the replica is precharged. The detector drives only the
+* delay line's head and one inverter, and everything else hangs on that
+* inverter, so RDET moves quickly both ways.
 
-Xtimer1    rdet_p   timer1    VDD VSS delay_stage
+Xrdet_w    rdet_n   READ      rdet_w    VDD VSS nor2_1
+Xtimer1    rdet_w   timer1    VDD VSS delay_stage
 Xtimer2    timer1   timer2    VDD VSS delay_stage
 Xtimer3    timer2   timer3    VDD VSS delay_stage
 Xtimer4    timer3   timer4    VDD VSS delay_stage
@@ -119,7 +120,7 @@ Xtimer5    timer4   timer5    VDD VSS delay_stage
 Xtimer6    timer5   timer6    VDD VSS delay_stage
 Xtimer7    timer6   timer7    VDD VSS delay_stage
 Xtimer8    timer7   timer8    VDD VSS delay_stage
-Xwdone_b   WE_L rdet_p timer8 wdone_b VDD VSS nand3_1
+Xwdone_b   rdet_w   timer8    wdone_b   VDD VSS nand2_1
 Xwdone     wdone_b  wdone     VDD VSS inv_1
 
 * ------------------------------------------------------------------------------
@@ -134,8 +135,8 @@ XCwe_en    WE_EN VSS cparasitic c=8.4f
 * SAE_EN is high while the latch is set or RBL is still low, so SAE falls
 * once the replica is precharged, without waiting for RDET's fall to run
 * through the delay line.
-Xread      WE_L     read      VDD VSS inv_1
-Xsae_en_b  read dwl_in sae_en_b VDD VSS nand2_1
+Xread      WE_L     READ      VDD VSS inv_1
+Xsae_en_b  READ dwl_in sae_en_b VDD VSS nand2_1
 Xsae_en    sae_en_b SAE_EN    VDD VSS inv_4
 
 * ------------------------------------------------------------------------------

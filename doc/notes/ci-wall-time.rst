@@ -1,0 +1,61 @@
+CI wall time over an hour
+=========================
+
+A CI run on a clean clone took 78.5 minutes of wall time and 611 core-minutes on 8 cores. The five macro runs
+(51 to 68 minutes each) start first, and the bitline bench took 105 runs of about 150 s each (310 core-minutes)
+on the three cores left, then on all eight once the macro runs had ended.
+
+Simulator settings were tried first on the bitline bench of that time (34 ns, five reads) at tt_1v20_25c and
+ss_1v08_100c. Nearly every step sits on the 20 ps cap, and device evaluation takes over 90% of the time, so only a
+larger step saves much, and a larger step moves the figures. The table below gives the code-3 differential, the
+code-0 differential and the CPU time at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - dv3 (mV)
+     - dv0 (mV)
+     - CPU (s)
+   * - trapezoidal, reltol 1e-3, KLU, 20 ps cap (in use)
+     - 240.1
+     - 30.7
+     - 151
+   * - 30 ps cap
+     - 247.8
+     - 30.4
+     - 123
+   * - 40 ps cap
+     - 266.0
+     - 28.3
+     - 120
+   * - 40 ps cap, trtol 1
+     - 243.0
+     - 29.5
+     - 166
+   * - vntol 1e-4, abstol 1e-10
+     - 240.1
+     - 30.6
+     - 146
+   * - uic, no operating point
+     - 240.1
+     - 31.3
+     - 117
+
+At ss the same settings moved dv3 from 199.6 mV to 201.3 mV (30 ps), 204.2 mV (40 ps) and 204.9 mV (100 ps
+cap, trtol 1). The step cap stays at 20 ps.
+
+The fix is in the benches. The bitline differential row needs only the code-3 read of row 15, so its 20 samples a
+corner now run a bench of two reads (12.5 ns, started with uic from the stored data): a read of row 0 leaves each
+bitline pair restored from the opposite data, as in the longer bench, and the read of row 15 gives 240.1 mV at tt
+and 199.6 mV at ss, the figures of the longer bench. The longer bench, renamed ladder, runs once a corner on
+nominal devices for the ladder, W0, the margins and the access at code 3. It starts with uic too and has no idle
+cycle (28 ns), which moved no figure by more than 0.7 mV or 2 ps.
+
+A uic start needs the replica bitline at the supply. Started at 0 V, the replica path oscillated through its
+detect and held the step near 2 ps for the first nanoseconds, so the bench also sets RBL and the data bitlines.
+
+The macro bench lost its analog round trip of the user pins, whose only load is the controller. The controller
+and the tester now meet inside Icarus, which removes 22 buffers and 44 bridges. The macro run still costs about
+20 s a cycle at ff, because it holds writes on every other cycle and a digital event at each clock edge, and it
+sets the wall time of a CI run.

@@ -72,26 +72,27 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pend
 
 The ladder is the bitline differential of the far cell at each code. Code 0 must be aggressive enough that some
 dies fail it, and code 3 must leave 90 mV on the weakest cell. The table below sets the plan's design targets
-beside the figures measured by the bitline bench on nominal devices and by the delay-line bench.
+beside the figures measured by the ladder bench on nominal devices and by the delay-line bench (schematic,
+`signoff sim` on this revision, five corners).
 
 | Corner | Slew, plan (mV/ps) | Slew, measured (mV/ps) | Step, plan (ps) | Step, measured (ps) | Code 0, plan (mV) | Code 0, measured (mV) | Code 3, plan (mV) | Code 3, measured (mV) | W0, measured (ps) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt 1.20 V 25 C | 0.30 | 0.41 | 150 | 154 | 20-40 | 30.7 | 175 | 240.1 | 184 |
-| ss 1.08 V 100 C | 0.17 | 0.20 | 250 | 251 | 35 | 32.2 | 160 | 199.6 | 326 |
-| ff 1.32 V -20 C | 0.45 | 0.71 | 100 | 101 | 45 | 26.2 | 180 | 269.3 | 120 |
-| sf 1.08 V -20 C | 0.17 | 0.32 | 175 | 195 | 30 | 30.1 | 120 | 236.5 | 210 |
-| fs 1.32 V 100 C | - | 0.42 | - | 135 | - | 31.1 | - | 217.7 | 197 |
+| tt 1.20 V 25 C | 0.30 | 0.41 | 150 | 154 | 20-40 | 30.8 | 175 | 241.7 | 185 |
+| ss 1.08 V 100 C | 0.17 | 0.20 | 250 | 251 | 35 | 32.2 | 160 | 202.1 | 326 |
+| ff 1.32 V -20 C | 0.45 | 0.71 | 100 | 101 | 45 | 26.6 | 180 | 268.9 | 121 |
+| sf 1.08 V -20 C | 0.17 | 0.32 | 175 | 195 | 30 | 30.4 | 120 | 239.1 | 211 |
+| fs 1.32 V 100 C | - | 0.42 | - | 135 | - | 30.6 | - | 219.1 | 197 |
 
 The measured slew is the rise of the differential from code 0 to code 1 over the first step. Steps are the
 smallest of the three at each corner.
 
 On nominal devices code 0 passes at every corner, so the macro bench keeps code 1 everywhere. With mismatch,
-code 0 spreads from 24.4 mV to 39.7 mV over 20 samples at ss, against an offset sigma of 7.3 mV to 7.5 mV, so
-the worst of 16 columns fails code 0 on part of the dies and calibration then keeps code 2. That share has not
-been counted yet. The seeded model population will count it.
+code 0 spread from 24.4 mV to 39.7 mV over 20 samples at ss on the previous revision, against an offset sigma of
+7.3 mV to 7.5 mV, so the worst of 16 columns fails code 0 on part of the dies and calibration then keeps code 2.
+That share has not been counted yet. The seeded model population will count it.
 
 Code 0 no longer scales with the cell current, because the code-0 window is the replica discharge time less two
-inverter delays. The replica discharges 16 cells into a bitline with the junction load of a data bitline, so code
+gate delays. The replica discharges 16 cells into a bitline with the junction load of a data bitline, so code
 0 stays near 0.5 V over 16, less the wordline's dead time, at every corner. The design values that set the ladder
 differ from the plan's budget as listed below.
 
@@ -99,16 +100,18 @@ differ from the plan's budget as listed below.
 |---|---|---|---|
 | Replica cells on DWL (k) | set from the ladder | 16, every cell | DWL then carries the 32 access gates of a wordline |
 | Detect threshold | set from the ladder | about 0.7 V (4/0.3 um) | a replica swing of about 0.5 V |
-| DWL lead over WL_EN | from the delay line's cells | SAE driver, transmission gate, head inverter and one delay stage | W0 is the replica time less two inverters |
+| DWL lead over WL_EN | from the delay line's cells | SAE driver, transmission gate, head NAND and one delay stage | W0 is the replica time less two gates |
+| Delay-line head | inverter | NAND with READ | the chain holds still on writes, which never fire SAE |
 | Cell pull-up | longer than the access device | 0.15/1.0 um | a longer pull-up slowed every write (see doc/notes) |
 | Isolation devices of the amplifier | - | 0.8 um | SO follows the bitline past the wordline kick at code 0 |
-| Write timer | RDET plus a fixed delay | RDET, two inverters and eight delay stages | covers the flip at mean plus 4.5 sigma with about 0.5 ns to spare |
+| Write timer | RDET plus a fixed delay | RDET on writes only, a NOR and eight delay stages | covers the flip at mean plus 4.5 sigma with about 0.2 ns to spare at the worst crossing |
+| Far-end copy of a wordline | - | a quarter of a row (driver, gates, wire) | a row's RC at a quarter of its energy |
 
 ## 4 Timing at the pins
 
 EN, WE, ADDR and DIN need 0.5 ns of setup before the rising CLK edge and 0.3 ns of hold after it, at the pins.
-The input latches close 0.09 ns (ff) to 0.20 ns (ss) after the CLK pin rises, and 0.40 ns (ff) to 0.97 ns (ss)
-ahead of WL_EN, as the bitline bench measures on nominal devices at the five corners (the second figure is its
+The input latches close 0.09 ns (ff) to 0.20 ns (ss) after the CLK pin rises, and 0.40 ns (ff) to 0.96 ns (ss)
+ahead of WL_EN, as the ladder bench measures on nominal devices at the five corners (the second figure is its
 `latch_lead_ps`). An input must therefore hold at least 0.20 ns at ss, inside the 0.3 ns of the pin rule. A sweep
 of the hold time itself has not been run. Inputs should change on the falling edge, as the controller does.
 
