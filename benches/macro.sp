@@ -28,8 +28,8 @@ vdrv  VDRV 0 {vdd}
 vclk  clk_src 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
 xclk  CLK clk_src VDRV 0 sg13g2_buf_4
 
-* reset released 1 ns after a rising edge, far from the launch edge
-vrst  rst_src 0 pwl(0 0 16n 0 16.05n {vdd})
+* reset released 1 ns after the first rising edge, far from the launch edge
+vrst  rst_src 0 pwl(0 0 1n 0 1.05n {vdd})
 xrst  RST_N rst_src VDRV 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
@@ -54,50 +54,50 @@ xcore CLK CRST CEN CWE CADDR0 CADDR1 CADDR2 CADDR3
 + CODE0 CODE1
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VSUP 0 sram16x16_core
 
-* DOUT loads: a kit buffer input and 20 fF each
-xload0  sense0  DOUT0  VDRV 0 sg13g2_buf_1
+* DOUT loads: a kit inverter input and 20 fF each
+xload0  sense0  DOUT0  VDRV 0 sg13g2_inv_1
 cload0  DOUT0  0 20f
-xload1  sense1  DOUT1  VDRV 0 sg13g2_buf_1
+xload1  sense1  DOUT1  VDRV 0 sg13g2_inv_1
 cload1  DOUT1  0 20f
-xload2  sense2  DOUT2  VDRV 0 sg13g2_buf_1
+xload2  sense2  DOUT2  VDRV 0 sg13g2_inv_1
 cload2  DOUT2  0 20f
-xload3  sense3  DOUT3  VDRV 0 sg13g2_buf_1
+xload3  sense3  DOUT3  VDRV 0 sg13g2_inv_1
 cload3  DOUT3  0 20f
-xload4  sense4  DOUT4  VDRV 0 sg13g2_buf_1
+xload4  sense4  DOUT4  VDRV 0 sg13g2_inv_1
 cload4  DOUT4  0 20f
-xload5  sense5  DOUT5  VDRV 0 sg13g2_buf_1
+xload5  sense5  DOUT5  VDRV 0 sg13g2_inv_1
 cload5  DOUT5  0 20f
-xload6  sense6  DOUT6  VDRV 0 sg13g2_buf_1
+xload6  sense6  DOUT6  VDRV 0 sg13g2_inv_1
 cload6  DOUT6  0 20f
-xload7  sense7  DOUT7  VDRV 0 sg13g2_buf_1
+xload7  sense7  DOUT7  VDRV 0 sg13g2_inv_1
 cload7  DOUT7  0 20f
-xload8  sense8  DOUT8  VDRV 0 sg13g2_buf_1
+xload8  sense8  DOUT8  VDRV 0 sg13g2_inv_1
 cload8  DOUT8  0 20f
-xload9  sense9  DOUT9  VDRV 0 sg13g2_buf_1
+xload9  sense9  DOUT9  VDRV 0 sg13g2_inv_1
 cload9  DOUT9  0 20f
-xload10 sense10 DOUT10 VDRV 0 sg13g2_buf_1
+xload10 sense10 DOUT10 VDRV 0 sg13g2_inv_1
 cload10 DOUT10 0 20f
-xload11 sense11 DOUT11 VDRV 0 sg13g2_buf_1
+xload11 sense11 DOUT11 VDRV 0 sg13g2_inv_1
 cload11 DOUT11 0 20f
-xload12 sense12 DOUT12 VDRV 0 sg13g2_buf_1
+xload12 sense12 DOUT12 VDRV 0 sg13g2_inv_1
 cload12 DOUT12 0 20f
-xload13 sense13 DOUT13 VDRV 0 sg13g2_buf_1
+xload13 sense13 DOUT13 VDRV 0 sg13g2_inv_1
 cload13 DOUT13 0 20f
-xload14 sense14 DOUT14 VDRV 0 sg13g2_buf_1
+xload14 sense14 DOUT14 VDRV 0 sg13g2_inv_1
 cload14 DOUT14 0 20f
-xload15 sense15 DOUT15 VDRV 0 sg13g2_buf_1
+xload15 sense15 DOUT15 VDRV 0 sg13g2_inv_1
 cload15 DOUT15 0 20f
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 * Four calibration marches, the user march, the alternating phase and their
-* idle cycles end by 1.83 us. The run stops once the tester has finished, so a
+* idle cycles end by 1.80 us. The run stops once the tester has finished, so a
 * corner that calibrates in one march does not simulate the time that four
 * marches would take. FINISHED is compared at 0.9 V, above the 0.66 V that an
 * unknown bridge output gives at 1.32 V.
 *
-* 38 reads are due, 32 in the user march and 6 in the alternating phase. Each
+* 36 reads are due, 32 in the user march and 4 in the alternating phase. Each
 * due read that the tester did not check counts as a wrong word. When the
 * tester never finished or a counter bit sits at an unknown level, every read
 * counts as wrong, and hold_errors and code_match fail too, so that a dead core
@@ -142,7 +142,7 @@ foreach bit 0 1 2 3 4 5 6 7
 end
 
 * reads due and not made
-let reads_due    = 38
+let reads_due    = 36
 let counted      = finished_seen and (unknown_bits eq 0)
 let reads_made   = counted*reads_checked
 let march_errors = wrong_words + abs(reads_due - reads_made)

@@ -31,13 +31,15 @@ module macro_tester (
     } state_t;
 
     localparam int MARCH_STEPS = 64;
-    localparam int PHASE_STEPS = 13;
+    localparam int PHASE_STEPS = 9;
     localparam int LAST_STEP   = MARCH_STEPS + PHASE_STEPS - 1;
 
-    // Idle cycles (EN low) before the march, between the march and the
-    // alternating phase, and after the phase. The core's access latch must
-    // come through each of them without hanging.
-    localparam logic [1:0] IDLE_LAST = 2'd1;
+    // Idle cycles (EN low): one before the march, one between the march and
+    // the alternating phase, and two after the phase, so that the last read
+    // is checked before FINISHED. The core's access latch must come through
+    // each of them without hanging.
+    localparam logic [1:0] GAP_LAST   = 2'd0;
+    localparam logic [1:0] DRAIN_LAST = 2'd1;
 
     // ------------------------------------------------------------------------
     // Alternating phase
@@ -62,11 +64,7 @@ module macro_tester (
             4'd5:    return {1'b1, 4'd0,  1'b0};
             4'd6:    return {1'b0, 4'd15, 1'b0};
             4'd7:    return {1'b1, 4'd14, 1'b1};
-            4'd8:    return {1'b0, 4'd14, 1'b1};
-            4'd9:    return {1'b1, 4'd15, 1'b1};
-            4'd10:   return {1'b0, 4'd0,  1'b0};
-            4'd11:   return {1'b1, 4'd0,  1'b1};
-            default: return {1'b0, 4'd1,  1'b1};
+            default: return {1'b0, 4'd14, 1'b1};
         endcase
     endfunction
 
@@ -122,7 +120,7 @@ module macro_tester (
 
                 GAP: begin
                     count <= count + 2'd1;
-                    if (count == IDLE_LAST)
+                    if (count == GAP_LAST)
                         state <= RUN;
                 end
 
@@ -152,7 +150,7 @@ module macro_tester (
                 DRAIN: begin
                     phase <= 1'b0;
                     count <= count + 2'd1;
-                    if (count == IDLE_LAST) begin
+                    if (count == DRAIN_LAST) begin
                         finished <= 1'b1;
                         state    <= END;
                     end

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import WaveError, average_power, clock_window, crossings, read_wave, worst_access  # noqa: E402
 
 BITS     = 16
-ACCESSES = 13
+ACCESSES = 9
 
 
 def figures(path, vdd):

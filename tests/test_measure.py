@@ -165,7 +165,7 @@ def write_wave(path, columns):
             handle.write(" " + "  ".join(f"{value:.8e}" for value in row) + "\n")
 
 
-def macro_wave(path, last_launch=14.5):
+def macro_wave(path, last_launch=10.5):
     """A phase marker from the launch edge at 1.5 periods to last_launch, every output toggling on every
     rising edge, and 1 mA drawn for 1 ns late in each cycle of the phase."""
     time = np.arange(0, 17 * PERIOD, 2 * STEP)
@@ -177,8 +177,8 @@ def macro_wave(path, last_launch=14.5):
         current -= ramp(time, start, 0, 1e-3) - ramp(time, start + 1e-9, 0, 1e-3)
     columns["vcore#branch"] = current
     for bit in range(16):
-        # edges 1 and 15 lie outside the phase and are slower than any inside it
-        delays = [3.0e-9] + [1.0e-9] * 13 + [3.0e-9, 0.5e-9]
+        # edges 1 and 11 lie outside the phase and are slower than any inside it
+        delays = [3.0e-9] + [1.0e-9] * 9 + [3.0e-9, 0.5e-9]
         delays[7] = 1.0e-9 + 0.05e-9 * bit
         columns[f"dout{bit}"] = toggling(time, delays)
     write_wave(path, columns)
@@ -188,12 +188,12 @@ def test_macro_figures_known_answer(tmp_path):
     macro_wave(tmp_path / "macro_wave.txt")
     values = macro_figures.figures(tmp_path / "macro_wave.txt", VDD)
     assert values["access_ns"] == pytest.approx(1.75, abs=0.004)
-    # 13 pulses of 1 pC in 13 cycles of 5 ns at 1.2 V
+    # 9 pulses of 1 pC in 9 cycles of 5 ns at 1.2 V
     assert values["power_mw"] == pytest.approx(0.24, rel=1e-3)
 
 
 def test_macro_figures_phase_of_the_wrong_length_fails(tmp_path):
-    macro_wave(tmp_path / "macro_wave.txt", last_launch=15.5)
+    macro_wave(tmp_path / "macro_wave.txt", last_launch=11.5)
     with pytest.raises(WaveError):
         macro_figures.figures(tmp_path / "macro_wave.txt", VDD)
 

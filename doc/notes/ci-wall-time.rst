@@ -56,6 +56,12 @@ A uic start needs the replica bitline at the supply. Started at 0 V, the replica
 detect and held the step near 2 ps for the first nanoseconds, so the bench also sets RBL and the data bitlines.
 
 The macro bench lost its analog round trip of the user pins, whose only load is the controller. The controller
-and the tester now meet inside Icarus, which removes 22 buffers and 44 bridges. The macro run still costs about
-20 s a cycle at ff, because it holds writes on every other cycle and a digital event at each clock edge, and it
-sets the wall time of a CI run.
+and the tester now meet inside Icarus, which removes 22 buffers and 44 bridges. With these changes a CI run took
+63.2 minutes and 388 core-minutes, and the macro run at ff alone took 62.4 minutes (322 accepted steps a cycle
+against 268 at ss, with about one step in nine rejected). Step-control options (trtol, itl4) and the bridge
+delays left the step count at ff unchanged in a 60 ns run, and Gear integration was slower.
+
+The macro run was then shortened. Reset is released 1 ns after the first edge, one idle cycle stands before
+the user march and one between the march and the alternating phase, and the phase holds nine accesses (five
+writes and four reads, each read the complement of the one before) where it held thirteen. The DOUT loads are
+kit inverter inputs, which also saves 32 devices. The run is 152 cycles where it was 158.

@@ -3,7 +3,7 @@ Average power over the limit
 
 The macro bench measured 0.601 mW at tt_1v20_25c over its alternating phase, against the specification's
 0.5 mW. To find the consumers, a copy of the core was made with a 1 ohm resistor in the supply of each block
-and driven directly with the alternating phase's 13 accesses at code 1. This bench was run outside the project
+and driven directly with the 13 accesses of the alternating phase of that time at code 1. This bench was run outside the project
 (schematic, tt_1v20_25c, not committed) and measured 0.597 mW in total, close to the macro bench. The table below
 gives its split.
 

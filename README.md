@@ -30,29 +30,28 @@ and the input latches back on.
 ## 1 Results
 
 The table below gives the figures measured on the present design. Every figure comes from the schematic with
-estimated wire loads (no layout is drawn yet). Runs named `signoff sim` used the command
-`signoff sim signoff/sram16x16.toml BENCH` on this revision, and the CI run is `make test` on a clean clone.
+estimated wire loads (no layout is drawn yet). The CI run is `make test` on a clean clone of this revision, and
+runs named `signoff sim` used `signoff sim signoff/sram16x16.toml BENCH` on this revision. Crossing figures are in
+doc/crossings.rst.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Post-calibration march and alternating phase, words read wrong (38 reads due) | 0 at every corner | 0 words | `signoff sim`, macro, each corner |
+| Post-calibration march and alternating phase, words read wrong (36 reads due) | 0 at every corner | 0 words | CI run, macro, each corner |
 | Calibration pass and chosen code | pass, code 1 at every corner | pass | the same runs |
-| DOUT held through writes and idle cycles, selected tap against CAL_CODE | 0 changes, taps match, at every corner run | 0 changes, match | the same runs |
-| Clock-to-DOUT access at the chosen code | 1.58 ns (tt), 2.61 ns (ss), 1.06 ns (ff), 2.03 ns (sf), 1.42 ns (fs) | 4.0 ns, stretch 2.0 ns at tt | the same runs |
-| Average power at 200 MHz, alternating writes and reads | 0.601 mW at tt, not met (pending) | 0.5 mW | `signoff sim`, macro, tt_1v20_25c |
-| Bitline differential at code 3, far row 15, nominal devices | 199.6 mV (ss) to 269.3 mV (ff) | 90 mV as mean minus 3 sigma | `signoff sim`, bitline, `--samples 0`, five corners |
-| Bitline differential at code 3, 20 mismatch samples a corner | 173.8 mV (ss) to 301.1 mV as mean minus 3 sigma over five corners (at ss mean 200.1 mV, sigma 8.6 mV) | 90 mV | CI run, and `signoff sim`, bitline, ss_1v08_100c, 20 samples |
-| Code 0, 20 mismatch samples at ss | 24.4 mV to 39.7 mV (sigma 3.5 mV) | none | the same run |
-| Code 0 on the nominal far cell | 30.7 mV at tt, 26.2 mV to 32.2 mV over five corners | 20 mV to 40 mV at tt | the same run |
-| Code-0 window W0 (far wordline to SAE) | 119.8 ps (ff) to 325.5 ps (ss) | 0 ps or more | the same run |
-| Read access through DOUT at code 3 | 1.29 ns (ff) to 3.11 ns (ss) | none, the macro bench holds 4.0 ns | the same run |
-| Read margin at code 3, output latch set to latest precharge start | 1400 ps (ss) to 3550 ps (ff) | 0 ps or more | the same run |
-| SAE low ahead of the next rising edge at code 3 | 756 ps (ss) to 3236 ps (ff) | 0 ps or more | the same run |
-| Replica bitline extremes | -0.007 V to 1.464 V (fs, supply 1.32 V) | within the rails | the same run |
-| Write margin, far-cell flip to wordline fall, mean minus 4.5 sigma of 32 flips with mismatch | 600 ps (sf), 705 ps (ss), 906 ps (ss at -20 C) | 0 ps or more | `signoff sim`, write, sf and ss |
-| Flip time of the far cell, mean and sigma | 745 and 18.4 ps (sf), 1042 and 27.2 ps (ss), 803 and 16.1 ps (ss at -20 C) | none | the same run |
-| Sense-amplifier offset sigma, 40 mismatch samples | 7.31 mV to 7.51 mV over five corners | 15 mV | `signoff sim`, sa_offset, five corners |
-| Smallest delay step | 101.1 ps at ff_1v32_m20c, up to 251.3 ps at ss | 80 ps | `signoff sim`, delay_line, five corners |
+| DOUT held through writes and idle cycles, selected tap against CAL_CODE | 0 changes, taps match, at every corner | 0 changes, match | the same runs |
+| Clock-to-DOUT access at the chosen code | 1.59 ns (tt), 2.62 ns (ss), 1.06 ns (ff), 2.04 ns (sf), 1.43 ns (fs) | 4.0 ns, stretch 2.0 ns at tt | the same runs |
+| Average power at 200 MHz, alternating writes and reads | 0.548 mW at tt, not met (pending after three attempts) | 0.5 mW | CI run, macro, tt_1v20_25c |
+| Bitline differential at code 3, far row 15, 20 mismatch samples a corner | 181.6 mV (ss) to 246.1 mV (ff) as mean minus 3 sigma (at ss mean 201.0 mV, sigma 6.5 mV) | 90 mV | CI run, bitline |
+| Code 0 on the nominal far cell | 30.8 mV at tt, 26.6 mV to 32.2 mV over five corners | 20 mV to 40 mV at tt | CI run, ladder |
+| Code-0 window W0 (far wordline to SAE) | 120.7 ps (ff) to 325.7 ps (ss) | 0 ps or more | the same run |
+| Read access through DOUT at code 3 | 1.29 ns (ff) to 3.12 ns (ss) | none, the macro bench holds 4.0 ns | the same run |
+| Read margin at code 3, output latch set to latest precharge start | 1396 ps (ss) to 3548 ps (ff) | 0 ps or more | the same run |
+| SAE low ahead of the next rising edge at code 3 | 720 ps (ss) to 3224 ps (ff) | 0 ps or more | the same run |
+| Replica bitline extremes | -0.006 V to 1.464 V (fs, supply 1.32 V) | within the rails | the same run |
+| Write margin, far-cell flip to wordline fall, mean minus 4.5 sigma of 32 flips with mismatch | 621 ps (sf), 742 ps (ss), 933 ps (ss at -20 C) | 0 ps or more | CI run, write, sf and ss |
+| Flip time of the far cell, mean and sigma | 731 and 15.4 ps (sf), 1025 and 22.0 ps (ss), 788 and 14.1 ps (ss at -20 C) | none | the same run |
+| Sense-amplifier offset sigma, 40 mismatch samples | 7.31 mV to 7.51 mV over five corners | 15 mV | CI run, sa_offset |
+| Smallest delay step | 101.1 ps at ff_1v32_m20c, up to 251.3 ps at ss | 80 ps | CI run, delay_line |
 | Planted fault, delay taps out of order | caught by delay_step | must fail | CI run, faults |
 | Controller Icarus testbench | 10 passed, 0 failed | all pass | `make rtl-test` |
 
@@ -64,6 +63,9 @@ Two commands do all the set-up on a fresh machine:
   pass flag, the words read wrong, the access time and the power.
 - `make test` builds every netlist and the controller from source, runs the unit tests, the controller's
   Icarus testbench and `signoff run` on signoff/sram16x16.toml, then prints signoff/pending. CI runs it.
+- `make bench BENCH=ladder CORNER=ss_1v08_100c` runs one bench at one corner.
+- `make crossings` runs the delay-line, offset, write and ladder benches at the four crossings of the ranges,
+  outside CI, and prints each bench's figures (doc/crossings.rst records the last run).
 
 The project needs `signoff`, the sign-off tool on the chip machine. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
