@@ -61,7 +61,8 @@ and the tester now meet inside Icarus, which removes 22 buffers and 44 bridges. 
 against 268 at ss, with about one step in nine rejected). Step-control options (trtol, itl4) and the bridge
 delays left the step count at ff unchanged in a 60 ns run, and Gear integration was slower.
 
-The macro run was then shortened. Reset is released 1 ns after the first edge, one idle cycle stands before
-the user march and one between the march and the alternating phase, and the phase holds nine accesses (five
-writes and four reads, each read the complement of the one before) where it held thirteen. The DOUT loads are
-kit inverter inputs, which also saves 32 devices. The run is 152 cycles where it was 158.
+The macro run was then shortened. Reset is released 1 ns after the first edge, one idle cycle stands before the
+user march and one between the march and the alternating phase, and the phase holds nine accesses (five writes and
+four reads, each read the complement of the one before) where it held thirteen. The DOUT loads are kit inverter
+inputs, which also saves 32 devices. The run is 149 cycles where it was 158. The next CI run on a clean clone took
+55.0 minutes of wall time and about 337 core-minutes, with the ff macro run at 54 minutes.

@@ -42,5 +42,5 @@ Three attempts have been made. None meets the limit.
 Most of what is left is set by the bitcell's access devices (0.15/2.0 um). Their gate area puts about 145 fF on
 every wordline, on DWL and (through the row drivers) on WL_EN, and three such nets switch on every access. A cell
 with shorter access devices would cut that energy several times over, but it moves the whole sense-enable ladder
-and the read stability of the cell, so it was not attempted here. The power row stays pending with its best figure
-from the macro bench.
+and the read stability of the cell, so it was not attempted here. The power row stays pending with its present figure
+from the macro bench, 0.550 mW at tt over the alternating phase of nine accesses (CI run).

@@ -39,8 +39,8 @@ doc/crossings.rst.
 | Post-calibration march and alternating phase, words read wrong (36 reads due) | 0 at every corner | 0 words | CI run, macro, each corner |
 | Calibration pass and chosen code | pass, code 1 at every corner | pass | the same runs |
 | DOUT held through writes and idle cycles, selected tap against CAL_CODE | 0 changes, taps match, at every corner | 0 changes, match | the same runs |
-| Clock-to-DOUT access at the chosen code | 1.59 ns (tt), 2.62 ns (ss), 1.06 ns (ff), 2.04 ns (sf), 1.43 ns (fs) | 4.0 ns, stretch 2.0 ns at tt | the same runs |
-| Average power at 200 MHz, alternating writes and reads | 0.548 mW at tt, not met (pending after three attempts) | 0.5 mW | CI run, macro, tt_1v20_25c |
+| Clock-to-DOUT access at the chosen code | 1.59 ns (tt), 2.61 ns (ss), 1.06 ns (ff), 2.04 ns (sf), 1.43 ns (fs) | 4.0 ns, stretch 2.0 ns at tt | the same runs |
+| Average power at 200 MHz, alternating writes and reads | 0.550 mW at tt, not met (pending after three attempts) | 0.5 mW | CI run, macro, tt_1v20_25c |
 | Bitline differential at code 3, far row 15, 20 mismatch samples a corner | 181.6 mV (ss) to 246.1 mV (ff) as mean minus 3 sigma (at ss mean 201.0 mV, sigma 6.5 mV) | 90 mV | CI run, bitline |
 | Code 0 on the nominal far cell | 30.8 mV at tt, 26.6 mV to 32.2 mV over five corners | 20 mV to 40 mV at tt | CI run, ladder |
 | Code-0 window W0 (far wordline to SAE) | 120.7 ps (ff) to 325.7 ps (ss) | 0 ps or more | the same run |
@@ -127,15 +127,20 @@ bench gave the same delays under these settings as under Gear at reltol 1e-4, as
 | tt_1v20_25c | 302.5 / 474.1 / 646.2 / 801.5 | 302.2 / 472.6 / 643.4 / 797.3 | 4.2 ps |
 | ss_1v08_100c | 500.5 / 779.3 / 1058.6 / 1310.8 | 500.3 / 778.4 / 1057.0 / 1308.4 | 2.4 ps |
 
-A whole macro run (reset, one calibration march, the user march and the alternating phase, 158 cycles) took
-57 minutes of CPU at tt, 49 at ss, 66 at ff, 51 at sf and 56 at fs, about 22 s a cycle, with eight simulations sharing
-eight cores. A corner whose code 0 fails adds a march of 69 cycles, about 25 minutes. A bitline run takes about
-150 s of CPU, so its 105 runs take about 260 core-minutes. These add up to about 550 core-minutes a CI run, and
-its wall time is set by the five macro runs, which start first. One CI run on a clean clone with an empty HOME
-took 78.5 minutes of wall time and 611 core-minutes on 8 cores (verdict SIGNOFF OPEN). This is 48.5 minutes over the specification's aim of
-30 minutes because the transistor core costs 22 s a cycle and the macro run cannot be shorter than one
-calibration march and one user march. A 2-core machine would need about 300 minutes, past the 120 minutes of a CI
-run, so CI assumes 8 cores.
+Larger step caps and looser tolerances were tried on the bitline bench of the previous revision at tt and ss.
+A 30 ps cap moved the code-3 differential by 3% and a 40 ps cap by 11% at tt, for at most 20% less CPU, so the
+cap stays at 20 ps. The design note on CI wall time holds the table.
+
+A whole macro run (reset, one calibration march, the user march and the nine-step alternating phase, 149 cycles)
+took 46 minutes at tt, 43 at ss, 54 at ff, 44 at sf and 47 at fs in the CI run, 17 s to 22 s a cycle, with eight
+simulations sharing eight cores. The ff run takes about 20% more steps a cycle than ss, and it sets the wall time
+of a CI run, since the five macro runs start first. A corner whose code 0 fails adds a march of 69 cycles, about
+25 minutes. The bitline bench now runs two reads (about 50 s a sample, 100 samples), and the ladder bench one run
+a corner (about 110 s). One CI run on a clean clone with an empty HOME took 55.0 minutes of wall time and about
+337 core-minutes on 8 cores (verdict SIGNOFF OPEN). That is 25 minutes over the specification's aim of 30 minutes,
+because the transistor core costs about 20 s a cycle and a macro run cannot be shorter than one calibration march
+and one user march. A 2-core machine would need about 170 minutes, past the 120 minutes of a CI run, so CI assumes
+8 cores.
 
 ## 6 Layout of the sources
 
