@@ -19,9 +19,9 @@ RTL        := rtl/batt_controller.sv
 COSIM      := $(BUILD)/rtl/macro_cosim.vvp
 RTL_TB     := $(BUILD)/rtl/tb_batt_controller.vvp
 
-.PHONY: all netlists rtl rtl-test macro bench crossings test unit signoff clean
+.PHONY: all netlists layout plots rtl rtl-test macro bench crossings test unit signoff clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -37,6 +37,22 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	    -o $(@D) -N $(@F) $< > $(BUILD)/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; cat $(BUILD)/xschem/$*.log; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Drawn column (KLayout's Python)
+# ------------------------------------------------------------------------------
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+GDS            := $(BUILD)/gds/column.gds
+
+layout: $(GDS)
+
+$(GDS): scripts/layout/column.py
+	$(KLAYOUT_PYTHON) scripts/layout/column.py
+
+# The picture of the column in doc/ is generated, and committed with its script.
+plots: $(GDS)
+	$(KLAYOUT_PYTHON) scripts/layout/plot_column.py
 
 # ------------------------------------------------------------------------------
 # Controller
@@ -84,8 +100,17 @@ crossings: all
 unit:
 	python3 -m pytest -q tests
 
+# The column's own configuration runs beside the macro's on one core at a lower
+# priority, and its report follows the macro's. Both verdicts gate.
+COLUMN_CONFIG := signoff/column.toml
+
 signoff: all
-	signoff run $(CONFIG) -j $(JOBS)
+	@mkdir -p $(BUILD)
+	@nice -n 10 signoff run $(COLUMN_CONFIG) -j 1 > $(BUILD)/signoff-column.log 2>&1 & column=$$!; \
+	signoff run $(CONFIG) -j $(JOBS); macro=$$?; \
+	wait $$column; column_status=$$?; \
+	echo "--- signoff run $(COLUMN_CONFIG)"; cat $(BUILD)/signoff-column.log; \
+	[ $$macro -eq 0 ] && [ $$column_status -eq 0 ]
 
 test: all unit rtl-test signoff
 	@echo "--- signoff/pending"

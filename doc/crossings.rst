@@ -45,8 +45,11 @@ once, outside CI.
 The corners are defined in benches/crossings.toml, which includes the sign-off configuration. The command
 ``make crossings`` runs ``signoff sim benches/crossings.toml BENCH --corner CROSSING`` for the delay-line,
 offset, write and ladder benches at each crossing, the offset bench with its 40 mismatch samples and the others
-on nominal devices (the write bench draws its own mismatch for 32 flips). Every figure below is from the schematic
-with estimated wire loads, from that command on the revision that carries this file.
+on nominal devices (the write bench draws its own mismatch for 32 flips). Every figure below is from the drawn
+column, extracted, in the macro's netlist with the other blocks' schematics and their estimated wire loads. The
+delay-line bench holds no column, so its figure is from the schematic. The write benches ran on the revision that
+carries this file. The other benches ran on the revision before it, whose only change was the write timer
+(eight stages against twelve), which holds still on reads.
 
 2. Results
 ==========
@@ -65,70 +68,75 @@ figures.
      - Limit
    * - Smallest delay step (ps)
      - 253.4
-     - 151.9
+     - 152.0
      - 251.3
-     - 101.1
+     - 101.0
      - 80 or more
    * - Offset sigma, 40 samples (mV)
-     - 7.32
-     - 7.37
-     - 7.29
-     - 7.44
+     - 8.21
+     - 8.83
+     - 8.36
+     - 8.86
      - 15 or less
    * - Write margin, mean minus 4.5 sigma of 32 flips (ps)
-     - 932.8
-     - 225.2
-     - 746.7
-     - 257.2
+     - 1074.8
+     - 218.7
+     - 757.0
+     - 317.4
      - 0 or more
    * - Flip time, mean and sigma (ps)
-     - 787.5, 14.1
-     - 838.7, 28.6
-     - 1002.3, 21.8
-     - 487.4, 12.4
+     - 1014.4, 23.5
+     - 1078.4, 34.3
+     - 1339.6, 34.9
+     - 610.7, 16.6
      - none
    * - Code 0 on the nominal far cell (mV)
-     - 38.6
-     - 19.5
-     - 32.3
-     - 28.1
+     - 32.7
+     - 15.4
+     - 24.4
+     - 25.5
      - none
    * - Code 3 on the nominal far cell (mV)
-     - 278.2
-     - 179.7
-     - 217.4
-     - 256.3
+     - 197.0
+     - 130.4
+     - 148.7
+     - 204.0
      - none (90 mV as mean minus 3 sigma)
    * - Code-0 window W0 (ps)
-     - 263.5
-     - 205.9
-     - 310.9
-     - 126.7
+     - 279.1
+     - 210.7
+     - 322.3
+     - 131.4
      - 0 or more
    * - Read margin at code 3 (ps)
-     - 1830.0
-     - 2808.0
-     - 1433.2
-     - 3527.1
+     - 1655.1
+     - 2628.3
+     - 1180.1
+     - 3411.3
      - 0 or more
    * - SAE low ahead of the next edge at code 3 (ps)
-     - 518.9
-     - 2340.1
-     - 758.3
-     - 3199.0
+     - 434.1
+     - 2306.1
+     - 692.9
+     - 3171.6
      - 0 or more
    * - Read access through DOUT at code 3 (ns)
-     - 3.05
-     - 1.96
-     - 3.10
-     - 1.31
+     - 3.13
+     - 2.01
+     - 3.18
+     - 1.34
      - none (4.0 ns in the macro bench)
 
 3. Observations
 ===============
 
-Slow devices at -20 C give the smallest SAE margin of any corner run (518.9 ps), against 720.2 ps at ss_1v08_100c.
-Fast devices at 1.08 V and 100 C give the narrowest write margin (225.2 ps) and the smallest code-0 signal (19.5
-mV), which is just below the 20 mV to 40 mV that code 0 is set to at typical. Code 0 is then more aggressive than
-at typical, which calibration is there to absorb. The bitline differential at the crossings was measured on nominal
-devices only, and the macro bench was not run at the crossings.
+Slow devices at -20 C give the smallest SAE margin of any run (434.1 ps). Fast devices at 1.08 V and 100 C give
+the narrowest write margin (218.7 ps), the smallest code-0 signal (15.4 mV) and the smallest code-3 signal on the
+nominal cell (130.4 mV). Code 0 is then more aggressive than at typical, which calibration is there to absorb.
+
+With the column extracted and the eight-stage write timer of the schematic design, the write bench gave -56.1 ps
+at ff_1v08_100c (flip 1113.3 ps mean, 37.2 ps sigma), so the write timer now has twelve stages. The design note
+on the extracted column's figures gives the cause.
+
+The bitline differential at the crossings was measured on nominal devices only, and the macro bench was not run
+at the crossings.

@@ -9,8 +9,8 @@ sram16x16 design review table
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had no part in it and worked only from the
-requirements and the plan. Each finding below was shown with a failing case, worked by reading and arithmetic.
+Each finding below is a failing case in the plan, found before design work from the requirements and the plan
+alone, by reading and arithmetic.
 The table gives the case, its severity, the fix that the design carries, and the test or run of this project that
 covers it. Where that part is not built yet, the entry names its row in signoff/pending.
 
@@ -100,8 +100,8 @@ covers it. Where that part is not built yet, the entry names its row in signoff/
 2. Findings on the first cut
 ============================
 
-The first cut was reviewed by reading every netlist and bench, by writes and reads of rows 15, 14 and 0 at five
-supply, process and temperature points on nominal devices, and by one more reading pass over the changed plan.
+Findings 14 to 26 come from a reading of every netlist and bench of the first cut, from writes and reads of rows 15, 14 and 0 at five
+supply, process and temperature points on nominal devices, and from one more reading of the changed plan.
 Findings 14 to 22 are repairs of the first cut, and 23 to 26 are faults in the changed plan. The table gives each
 case with the fix that the core now carries and the run of this project that covers it.
 
@@ -120,7 +120,8 @@ case with the fix that the core now carries and the run of this project that cov
      - blocker
      - DWL starts from the access latch, all 16 replica cells are on it, the detect inverter trips about 0.5 V
        below the supply, and WL_EN lags DWL through a copy of the delay line's fixed part and one delay-line
-       stage. Code 0 now gives 30.7 mV at tt and 26 mV to 32 mV at the other corners.
+       stage. With the column extracted, code 0 gives 25.9 mV at tt and 21.4 mV to 28.1 mV at the other
+       corners.
      - Ladder bench ``dv0_mv`` to ``dv3_mv`` at every corner, the ``bitline_differential`` row (bitline bench)
        and the project's ``code0_window`` row.
    * - 15
@@ -183,7 +184,7 @@ case with the fix that the core now carries and the run of this project that cov
      - A code-0 window made of two unrelated paths can turn negative at ss and sf.
      - major
      - The lag of WL_EN is built from the delay line's own cells, so the window is the replica discharge less
-       two inverter delays at every corner. W0 is 120 ps to 326 ps over the five corners.
+       two inverter delays at every corner. W0 is 123 ps to 346 ps over the five corners (extracted column).
      - Project row ``code0_window`` (ladder bench, every corner).
    * - 25
      - A write window sized on the weakest of 20 samples covers about 1.9 sigma, while 256,000 cells reach
@@ -198,3 +199,42 @@ case with the fix that the core now carries and the run of this project that cov
      - Precharge and the input latches wait for a far-end copy of the wordline (NAND3, driver, gates and wire
        at a quarter of a row, which keeps a row's RC).
      - W(a, X), W(a+1, ~X), R(a) in the macro bench's final phase.
+
+
+3. Findings on the drawn column
+===============================
+
+The first drawn column passed DRC and LVS. The extracted capacitances of SO, SOB, BL and BLB were then compared
+side against side, and the column ran in the offset and ladder benches at tt_1v20_25c. The design note on the
+drawn column's asymmetries holds the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - SO took the inner level of both latch crossings and SOB the outer one, so SOB carried 0.65 fF more, and
+       the amplifier had +21.6 mV of systematic offset on nominal devices.
+     - major
+     - The crossing below the lower row is turned round, so each output owns one inner and one outer level.
+       The same run gives +2.9 mV.
+     - ``sa_offset_sigma`` and the project's ``sa_offset_sigma_corners`` in the column configuration, and
+       ``sa_offset_sigma`` in the macro configuration, on the extracted column.
+   * - 28
+     - The equalize device reached BLB through a Metal3 strap beside the PCH_B rail, so the end of precharge
+       lifted BLB alone (0.91 fF against 0.06 fF on BL), and code 0 read 48.7 mV for a read on BL.
+     - major
+     - BL gets a strap of the same length at the same spacing on the other side of the rail. Code 0 reads
+       25.9 mV at tt.
+     - Ladder bench ``dv0_mv`` and the ``bitline_differential`` row on the extracted column.
+   * - 29
+     - A slip in the latch's cross-coupling would leave DRC clean.
+     - major
+     - LVS of the drawn column against its schematic.
+     - Planted fault ``latch_cross_swapped`` in the column configuration, caught by ``lvs``.
+

@@ -121,7 +121,7 @@ def deck(header, netlist, pdk_root, wave):
         for row in range(16):
             q, qb = ("0", "{vdd}") if row == ROW else ("{vdd}", "0")
             cell = f"xcore.xcolumn{column}.xcell{row}"
-            lines.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}")
+            lines.append(f".ic v({cell}_q)={q} v({cell}_qb)={qb}")
 
     saved = " ".join([WORDLINE] + [f"{node(column, 'q')} {node(column, 'qb')}" for column in range(BITS)])
     lines += [
@@ -139,7 +139,8 @@ def deck(header, netlist, pdk_root, wave):
 
 
 def node(column, name):
-    return f"xcore.xcolumn{column}.xcell{ROW}.{name}"
+    # the extracted column is flat, so a cell's node x/n is named x_n
+    return f"xcore.xcolumn{column}.xcell{ROW}_{name}"
 
 
 # ------------------------------------------------------------------------------

@@ -36,7 +36,8 @@ Xtap3     T3 tap_b sel3 sel3_b VDD VSS tgate
 
 * SAE driver and wire
 Xdriver   tap_b SAE_EN SAE VDD VSS sae_driver
-* SAE wire across 16 columns of 2.0 um plus 10 um, 42 um x 0.2 fF/um
-XCsae     SAE VSS cparasitic c=8.4f
+* SAE wire to the first column, 10 um x 0.2 fF/um. The wire across the
+* columns comes from their extraction.
+XCsae     SAE VSS cparasitic c=2f
 
 .ends delay_line

@@ -20,9 +20,10 @@ xgate_m1  LAT_OPEN gate_m   VDD VSS inv_1
 xgate_m2  gate_m   gate_p   VDD VSS inv_1
 xgate_b   gate_p   GB       VDD VSS inv_4
 
-* latch enable wires, 22 latches at 2.0 um plus 8 um, 0.2 fF/um
-XCg  G  VSS cparasitic c=10.4f
-XCgb GB VSS cparasitic c=10.4f
+* latch enable wires, 16 data latches at the 5.32 um column pitch, six more at
+* 2.0 um and 8 um of lead-in, 105 um at 0.2 fF/um
+XCg  G  VSS cparasitic c=21f
+XCgb GB VSS cparasitic c=21f
 
 * control and address latches
 xlat_en EN  G GB EN_L en_b  VDD VSS in_latch

@@ -14,45 +14,46 @@
 * ----------------------------------------------------------------------------
 * k = 16: every replica cell is on DWL, so DWL carries the 32 access gates of a
 * real wordline and RBL falls about 16 times faster than a data bitline.
-* Each row adds 2.6 um of Metal2 at 0.2 fF/um (0.52 fF), as on a data bitline.
+* Each row adds 3.0 um of Metal2 at 0.2 fF/um (0.6 fF), as on a drawn data
+* bitline, and its three tap rows 6 um more (1.2 fF, in the periphery run).
 Xreplica0   RBL DWL VDD VSS  replica_cell
-XCrbl0       RBL VSS  cparasitic c=0.52f
+XCrbl0       RBL VSS  cparasitic c=0.6f
 Xreplica1   RBL DWL VDD VSS  replica_cell
-XCrbl1       RBL VSS  cparasitic c=0.52f
+XCrbl1       RBL VSS  cparasitic c=0.6f
 Xreplica2   RBL DWL VDD VSS  replica_cell
-XCrbl2       RBL VSS  cparasitic c=0.52f
+XCrbl2       RBL VSS  cparasitic c=0.6f
 Xreplica3   RBL DWL VDD VSS  replica_cell
-XCrbl3       RBL VSS  cparasitic c=0.52f
+XCrbl3       RBL VSS  cparasitic c=0.6f
 Xreplica4   RBL DWL VDD VSS  replica_cell
-XCrbl4       RBL VSS  cparasitic c=0.52f
+XCrbl4       RBL VSS  cparasitic c=0.6f
 Xreplica5   RBL DWL VDD VSS  replica_cell
-XCrbl5       RBL VSS  cparasitic c=0.52f
+XCrbl5       RBL VSS  cparasitic c=0.6f
 Xreplica6   RBL DWL VDD VSS  replica_cell
-XCrbl6       RBL VSS  cparasitic c=0.52f
+XCrbl6       RBL VSS  cparasitic c=0.6f
 Xreplica7   RBL DWL VDD VSS  replica_cell
-XCrbl7       RBL VSS  cparasitic c=0.52f
+XCrbl7       RBL VSS  cparasitic c=0.6f
 Xreplica8   RBL DWL VDD VSS  replica_cell
-XCrbl8       RBL VSS  cparasitic c=0.52f
+XCrbl8       RBL VSS  cparasitic c=0.6f
 Xreplica9   RBL DWL VDD VSS  replica_cell
-XCrbl9       RBL VSS  cparasitic c=0.52f
+XCrbl9       RBL VSS  cparasitic c=0.6f
 Xreplica10  RBL DWL VDD VSS  replica_cell
-XCrbl10      RBL VSS  cparasitic c=0.52f
+XCrbl10      RBL VSS  cparasitic c=0.6f
 Xreplica11  RBL DWL VDD VSS  replica_cell
-XCrbl11      RBL VSS  cparasitic c=0.52f
+XCrbl11      RBL VSS  cparasitic c=0.6f
 Xreplica12  RBL DWL VDD VSS  replica_cell
-XCrbl12      RBL VSS  cparasitic c=0.52f
+XCrbl12      RBL VSS  cparasitic c=0.6f
 Xreplica13  RBL DWL VDD VSS  replica_cell
-XCrbl13      RBL VSS  cparasitic c=0.52f
+XCrbl13      RBL VSS  cparasitic c=0.6f
 Xreplica14  RBL DWL VDD VSS  replica_cell
-XCrbl14      RBL VSS  cparasitic c=0.52f
+XCrbl14      RBL VSS  cparasitic c=0.6f
 Xreplica15  RBL DWL VDD VSS  replica_cell
-XCrbl15      RBL VSS  cparasitic c=0.52f
+XCrbl15      RBL VSS  cparasitic c=0.6f
 
 * ----------------------------------------------------------------------------
 * Periphery
 * ----------------------------------------------------------------------------
-* periphery run, 10 um at 0.2 fF/um
-XCrblp      RBL VSS  cparasitic c=2f
+* periphery run, 15 um and the tap rows at 0.2 fF/um
+XCrblp      RBL VSS  cparasitic c=4.2f
 
 * Two precharge cells, their second side tied to VDD so the equalizer pulls up
 * too. They hold RBL against the channel charge of 16 access gates while DWL

@@ -33,16 +33,17 @@ Xhigh2_inv   high2_b high2 VDD VSS inv_4
 Xhigh3_nand  A2   A3   high3_b VDD VSS nand2_1
 Xhigh3_inv   high3_b high3 VDD VSS inv_4
 
-* predecode and WL_EN lines along 16 rows, 16 x 2.6 um = 41.6 um x 0.2 fF/um
-XClow0   low0   VSS cparasitic c=8.3f
-XClow1   low1   VSS cparasitic c=8.3f
-XClow2   low2   VSS cparasitic c=8.3f
-XClow3   low3   VSS cparasitic c=8.3f
-XChigh0  high0  VSS cparasitic c=8.3f
-XChigh1  high1  VSS cparasitic c=8.3f
-XChigh2  high2  VSS cparasitic c=8.3f
-XChigh3  high3  VSS cparasitic c=8.3f
-XCWL_EN  WL_EN  VSS cparasitic c=8.3f
+* predecode and WL_EN lines along the drawn array, 16 rows of 3.0 um and three
+* tap rows of 2.0 um, 54 um x 0.2 fF/um
+XClow0   low0   VSS cparasitic c=10.8f
+XClow1   low1   VSS cparasitic c=10.8f
+XClow2   low2   VSS cparasitic c=10.8f
+XClow3   low3   VSS cparasitic c=10.8f
+XChigh0  high0  VSS cparasitic c=10.8f
+XChigh1  high1  VSS cparasitic c=10.8f
+XChigh2  high2  VSS cparasitic c=10.8f
+XChigh3  high3  VSS cparasitic c=10.8f
+XCWL_EN  WL_EN  VSS cparasitic c=10.8f
 
 * ----------------------------------------------------------------------------
 * Wordline drivers
@@ -65,22 +66,23 @@ Xrow13  WL_EN low1 high3 WL13 VDD VSS wl_driver
 Xrow14  WL_EN low2 high3 WL14 VDD VSS wl_driver
 Xrow15  WL_EN low3 high3 WL15 VDD VSS wl_driver
 
-* wordline wire across 16 columns, 16 x 2.0 um + 5 um = 37 um x 0.2 fF/um
-XCwl0   WL0  VSS cparasitic c=7.4f
-XCwl1   WL1  VSS cparasitic c=7.4f
-XCwl2   WL2  VSS cparasitic c=7.4f
-XCwl3   WL3  VSS cparasitic c=7.4f
-XCwl4   WL4  VSS cparasitic c=7.4f
-XCwl5   WL5  VSS cparasitic c=7.4f
-XCwl6   WL6  VSS cparasitic c=7.4f
-XCwl7   WL7  VSS cparasitic c=7.4f
-XCwl8   WL8  VSS cparasitic c=7.4f
-XCwl9   WL9  VSS cparasitic c=7.4f
-XCwl10  WL10 VSS cparasitic c=7.4f
-XCwl11  WL11 VSS cparasitic c=7.4f
-XCwl12  WL12 VSS cparasitic c=7.4f
-XCwl13  WL13 VSS cparasitic c=7.4f
-XCwl14  WL14 VSS cparasitic c=7.4f
-XCwl15  WL15 VSS cparasitic c=7.4f
+* wordline from the driver to the first column, 5 um x 0.2 fF/um. The wire
+* across the columns comes from their extraction.
+XCwl0   WL0  VSS cparasitic c=1f
+XCwl1   WL1  VSS cparasitic c=1f
+XCwl2   WL2  VSS cparasitic c=1f
+XCwl3   WL3  VSS cparasitic c=1f
+XCwl4   WL4  VSS cparasitic c=1f
+XCwl5   WL5  VSS cparasitic c=1f
+XCwl6   WL6  VSS cparasitic c=1f
+XCwl7   WL7  VSS cparasitic c=1f
+XCwl8   WL8  VSS cparasitic c=1f
+XCwl9   WL9  VSS cparasitic c=1f
+XCwl10  WL10 VSS cparasitic c=1f
+XCwl11  WL11 VSS cparasitic c=1f
+XCwl12  WL12 VSS cparasitic c=1f
+XCwl13  WL13 VSS cparasitic c=1f
+XCwl14  WL14 VSS cparasitic c=1f
+XCwl15  WL15 VSS cparasitic c=1f
 
 .ends row_decoder

@@ -62,7 +62,9 @@ Xrdet_n    RDET     rdet_n    VDD VSS inv_1
 Xdwl_in1   act_n rdet_n dwl_in VDD VSS nand2_1
 Xdwl_in2   act_n rdet_n dwl_in VDD VSS nand2_1
 Xdwl       dwl_in VDD VDD DWL VDD VSS wl_driver
-XCdwl      DWL VSS cparasitic c=7.4f
+* DWL wire as long as a wordline across 16 drawn columns, 16 x 5.32 um + 5 um
+* = 90 um at 0.2 fF/um
+XCdwl      DWL VSS cparasitic c=18f
 
 Xrpch_n    DWL ACT rpch_n    VDD VSS nand2_1
 Xrpch      rpch_n   RPCH_B    VDD VSS inv_4
@@ -87,8 +89,8 @@ Xlead_off1 VSS      lead_tap  VSS VDD VDD VSS tgate
 Xlead_off2 VSS      lead_tap  VSS VDD VDD VSS tgate
 Xlead_off3 VSS      lead_tap  VSS VDD VDD VSS tgate
 Xlead_drv  lead_tap ACTB WL_EN VDD VSS sae_driver
-* WL_EN wire along 16 rows, 41.6 um at 0.2 fF/um
-XCwl_en    WL_EN VSS cparasitic c=8.3f
+* WL_EN wire along the drawn array, 54 um at 0.2 fF/um
+XCwl_en    WL_EN VSS cparasitic c=10.8f
 
 * ------------------------------------------------------------------------------
 * Far-end copy of a wordline
@@ -99,7 +101,7 @@ XCwl_en    WL_EN VSS cparasitic c=8.3f
 * quarter of its energy.
 
 Xwl_far    WL_EN VDD VDD wl_far VDD VSS wl_copy_driver
-XCwl_far   wl_far VSS cparasitic c=1.85f
+XCwl_far   wl_far VSS cparasitic c=4.5f
 Xfar_load  wl_far VDD VSS dwl_load
 
 * ------------------------------------------------------------------------------
@@ -110,6 +112,9 @@ Xfar_load  wl_far VDD VSS dwl_load
 * drops as soon as the replica is precharged. The detector drives only the
 * delay line's head and one inverter, and everything else hangs on that
 * inverter, so RDET moves quickly both ways.
+* Twelve stages: on the extracted column the far cell's flip at ff, 1.08 V and
+* 100 C takes 1078 ps mean and 34 ps sigma, and twelve stages leave 219 ps past
+* mean plus 4.5 sigma there. Eight stages, sized on the schematic, left -56 ps.
 
 Xrdet_w    rdet_n   READ      rdet_w    VDD VSS nor2_1
 Xtimer1    rdet_w   timer1    VDD VSS delay_stage
@@ -120,7 +125,11 @@ Xtimer5    timer4   timer5    VDD VSS delay_stage
 Xtimer6    timer5   timer6    VDD VSS delay_stage
 Xtimer7    timer6   timer7    VDD VSS delay_stage
 Xtimer8    timer7   timer8    VDD VSS delay_stage
-Xwdone_b   rdet_w   timer8    wdone_b   VDD VSS nand2_1
+Xtimer9    timer8   timer9    VDD VSS delay_stage
+Xtimer10   timer9   timer10   VDD VSS delay_stage
+Xtimer11   timer10  timer11   VDD VSS delay_stage
+Xtimer12   timer11  timer12   VDD VSS delay_stage
+Xwdone_b   rdet_w   timer12   wdone_b   VDD VSS nand2_1
 Xwdone     wdone_b  wdone     VDD VSS inv_1
 
 * ------------------------------------------------------------------------------
@@ -129,8 +138,9 @@ Xwdone     wdone_b  wdone     VDD VSS inv_1
 
 Xwe_en_b   WL_EN WE_L we_en_b VDD VSS nand2_1
 Xwe_en     we_en_b  WE_EN     VDD VSS inv_4
-* WE_EN wire across 16 columns, 42 um at 0.2 fF/um
-XCwe_en    WE_EN VSS cparasitic c=8.4f
+* WE_EN wire to the first column, 10 um at 0.2 fF/um. The wire across the
+* columns comes from their extraction.
+XCwe_en    WE_EN VSS cparasitic c=2f
 
 * SAE_EN is high while the latch is set or RBL is still low, so SAE falls
 * once the replica is precharged, without waiting for RDET's fall to run
@@ -149,8 +159,9 @@ Xidle      wl_far   idle      VDD VSS inv_1
 Xpch_n     clk_b idle pch_n VDD VSS nand2_1
 Xpch       pch_n pch        VDD VSS inv_1
 Xpch_b     pch   PCH_B      VDD VSS inv_4
-* PCH_B wire across 16 columns, 42 um at 0.2 fF/um
-XCpch_b    PCH_B VSS cparasitic c=8.4f
+* PCH_B wire to the first column, 10 um at 0.2 fF/um. The wire across the
+* columns comes from their extraction.
+XCpch_b    PCH_B VSS cparasitic c=2f
 
 * The latches open two gates after precharge, and only once DWL is low too,
 * but close at once. RST holds them open so that the core starts idle whatever

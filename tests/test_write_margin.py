@@ -261,8 +261,8 @@ def test_deck_includes_the_cells_ahead_of_the_core(tmp_path):
     text = write_margin.deck(tmp_path / "header.spice", tmp_path / "cells.spice", "/pdk", "wave.txt")
     assert text.index("cells.spice") < text.index("sram16x16_core.sp")
     assert text.count(".ic v(xcore.xcolumn") == 256
-    assert ".ic v(xcore.xcolumn3.xcell15.q)=0 v(xcore.xcolumn3.xcell15.qb)={vdd}" in text
-    assert ".ic v(xcore.xcolumn3.xcell14.q)={vdd} v(xcore.xcolumn3.xcell14.qb)=0" in text
+    assert ".ic v(xcore.xcolumn3.xcell15_q)=0 v(xcore.xcolumn3.xcell15_qb)={vdd}" in text
+    assert ".ic v(xcore.xcolumn3.xcell14_q)={vdd} v(xcore.xcolumn3.xcell14_qb)=0" in text
 
 
 def test_log_with_an_error_fails():

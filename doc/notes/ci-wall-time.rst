@@ -66,3 +66,8 @@ user march and one between the march and the alternating phase, and the phase ho
 four reads, each read the complement of the one before) where it held thirteen. The DOUT loads are kit inverter
 inputs, which also saves 32 devices. The run is 149 cycles where it was 158. The next CI run on a clean clone took
 55.0 minutes of wall time and about 337 core-minutes, with the ff macro run at 54 minutes.
+
+With the column drawn, every bench simulates its extraction: about 450 capacitors and eight shorted latch dummies
+a column, sixteen columns in the core. The CI run on a clean clone of revision 01361bc took 62.6 minutes of wall
+time and about 384 core-minutes, with the ff macro run at 62.1 minutes, about 15% more than on the schematic
+column. The macro run was not shortened again; the figure stands in the README.

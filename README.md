@@ -29,31 +29,35 @@ and the input latches back on.
 
 ## 1 Results
 
-The table below gives the figures measured on the present design. Every figure comes from the schematic with
-estimated wire loads (no layout is drawn yet). The CI run is `make test` on a clean clone of this revision, and
-runs named `signoff sim` used `signoff sim signoff/sram16x16.toml BENCH` on this revision. Crossing figures are in
-doc/crossings.rst.
+The table below gives the figures measured on the present design. The source column says where each comes from:
+"extracted" is the drawn bit column from its extraction (capacitance only) with the other blocks as schematics
+with estimated wire loads, and "schematic" is a bench that holds no column. The CI run is `make test` on a clean
+clone of revision 01361bc, whose design is that of this revision. Figures of the schematic column before it was
+drawn, and the reasons that they moved, are in the design note on the extracted column's figures. Crossing
+figures are in doc/crossings.rst.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Post-calibration march and alternating phase, words read wrong (36 reads due) | 0 at every corner | 0 words | CI run, macro, each corner |
-| Calibration pass and chosen code | pass, code 1 at every corner | pass | the same runs |
-| DOUT held through writes and idle cycles, selected tap against CAL_CODE | 0 changes, taps match, at every corner | 0 changes, match | the same runs |
-| Clock-to-DOUT access at the chosen code | 1.59 ns (tt), 2.61 ns (ss), 1.06 ns (ff), 2.04 ns (sf), 1.43 ns (fs) | 4.0 ns, stretch 2.0 ns at tt | the same runs |
-| Average power at 200 MHz, alternating writes and reads | 0.550 mW at tt, not met (pending after three attempts) | 0.5 mW | CI run, macro, tt_1v20_25c |
-| Bitline differential at code 3, far row 15, 20 mismatch samples a corner | 181.6 mV (ss) to 246.1 mV (ff) as mean minus 3 sigma (at ss mean 201.0 mV, sigma 6.5 mV) | 90 mV | CI run, bitline |
-| Code 0 on the nominal far cell | 30.8 mV at tt, 26.6 mV to 32.2 mV over five corners | 20 mV to 40 mV at tt | CI run, ladder |
-| Code-0 window W0 (far wordline to SAE) | 120.7 ps (ff) to 325.7 ps (ss) | 0 ps or more | the same run |
-| Read access through DOUT at code 3 | 1.29 ns (ff) to 3.12 ns (ss) | none, the macro bench holds 4.0 ns | the same run |
-| Read margin at code 3, output latch set to latest precharge start | 1396 ps (ss) to 3548 ps (ff) | 0 ps or more | the same run |
-| SAE low ahead of the next rising edge at code 3 | 720 ps (ss) to 3224 ps (ff) | 0 ps or more | the same run |
-| Replica bitline extremes | -0.006 V to 1.464 V (fs, supply 1.32 V) | within the rails | the same run |
-| Write margin, far-cell flip to wordline fall, mean minus 4.5 sigma of 32 flips with mismatch | 621 ps (sf), 742 ps (ss), 933 ps (ss at -20 C) | 0 ps or more | CI run, write, sf and ss |
-| Flip time of the far cell, mean and sigma | 731 and 15.4 ps (sf), 1025 and 22.0 ps (ss), 788 and 14.1 ps (ss at -20 C) | none | the same run |
-| Sense-amplifier offset sigma, 40 mismatch samples | 7.31 mV to 7.51 mV over five corners | 15 mV | CI run, sa_offset |
-| Smallest delay step | 101.1 ps at ff_1v32_m20c, up to 251.3 ps at ss | 80 ps | CI run, delay_line |
-| Planted fault, delay taps out of order | caught by delay_step | must fail | CI run, faults |
-| Controller Icarus testbench | 10 passed, 0 failed | all pass | `make rtl-test` |
+| Figure | Value | Limit | Source | Run |
+|---|---|---|---|---|
+| Post-calibration march and alternating phase, words read wrong (36 reads due) | 0 at every corner | 0 words | extracted | CI run, macro, each corner |
+| Calibration pass and chosen code | pass, code 1 at every corner | pass | extracted | the same runs |
+| DOUT held through writes and idle cycles, selected tap against CAL_CODE | 0 changes, taps match, at every corner | 0 changes, match | extracted | the same runs |
+| Clock-to-DOUT access at the chosen code | 1.64 ns (tt), 2.71 ns (ss), 1.10 ns (ff), 2.10 ns (sf), 1.48 ns (fs) | 4.0 ns, stretch 2.0 ns at tt | extracted | the same runs |
+| Average power at 200 MHz, alternating writes and reads | 0.630 mW at tt, not met (pending after three attempts) | 0.5 mW | extracted | CI run, macro, tt_1v20_25c |
+| Bitline differential at code 3, far row 15, 20 mismatch samples a corner | 126.8 mV (ss) to 172.8 mV (ff) as mean minus 3 sigma (at ss mean 150.0 mV, sigma 7.7 mV) | 90 mV | extracted | CI run, bitline |
+| Code 0 on the nominal far cell | 25.9 mV at tt, 21.4 mV to 28.1 mV over five corners | 20 mV to 40 mV at tt | extracted | CI run, ladder |
+| Code-0 window W0 (far wordline to SAE) | 123.2 ps (ff) to 346.0 ps (ss) | 0 ps or more | extracted | the same run |
+| Read access through DOUT at code 3 | 1.32 ns (ff) to 3.21 ns (ss) | none, the macro bench holds 4.0 ns | extracted | the same run |
+| Read margin at code 3, output latch set to latest precharge start | 1147 ps (ss) to 3432 ps (ff) | 0 ps or more | extracted | the same run |
+| SAE low ahead of the next rising edge at code 3 | 643 ps (ss) to 3199 ps (ff) | 0 ps or more | extracted | the same run |
+| Write margin, far-cell flip to wordline fall, mean minus 4.5 sigma of 32 flips with mismatch | 710 ps (sf), 786 ps (ss), 1075 ps (ss at -20 C) | 0 ps or more | extracted | CI run, write, sf and ss |
+| Flip time of the far cell, mean and sigma | 934 and 23.5 ps (sf), 1341 and 35.0 ps (ss), 1014 and 23.5 ps (ss at -20 C) | none | extracted | the same run |
+| Sense-amplifier offset sigma, 40 mismatch samples, macro configuration | 8.36 mV to 9.14 mV over five corners (mean 2.9 mV to 4.2 mV) | 15 mV | extracted | CI run, sa_offset |
+| Sense-amplifier offset sigma, 40 mismatch samples, the column alone | 8.72 mV at tt (locked row), 8.35 mV to 9.15 mV over five corners (project row) | 15 mV | extracted | CI run, column configuration |
+| Column DRC errors, LVS, area | 0, match, 391.87 um2 | 0, match | layout | CI run, column configuration |
+| Smallest delay step | 101.0 ps at ff_1v32_m20c, up to 251.3 ps at ss | 80 ps | schematic | CI run, delay_line |
+| Planted fault, delay taps out of order | caught by delay_step | must fail | schematic | CI run, faults |
+| Planted fault, latch cross-coupling swapped in the layout script | caught by LVS | must fail | layout | CI run, column faults |
+| Controller Icarus testbench | 10 passed, 0 failed | all pass | logic | `make rtl-test` in the CI run |
 
 ## 2 Use
 
@@ -61,8 +65,10 @@ Two commands do all the set-up on a fresh machine:
 
 - `make macro` runs the whole macro (controller and transistor core) at typical and prints the chosen code, the
   pass flag, the words read wrong, the access time and the power.
-- `make test` builds every netlist and the controller from source, runs the unit tests, the controller's
-  Icarus testbench and `signoff run` on signoff/sram16x16.toml, then prints signoff/pending. CI runs it.
+- `make test` builds every netlist, the drawn column and the controller from source, runs the unit tests, the
+  controller's Icarus testbench and `signoff run` on signoff/sram16x16.toml and signoff/column.toml, then prints
+  signoff/pending. CI runs it.
+- `make layout` draws the column into build/gds/column.gds, and `make plots` writes doc/column_layout.png from it.
 - `make bench BENCH=ladder CORNER=ss_1v08_100c` runs one bench at one corner.
 - `make crossings` runs the delay-line, offset, write and ladder benches at the four crossings of the ranges,
   outside CI, and prints each bench's figures (doc/crossings.rst records the last run).
@@ -74,23 +80,23 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pend
 
 The ladder is the bitline differential of the far cell at each code. Code 0 must be aggressive enough that some
 dies fail it, and code 3 must leave 90 mV on the weakest cell. The table below sets the plan's design targets
-beside the figures measured by the ladder bench on nominal devices and by the delay-line bench (schematic,
-`signoff sim` on this revision, five corners).
+beside the figures measured by the ladder bench on nominal devices (extracted column) and by the delay-line
+bench (schematic), both from the CI run named in section 1, five corners.
 
 | Corner | Slew, plan (mV/ps) | Slew, measured (mV/ps) | Step, plan (ps) | Step, measured (ps) | Code 0, plan (mV) | Code 0, measured (mV) | Code 3, plan (mV) | Code 3, measured (mV) | W0, measured (ps) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt 1.20 V 25 C | 0.30 | 0.41 | 150 | 154 | 20-40 | 30.8 | 175 | 241.7 | 185 |
-| ss 1.08 V 100 C | 0.17 | 0.20 | 250 | 251 | 35 | 32.2 | 160 | 202.1 | 326 |
-| ff 1.32 V -20 C | 0.45 | 0.71 | 100 | 101 | 45 | 26.6 | 180 | 268.9 | 121 |
-| sf 1.08 V -20 C | 0.17 | 0.32 | 175 | 195 | 30 | 30.4 | 120 | 239.1 | 211 |
-| fs 1.32 V 100 C | - | 0.42 | - | 135 | - | 30.6 | - | 219.1 | 197 |
+| tt 1.20 V 25 C | 0.30 | 0.30 | 150 | 154 | 20-40 | 25.9 | 175 | 181.4 | 193 |
+| ss 1.08 V 100 C | 0.17 | 0.15 | 250 | 251 | 35 | 28.1 | 160 | 150.4 | 346 |
+| ff 1.32 V -20 C | 0.45 | 0.51 | 100 | 101 | 45 | 21.4 | 180 | 195.1 | 123 |
+| sf 1.08 V -20 C | 0.17 | 0.24 | 175 | 195 | 30 | 26.4 | 120 | 186.2 | 222 |
+| fs 1.32 V 100 C | - | 0.31 | - | 135 | - | 26.2 | - | 167.6 | 205 |
 
 The measured slew is the rise of the differential from code 0 to code 1 over the first step. Steps are the
 smallest of the three at each corner.
 
 On nominal devices code 0 passes at every corner, so the macro bench keeps code 1 everywhere. With mismatch,
-code 0 spread from 24.4 mV to 39.7 mV over 20 samples at ss on the previous revision, against an offset sigma of
-7.3 mV to 7.5 mV, so the worst of 16 columns fails code 0 on part of the dies and calibration then keeps code 2.
+code 0 spread from 24.4 mV to 39.7 mV over 20 samples at ss on the schematic column of an earlier revision,
+against an offset sigma now of 8.4 mV to 9.1 mV on the extracted column, so the worst of 16 columns fails code 0 on part of the dies and calibration then keeps code 2.
 That share has not been counted yet. The seeded model population will count it.
 
 Code 0 no longer scales with the cell current, because the code-0 window is the replica discharge time less two
@@ -106,13 +112,13 @@ differ from the plan's budget as listed below.
 | Delay-line head | inverter | NAND with READ | the chain holds still on writes, which never fire SAE |
 | Cell pull-up | longer than the access device | 0.15/1.0 um | a longer pull-up slowed every write (see doc/notes) |
 | Isolation devices of the amplifier | - | 0.8 um | SO follows the bitline past the wordline kick at code 0 |
-| Write timer | RDET plus a fixed delay | RDET on writes only, a NOR and eight delay stages | covers the flip at mean plus 4.5 sigma with about 0.2 ns to spare at the worst crossing |
+| Write timer | RDET plus a fixed delay | RDET on writes only, a NOR and twelve delay stages | covers the flip on the extracted column at mean plus 4.5 sigma with about 0.2 ns to spare at the worst crossing |
 | Far-end copy of a wordline | - | a quarter of a row (driver, gates, wire) | a row's RC at a quarter of its energy |
 
 ## 4 Timing at the pins
 
 EN, WE, ADDR and DIN need 0.5 ns of setup before the rising CLK edge and 0.3 ns of hold after it, at the pins.
-The input latches close 0.09 ns (ff) to 0.20 ns (ss) after the CLK pin rises, and 0.40 ns (ff) to 0.96 ns (ss)
+The input latches close 0.09 ns (ff) to 0.20 ns (ss) after the CLK pin rises, and 0.40 ns (ff) to 0.97 ns (ss)
 ahead of WL_EN, as the ladder bench measures on nominal devices at the five corners (the second figure is its
 `latch_lead_ps`). An input must therefore hold at least 0.20 ns at ss, inside the 0.3 ns of the pin rule. A sweep
 of the hold time itself has not been run. Inputs should change on the falling edge, as the controller does.
@@ -132,17 +138,43 @@ A 30 ps cap moved the code-3 differential by 3% and a 40 ps cap by 11% at tt, fo
 cap stays at 20 ps. The design note on CI wall time holds the table.
 
 A whole macro run (reset, one calibration march, the user march and the nine-step alternating phase, 149 cycles)
-took 46 minutes at tt, 43 at ss, 54 at ff, 44 at sf and 47 at fs in the CI run, 17 s to 22 s a cycle, with eight
+took 53.5 minutes at tt, 48.6 at ss, 62.1 at ff, 50.0 at sf and 54.0 at fs in the CI run on the extracted column,
+about 15% more than on the schematic column (46, 43, 54, 44 and 47 minutes), and 20 s to 25 s a cycle, with the
 simulations sharing eight cores. The ff run takes about 20% more steps a cycle than ss, and it sets the wall time
 of a CI run, since the five macro runs start first. A corner whose code 0 fails adds a march of 69 cycles, about
-25 minutes. The bitline bench now runs two reads (about 50 s a sample, 100 samples), and the ladder bench one run
-a corner (about 110 s). One CI run on a clean clone with an empty HOME took 55.0 minutes of wall time and about
-337 core-minutes on 8 cores (verdict SIGNOFF OPEN). That is 25 minutes over the specification's aim of 30 minutes,
-because the transistor core costs about 20 s a cycle and a macro run cannot be shorter than one calibration march
-and one user march. A 2-core machine would need about 170 minutes, past the 120 minutes of a CI run, so CI assumes
-8 cores.
+28 minutes. The bitline bench runs two reads (about 54 s a sample, 100 samples), the ladder bench one run a
+corner (about 103 s), and the column's configuration runs beside the macro's on one core at a lower priority.
+One CI run on a clean clone of revision 01361bc with an empty HOME took 62.6 minutes of wall time (3751 s for
+`make test`) and about 384 core-minutes on 8 cores; its verdicts were SIGNOFF OPEN for the macro and SIGNOFF PASS
+for the column. That is 33 minutes over the specification's aim of 30 minutes, because the transistor core costs
+about 20 s a cycle and a macro run cannot be shorter than one calibration march and one user march. A 2-core
+machine would need about 190 minutes, past the 120 minutes of a CI run, so CI assumes 8 cores.
 
-## 6 Layout of the sources
+## 6 The drawn column
+
+One bit column is drawn by scripts/layout/column.py, which KLayout's Python ($PYTHON_EXE) runs to write
+build/gds/column.gds. It places the kit's PCells one at a time and wires them on fixed tracks: 16 bitcells at a
+pitch of 5.32 um by 3.00 um, three tap rows (under the array, between rows 7 and 8, and on top), and the periphery
+of precharge and equalize, write driver and sense amplifier. The column is 5.32 um by 73.66 um (391.87 um2, the
+`column.area_um2` figure of the column's sign-off), of which the periphery takes 19.66 um. doc/column_layout.png
+shows it; `make plots` writes that picture with scripts/layout/plot_column.py.
+
+- Metal2 runs BL, VSS, VDD, VDD, VSS and BLB down the column, and Metal3 carries the wordlines, the supply rails
+  of the tap rows and the periphery's control rails (SAE, WE_EN, PCH_B) across it.
+- Each latch device of the sense amplifier is split into two fingers, and each row of the pair reads D A B D
+  over D B A D, so both devices of a pair share one centroid. The end fingers are dummies tied to the common
+  node (PMOS) or to VSS (NMOS). The two crossings of SO and SOB are turned round against each other, so each
+  output owns one inner and one outer level, and BL has a strap beside the PCH_B rail like BLB's.
+- Every port is labelled on metal in the top cell.
+
+signoff/column.toml (kind analog) includes the locked column limits and checks DRC, LVS, extraction and the
+offset of the drawn column alone (benches/column_offset.sp, which loads SO and SOB with the output latch's input
+stage). Its planted fault, tests/faults/latch_cross_swapped.patch, swaps the gate contacts of one row of the
+latch and must fail LVS. In signoff/sram16x16.toml the column has its layout key, so every bench of the macro
+simulates the extracted column (capacitance only), and the column's SPICE holds no wire loads. The wire loads of
+the other blocks use the drawn pitch.
+
+## 7 Layout of the sources
 
 | Folder | Contents |
 |---|---|
@@ -150,7 +182,7 @@ and one user march. A 2-core machine would need about 170 minutes, past the 120 
 | spice | blocks above the leaf cells and the core netlist |
 | rtl | batt_controller |
 | benches | sign-off benches and the macro bench's digital side |
-| scripts | waveform measurements (access time and power) and the write-margin bench |
+| scripts | waveform measurements (access time and power), the write-margin bench, and under layout/ the column's drawing and picture |
 | tests | unit tests, the controller testbench, planted faults, test inputs |
 | signoff | configuration, locked limits, pending list |
-| doc | design review table and design notes |
+| doc | design review table, design notes, crossing figures and the column picture |
