@@ -196,7 +196,7 @@ module reset_test;
     reset_run #(0.0,   15.00, 752.50, 765.00) run15 (clk, unknowns[15], samples[15], releases[15], calibrated[15], finished[15]);
     reset_run #(0.0,   13.75, 1001.30, 1019.99) run16 (clk, unknowns[16], samples[16], releases[16], calibrated[16], finished[16]);
 
-    // a pulse shorter than a cycle across a falling edge
+    // in user mode, a 60 ps pulse across a falling edge
     reset_run #(0.0,   14.98, 1494.97, 1495.03) run17 (clk, unknowns[17], samples[17], releases[17], calibrated[17], finished[17]);
 
     // ------------------------------------------------------------------------
