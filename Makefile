@@ -19,7 +19,7 @@ RTL        := rtl/batt_controller.sv
 COSIM      := $(BUILD)/rtl/macro_cosim.vvp
 RTL_TB     := $(BUILD)/rtl/tb_batt_controller.vvp
 
-.PHONY: all netlists layout plots rtl rtl-test macro bench crossings test unit signoff clean
+.PHONY: all netlists layout plots datasheet-plots rtl rtl-test macro model bench crossings test unit signoff clean
 
 all: netlists rtl layout
 
@@ -50,9 +50,13 @@ layout: $(GDS)
 $(GDS): scripts/layout/column.py
 	$(KLAYOUT_PYTHON) scripts/layout/column.py
 
-# The picture of the column in doc/ is generated, and committed with its script.
-plots: $(GDS)
+# The pictures in doc/ are generated, and committed with their scripts. The
+# datasheet plots read the last sign-off run and need matplotlib.
+plots: $(GDS) datasheet-plots
 	$(KLAYOUT_PYTHON) scripts/layout/plot_column.py
+
+datasheet-plots:
+	python3 scripts/plot_datasheet.py $(BUILD)/signoff/sram16x16
 
 # ------------------------------------------------------------------------------
 # Controller
@@ -82,6 +86,16 @@ macro: netlists $(COSIM)
 
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(BUILD)/sim/$(BENCH)
+
+# The model at one corner: block simulations, mismatch decks, 1,000 seeded
+# macros through the controller, and the four figures of its rows.
+MODEL_FIGURES := macros|uncalibrated|read_failures|sae_error_pct
+
+model: all
+	@mkdir -p $(BUILD)/sim
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/sim/model > $(BUILD)/sim/model.log 2>&1; \
+	    status=$$?; grep -E '^ *($(MODEL_FIGURES)) *=' $(BUILD)/sim/model/spec/model/$(CORNER)/run.log; \
+	    tail -n 6 $(BUILD)/sim/model.log; exit $$status
 
 # Each block's shortest bench once at the crossings of the ranges, outside CI.
 # A bench that fails there is recorded and the others go on.

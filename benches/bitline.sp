@@ -402,8 +402,9 @@ cload15  DOUT15   0       20f
 .control
 save vsup xcore.sae xcore.bl15 xcore.blb15
 * The trapezoidal rule needs the 20 ps step cap, without which the core reads
-* wrong words.
-tran 20p 12.5n 0 20p uic
+* wrong words. The run ends 0.8 ns after SAE rises at ss, since nothing later
+* is measured.
+tran 20p 11n 0 20p uic
 
 let supply = v(vsup)[0]
 let half   = supply / 2
