@@ -88,6 +88,14 @@ module sram16x16_model (
     bit          draw_nominal = 1'b1;
     event        redraw;
 
+    int          override_column;
+    int          override_row;
+    real         override_offset_mv;
+    real         override_current_rel;
+    real         override_flip_ps;
+    event        offset_request;
+    event        cell_request;
+
     for (genvar j = 0; j < COLUMNS; j++) begin : column
         model_column bit_column (
             .clk             (clk),
@@ -111,14 +119,23 @@ module sram16x16_model (
 
         always @(redraw)
             bit_column.draw(draw_seed, j, draw_nominal);
+
+        always @(offset_request)
+            if (override_column == j)
+                bit_column.set_offset(override_offset_mv);
+
+        always @(cell_request)
+            if (override_column == j)
+                bit_column.set_cell(override_row, override_current_rel, override_flip_ps);
     end
 
     // ------------------------------------------------------------------------
     // Draws
     // ------------------------------------------------------------------------
 
-    // The #0 lets every column take its draws before the task returns, so an
-    // override made right after a draw is kept.
+    // The #0 lets every column act on the request before the task returns, so
+    // an override made right after a draw is kept. The override tasks below
+    // hand over the same way.
     task automatic draw_macro(input int unsigned seed, input bit nominal);
         integer      state;
         real         z;
@@ -138,6 +155,30 @@ module sram16x16_model (
 
     task automatic draw_zero();
         draw_macro(0, 1'b1);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Overrides of one column or cell
+    // ------------------------------------------------------------------------
+
+    task automatic set_offset(input int column, input real offset_mv);
+        if (column < 0 || column >= COLUMNS)
+            $fatal(1, "model: no column %0d", column);
+        override_column    = column;
+        override_offset_mv = offset_mv;
+        -> offset_request;
+        #0;
+    endtask
+
+    task automatic set_cell(input int column, input int row, input real current_rel, input real flip_ps);
+        if (column < 0 || column >= COLUMNS || row < 0 || row > 15)
+            $fatal(1, "model: no cell at column %0d row %0d", column, row);
+        override_column      = column;
+        override_row         = row;
+        override_current_rel = current_rel;
+        override_flip_ps     = flip_ps;
+        -> cell_request;
+        #0;
     endtask
 
     // nominal far-cell differential at a code, with no replica draw
