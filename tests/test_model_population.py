@@ -1,0 +1,156 @@
+# ------------------------------------------------------------------------------
+# test_model_population.py    parser and known answers of the model run
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+TYPICAL = ROOT / "tests" / "cases" / "model_params_typical.txt"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from model_population import PopulationError, parse_output, run_population  # noqa: E402
+
+GOOD = """\
+macros = 5
+uncalibrated = 1
+read_failures = 3
+code_count_0 = 0
+code_count_1 = 2
+code_count_2 = 1
+code_count_3 = 2
+model_sae_ps_0 = 902.200
+model_sae_ps_1 = 1072.600
+model_sae_ps_2 = 1243.400
+model_sae_ps_3 = 1397.300
+"""
+
+
+def typical():
+    values = {}
+    for line in TYPICAL.read_text().splitlines():
+        line = line.split("#")[0].split()
+        if line:
+            values[line[0]] = float(line[1])
+    return values
+
+
+def write_params(path, **changes):
+    values = typical()
+    values.update(changes)
+    path.write_text("".join(f"{name} {value}\n" for name, value in values.items()))
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Parser
+# ------------------------------------------------------------------------------
+
+def test_parse_known_output():
+    figures = parse_output("VCD info: ignored\n" + GOOD, macros=5)
+    assert figures["macros"] == 5
+    assert figures["uncalibrated"] == 1
+    assert figures["read_failures"] == 3
+    assert [figures[f"code_count_{code}"] for code in range(4)] == [0, 2, 1, 2]
+    assert figures["model_sae_ps"] == [902.2, 1072.6, 1243.4, 1397.3]
+
+
+@pytest.mark.parametrize("name", ["macros", "read_failures", "code_count_2", "model_sae_ps_3"])
+def test_missing_line_fails(name):
+    text = "".join(line + "\n" for line in GOOD.splitlines() if not line.startswith(name + " "))
+    with pytest.raises(PopulationError, match="missing"):
+        parse_output(text)
+
+
+@pytest.mark.parametrize("bad", ["read_failures = many", "read_failures = 3.5", "read_failure = 0",
+                                 "model_sae_ps_1 = 10x", "uncalibrated = 1 2"])
+def test_garbled_line_fails(bad):
+    text = GOOD.replace("read_failures = 3\n", bad + "\n") if bad.startswith("read_failure") \
+        else GOOD + bad + "\n"
+    with pytest.raises(PopulationError):
+        parse_output(text)
+
+
+def test_histogram_must_add_up():
+    with pytest.raises(PopulationError, match="histogram"):
+        parse_output(GOOD.replace("code_count_3 = 2", "code_count_3 = 1"))
+
+
+def test_macro_count_must_match():
+    with pytest.raises(PopulationError, match="asked for"):
+        parse_output(GOOD, macros=1000)
+
+
+# ------------------------------------------------------------------------------
+# Model runs with known answers
+# ------------------------------------------------------------------------------
+
+def test_sae_delay_is_the_sum_of_the_stages(tmp_path):
+    values = typical()
+    figures = run_population(TYPICAL, tmp_path, macros=2, seed=1)
+    for code in range(4):
+        expected = (values["t_clk_dwl_ps"] + values["t_dwl_rdet_ps"] + values[f"t_rdet_tap_ps_{code}"]
+                    + values["t_tap_sae_ps"])
+        assert figures["model_sae_ps"][code] == pytest.approx(expected, abs=0.01)
+
+
+def test_nominal_population_keeps_code_1(tmp_path):
+    params = write_params(tmp_path / "params.txt", offset_sigma_mv=0, cell_sigma_rel=0,
+                          replica_sigma_ps=0, flip_sigma_ps=0)
+    figures = run_population(params, tmp_path, macros=4, seed=3)
+    assert figures["code_count_1"] == 4
+    assert figures["uncalibrated"] == 0
+    assert figures["read_failures"] == 0
+
+
+def test_offset_between_codes_1_and_2_gives_code_3(tmp_path):
+    # 100 mV sits between the typical 77 mV at code 1 and 128 mV at code 2
+    params = write_params(tmp_path / "params.txt", offset_mean_mv=100, offset_sigma_mv=0,
+                          cell_sigma_rel=0, replica_sigma_ps=0)
+    figures = run_population(params, tmp_path, macros=3, seed=2)
+    assert figures["code_count_3"] == 3
+    assert figures["uncalibrated"] == 0
+
+
+def test_unwritable_cells_fail_every_code(tmp_path):
+    values = typical()
+    params = write_params(tmp_path / "params.txt", write_window_ps=values["flip_mean_ps"] - 10)
+    figures = run_population(params, tmp_path, macros=3, seed=1)
+    assert figures["uncalibrated"] == 3
+    assert figures["code_count_3"] == 3
+    assert figures["read_failures"] > 0
+
+
+def test_same_seed_same_macros(tmp_path):
+    first = run_population(TYPICAL, tmp_path / "first", macros=30, seed=7)
+    second = run_population(TYPICAL, tmp_path / "second", macros=30, seed=7)
+    assert first == second
+
+
+# ------------------------------------------------------------------------------
+# Broken parameter files
+# ------------------------------------------------------------------------------
+
+def test_missing_parameter_fails(tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("".join(line + "\n" for line in TYPICAL.read_text().splitlines()
+                              if not line.startswith("noise_mv")))
+    with pytest.raises(PopulationError, match="noise_mv"):
+        run_population(params, tmp_path, macros=1)
+
+
+@pytest.mark.parametrize("bad", ["noise_mv 0.5x", "noise_mv", "noise_mv half", "noise_mv 0.5 0.6",
+                                 "noise_volts 0.5"])
+def test_garbled_parameter_fails(tmp_path, bad):
+    params = tmp_path / "params.txt"
+    params.write_text(TYPICAL.read_text().replace("noise_mv             0.5", bad))
+    assert bad in params.read_text()
+    with pytest.raises(PopulationError):
+        run_population(params, tmp_path, macros=1)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(PopulationError):
+        run_population(tmp_path / "none.txt", tmp_path, macros=1)
