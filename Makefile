@@ -18,8 +18,12 @@ LEAF_SPICE := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(LEAF_SCH))
 RTL        := rtl/batt_controller.sv
 COSIM      := $(BUILD)/rtl/macro_cosim.vvp
 RTL_TB     := $(BUILD)/rtl/tb_batt_controller.vvp
+MODEL      := rtl/model/model_random.sv rtl/model/model_params.sv rtl/model/model_timing.sv \
+              rtl/model/model_column.sv rtl/model/sram16x16_model.sv
+MODEL_VVP  := $(BUILD)/rtl/model_population.vvp $(BUILD)/rtl/controller_bench.vvp $(BUILD)/rtl/tb_model_read.vvp
+TYPICAL    := tests/cases/model_params_typical.txt
 
-.PHONY: all netlists layout plots rtl rtl-test macro bench crossings test unit signoff clean
+.PHONY: all netlists layout plots rtl rtl-test population macro bench crossings test unit signoff clean
 
 all: netlists rtl layout
 
@@ -58,7 +62,7 @@ plots: $(GDS)
 # Controller
 # ------------------------------------------------------------------------------
 
-rtl: $(COSIM) $(RTL_TB)
+rtl: $(COSIM) $(RTL_TB) $(MODEL_VVP)
 
 $(COSIM): $(RTL) benches/macro_tester.sv benches/macro_cosim_top.sv
 	@mkdir -p $(@D)
@@ -68,8 +72,27 @@ $(RTL_TB): $(RTL) tests/rtl/tb_batt_controller.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-rtl-test: $(RTL_TB)
+$(BUILD)/rtl/model_population.vvp: $(RTL) $(MODEL) benches/model_population.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+$(BUILD)/rtl/controller_bench.vvp: $(RTL) $(MODEL) benches/controller_bench.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+$(BUILD)/rtl/tb_model_read.vvp: $(MODEL) tests/rtl/tb_model_read.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+rtl-test: $(RTL_TB) $(BUILD)/rtl/tb_model_read.vvp
 	vvp -n $(RTL_TB)
+	vvp -n $(BUILD)/rtl/tb_model_read.vvp +params=$(TYPICAL) | tee $(BUILD)/rtl/tb_model_read.log
+	@tail -n 1 $(BUILD)/rtl/tb_model_read.log | grep -qx 'failures 0'
+
+# 1,000 seeded model macros on the typical case file, outside CI
+population:
+	nice -n 19 python3 scripts/model_population.py $(TYPICAL) --macros 1000 --seed 1 \
+	    --workdir $(BUILD)/model_population
 
 # ------------------------------------------------------------------------------
 # Benches and sign-off
