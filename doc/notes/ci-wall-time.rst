@@ -71,3 +71,13 @@ With the column drawn, every bench simulates its extraction: about 450 capacitor
 a column, sixteen columns in the core. The CI run on a clean clone of revision 01361bc took 62.6 minutes of wall
 time and about 384 core-minutes, with the ff macro run at 62.1 minutes, about 15% more than on the schematic
 column. The macro run was not shortened again; the figure stands in the README.
+
+The step cap was tried once more on the extracted column. On the ladder bench the code-3 access through DOUT
+moved from 1.957 ns to 1.981 ns (30 ps cap) and 2.039 ns (40 ps cap) at tt, and the code-3 differential from
+181.4 mV to 186.5 mV and 198.2 mV, for 15% to 28% less time. A 100 ns start of the macro run at ff took 773 s
+with the 20 ps cap, 731 s with 30 ps and 713 s with 40 ps, all three running together, so at ff the step is
+set by the circuit's edges far more than by the cap, and a larger cap would save the critical run only 5% to
+8%. The cap stays at 20 ps.
+
+The bitline bench now ends at 11 ns, 0.8 ns after SAE rises in the read of row 15 at ss_1v08_100c, where it
+ended at 12.5 ns. Its differential at ss on nominal devices was 150.56 mV at SAE 10.187 ns under both end times.
