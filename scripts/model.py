@@ -161,8 +161,7 @@ def sense_subcircuit(column):
     """The drawn sense amplifier with the capacitance of its nets in the extracted column."""
     text, count = column.carve("sense_drawn", ["BL", "BLB", "SAE", "SO", "SOB", "VDD", "VSS"],
                                lambda node: node in SENSE_NETS or node.startswith("xsense_"))
-    gates = [nodes[1] for _, nodes, _ in column.devices if nodes[1] == "SAE"]
-    if count < 7 or not gates:
+    if count < 7 or not re.search(r"(?m)^X\S* \S+ SAE ", text):
         raise RunError(f"the sense amplifier carved from the column has {count} devices")
     return text
 
@@ -438,9 +437,9 @@ def path_deck(header, netlist, sense, pdk_root, vdd, wave):
     codes = [3, 0, 1, 2, 3]
     end = FIRST_EDGE + CODES * PERIOD + 0.8 * PERIOD
     lines = ["* model block timing at the corner", *header_lines(
-        header, netlist, sense.latch_sae, SPICE / "timing_control.sp", SPICE / "replica_column.sp", SPICE / "delay_line.sp",
-        SPICE / "row_decoder.sp", XSCHEM / "bitcell.spice", XSCHEM / "precharge.spice", XSCHEM / "sense_amp.spice",
-        XSCHEM / "out_latch.spice", Path(pdk_root) / STDCELL)]
+        header, netlist, sense.latch_sae, SPICE / "timing_control.sp", SPICE / "replica_column.sp",
+        SPICE / "delay_line.sp", SPICE / "row_decoder.sp", XSCHEM / "bitcell.spice", XSCHEM / "precharge.spice",
+        XSCHEM / "sense_amp.spice", XSCHEM / "out_latch.spice", Path(pdk_root) / STDCELL)]
     lines += [
         "",
         "* supplies",
@@ -851,7 +850,8 @@ def run_sense(folder, header, sense, pdk_root, vdd):
 
 
 def run_cells(folder, header, sense, pdk_root, vdd, sense_windows):
-    end = 0.6e-9 + sense_windows[-1] + 0.1e-9
+    # the wordline reaches 50% up to 0.35 ns after its launch at 0.4 ns at the slow corners
+    end = 1.0e-9 + sense_windows[-1]
     text = cell_deck(header, sense.slice, pdk_root, vdd, end, False, "cells_wave.txt")
     names = [f"wl{group}" for group in range(len(groups()))]
     names += [f"{side}{copy}" for copy in range(COPIES) for side in ("bl", "blb")]
