@@ -124,7 +124,7 @@ uses, so it reads longer than that bench's figure.
 
 tests/faults/sa_load_unequal.patch draws the output latch's input inverter on SOB at 12/6 um in place of
 0.3/0.15 um. With the patch applied to a copy, the model bench gave the figures below, against code-3
-differentials of 181.4 mV (tt) and 195.1 mV (ff) on the ladder bench. Every model macro then fails at every
+differentials of 181.4 mV (tt), 150.4 mV (ss) and 195.1 mV (ff) on the ladder bench. Every model macro then fails at every
 code, so model.uncalibrated is 1,000.
 
 .. list-table::
@@ -136,6 +136,9 @@ code, so model.uncalibrated is 1,000.
      - Uncalibrated macros
    * - tt_1v20_25c
      - 343, 61
+     - 1000
+   * - ss_1v08_100c
+     - 243, 42
      - 1000
    * - ff_1v32_m20c
      - 417, 66
