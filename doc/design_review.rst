@@ -42,7 +42,9 @@ covers it. Where that part is not built yet, the entry names its row in signoff/
      - major
      - Model command switches the MOS sections to their mismatch variants with fixed seeds and fails on a zero
        sigma.
-     - Pending: ``sram16x16:spec:model_population`` and the model rows.
+     - Model bench: every sigma it prints (offset, cell current, replica, flip time) is non-zero at every corner,
+       and the command fails on a zero sigma (unit test ``test_zero_sigma_fails``). Rows ``model_population``,
+       ``model_calibration`` and ``model_reads``.
    * - 4
      - Read 0x0000 then write 0xFFFF elsewhere. SO or SOB follows the written bitline and the output latch flips.
      - major
@@ -58,7 +60,9 @@ covers it. Where that part is not built yet, the entry names its row in signoff/
      - The compare logic behind DOUT misses setup at the slow library by 0.3 ns.
      - major
      - DOUT is captured in flip-flops with no logic in front and compared one cycle later.
-     - Pending: ``sram16x16:spec:flow_setup_slack``.
+     - ``flow_setup_slack`` with a 5% derate at the slow and fast corners. The capture flops keep a hold-enable
+       multiplexer in front of them (the controller holds its state after calibration), and the DOUT paths still
+       have 0.92 ns of setup slack at the slow corner in the timing run of the flow script.
    * - 7
      - Without mismatch every corner passes code 0, so swapped code bits between controller and core pass.
      - major
@@ -70,7 +74,8 @@ covers it. Where that part is not built yet, the entry names its row in signoff/
        a fault.
      - major
      - The ladder of finding 2, and a systematic-offset fault sized beyond the code-3 margin.
-     - Pending: ``sa_load_fault``.
+     - Planted fault ``sa_load_unequal.patch`` (the output latch's SOB input drawn 40 times too wide), which moves
+       the model's offset mean past the code-3 differential and fails ``model_calibration``.
    * - 9
      - The march's read 0 and write 1 element toggles neither DOUT nor DIN, so power is measured on quiet data.
      - minor
@@ -85,12 +90,15 @@ covers it. Where that part is not built yet, the entry names its row in signoff/
      - A slip that drops the last compare passes offset-only cases.
      - minor
      - Single-cell failures at the first and the last read of the march.
-     - Controller Icarus testbench (``make rtl-test``). Pending: ``sram16x16:spec:controller_bench``.
+     - Controller bench around the model, cases with one cell failing the first read and one failing the last
+       read of the march (``controller_bench``, ``controller_cases``), and the controller Icarus testbench.
    * - 12
      - RST_N released 20 to 50 ps before a falling edge splits the state flops.
      - minor
      - Two-flop synchronizer, asynchronous assert and synchronous release, default state.
-     - Pending: ``sram16x16:spec:reset_unknowns``.
+     - Reset test in Icarus (``reset_unknowns``): 18 runs with RST_N released at points of the cycle that
+       include 50, 20 and 1 ps either side of a falling edge, and asserted again during calibration. Recovery and
+       removal at the synchronizer are timed in the flow (``flow_setup_slack``, ``flow_hold_slack``).
    * - 13
      - A tester that switches on the rising edge reaches the open latches at ss.
      - minor
@@ -192,7 +200,10 @@ case with the fix that the core now carries and the run of this project that cov
      - major
      - The write margin is taken at mean minus 4.5 sigma of 32 flips with mismatch, and the flip time's mean
        and sigma are printed for the model.
-     - Project row ``write_margin``. The model rows stay in signoff/pending.
+     - Project row ``write_margin``. The model bench measures the flip time's mean and sigma with 40 mismatch
+       copies at every corner and the model fails the march of any macro whose slowest cell outlasts the write
+       window (controller bench case of a cell that cannot be written, rows ``model_calibration`` and
+       ``model_reads``).
    * - 26
      - Precharge waited for WL_EN, but the selected wordline falls a gate and a driver later.
      - minor

@@ -99,7 +99,7 @@ def plot_ladder(run, out):
 def plot_sae_delay(run, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for index, corner in enumerate(CORNERS):
-        log = run / "spec" / "model" / corner / "run.log"
+        log = run / "spec" / "model" / corner / "command.log"
         found = figures(log)
         reference = [need(found, f"t_sae_ref_ps_{code}", log) for code in CODES]
         model = [need(found, f"model_sae_ps_{code}", log) for code in CODES]
