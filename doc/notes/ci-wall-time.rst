@@ -68,9 +68,8 @@ inputs, which also saves 32 devices. The run is 149 cycles where it was 158. The
 55.0 minutes of wall time and about 337 core-minutes, with the ff macro run at 54 minutes.
 
 With the column drawn, every bench simulates its extraction: about 450 capacitors and eight shorted latch dummies
-a column, sixteen columns in the core. The CI run on a clean clone of revision 01361bc took 62.6 minutes of wall
-time and about 384 core-minutes, with the ff macro run at 62.1 minutes, about 15% more than on the schematic
-column. The macro run was not shortened again; the figure stands in the README.
+a column, sixteen columns in the core. A CI run of that design on a clean clone took 62.6 minutes of wall time and
+about 384 core-minutes, with the ff macro run at 62.1 minutes, about 15% more than on the schematic column. The macro run was not shortened again; the figure stands in the README.
 
 The step cap was tried once more on the extracted column. On the ladder bench the code-3 access through DOUT
 moved from 1.957 ns to 1.981 ns (30 ps cap) and 2.039 ns (40 ps cap) at tt, and the code-3 differential from
@@ -81,3 +80,13 @@ set by the circuit's edges far more than by the cap, and a larger cap would save
 
 The bitline bench now ends at 11 ns, 0.8 ns after SAE rises in the read of row 15 at ss_1v08_100c, where it
 ended at 12.5 ns. Its differential at ss on nominal devices was 150.56 mV at SAE 10.187 ns under both end times.
+
+The model, the controller bench, the reset test and the flow then joined the macro's configuration. The CI run on
+a clean clone of revision 08ca0d7 took 87.7 minutes of wall time. The ff macro run took 75.9 minutes there, 22%
+more than the 62.1 minutes of the earlier run of the same design, as every macro run did, so that machine was
+slower. The specification rows ended after 76 minutes, and the three planted faults of the macro then ran one
+after another for 11.4 minutes, of which the unequal-load fault took about 10 minutes rerunning the model command
+(about 4 minutes a corner) at five corners. The rows themselves ran in about 575 process-minutes (the column's
+offset runs at low priority included). Two ways are left to shorten a run and were not tried: a core deck that takes
+fewer steps at ff, whose extra steps come from its edges rather than the cap, and a shorter transistor reference
+in the model command, which takes 85 s to 115 s of its 210 s to 230 s.

@@ -3,7 +3,7 @@ Figures of the extracted column
 
 Every bench of the macro now simulates the drawn column from its extraction (capacitance only), with the other
 blocks as schematics with estimated wire loads. The table sets the figures of the CI run on a clean clone at
-revision 01361bc (extracted column) beside those of the CI run at revision abeacd8 (schematic column with
+revision 08ca0d7 (extracted column) beside those of the CI run at revision abeacd8 (schematic column with
 estimated wire loads). Figures that moved by more than 5% are explained below it.
 
 .. list-table::

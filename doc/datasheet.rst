@@ -1,0 +1,487 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst    sram16x16 datasheet
+.. ------------------------------------------------------------------------------
+
+==================================================
+sram16x16: 16 x 16 SRAM with self-timed sense enable
+==================================================
+
+1. Description
+==============
+
+sram16x16 is a 16-word by 16-bit single-port 6T SRAM macro on IHP SG13G2, built from sg13_lv devices at 1.2 V.
+It reads correctly at 200 MHz from 1.08 V to 1.32 V and from -20 C to 100 C with no external timing code,
+because it chooses its own sense-enable delay at power-on.
+
+A replica bitline starts the sense-enable path. Sixteen replica cells, driven by a dummy wordline (DWL), pull
+the replica bitline down about sixteen times faster than a cell pulls a data bitline, and a detect inverter
+(RDET) starts a four-code delay line, an inverter chain tapped by transmission gates, whose output is the sense
+enable (SAE). After reset the controller runs a march over every word at code 0: write 0 ascending, read 0 and
+write 1 ascending, read 1 descending. It lengthens the code one step after each failing march, keeps the first
+passing code plus one guard step (capped at code 3), and reports pass or fail with that code. The chosen delay
+therefore covers the sense-amplifier offset of the die in hand.
+
+.. code-block:: text
+
+      CLK RST_N ADDR DIN WE EN                              CAL_DONE CAL_PASS CAL_CODE
+     +------------------------- batt_controller (SystemVerilog) -------------------+
+     |  reset sync, march engine, code search, DOUT capture, port mux              |
+     +---+-------------------------------------------------------------^----------+
+         | rst addr din we en code[1:0]  (launched on the falling edge) | dout
+     +---v------------------------------ sram16x16_core ----------------+---------+
+     | io: input latches --> row_decoder --> WL[15:0] --> 16 columns --> SA       |
+     | timing_control: access latch --> DWL --> replica_column --RDET-->          |
+     |                 delay_line --SAE--> (SAE resets the access latch)          |
+     | io: output latches (change only while SAE is high) --> DOUT                |
+     +---------------------------------------------------------------------------+
+
+A rising clock edge on an enabled cycle sets an access latch in the core. SAE resets it on a read, and a write
+timer (RDET plus a fixed delay that does not depend on the code) resets it on a write, so every access ends by
+itself well before the clock falls. The falling edge only lets precharge and the input latches back on.
+
+2. Pins
+=======
+
+The macro's pins are listed below. CAL_CODE 0 is the shortest delay and 3 the longest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 6 60
+
+   * - Pin
+     - Dir
+     - Description
+   * - CLK
+     - in
+     - Clock, 200 MHz. The high phase accesses, the low phase precharges
+   * - RST_N
+     - in
+     - Active low, asynchronous. Calibration starts after its release
+   * - EN
+     - in
+     - Access enable
+   * - WE
+     - in
+     - 1 writes, 0 reads
+   * - ADDR[3:0]
+     - in
+     - Word address
+   * - DIN[15:0]
+     - in
+     - Write data
+   * - DOUT[15:0]
+     - out
+     - Read data, held through writes and idle cycles until the next read
+   * - CAL_DONE
+     - out
+     - Calibration finished. User accesses are ignored before it
+   * - CAL_PASS
+     - out
+     - A code passed the march
+   * - CAL_CODE[1:0]
+     - out
+     - Chosen code
+   * - VDD, VSS
+     - \-
+     - 1.2 V supply and ground
+
+3. Timing
+=========
+
+The pin timing is given below. Setup and hold are the design rule at the pins. Access is the worst figure of
+the macro bench over the five corners (section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Parameter
+     - Value
+     - Unit
+     - Note
+   * - Clock period
+     - 5.0
+     - ns
+     - 200 MHz
+   * - Setup of EN, WE, ADDR, DIN before CLK rises
+     - 0.5
+     - ns
+     - at the pins
+   * - Hold of EN, WE, ADDR, DIN after CLK rises
+     - 0.3
+     - ns
+     - the input latches close 0.09 ns (ff) to 0.20 ns (ss) after CLK
+   * - Clock to DOUT at the chosen code
+     - 2.71
+     - ns
+     - limit 4.0 ns
+   * - Calibration, code 0 passing
+     - 72
+     - cycles
+     - falling edges from RST_N release to CAL_DONE
+   * - Calibration, each further code
+     - 69
+     - cycles
+     - one march of 64 accesses, one start and four drain cycles
+   * - Calibration, no code passing
+     - 279
+     - cycles
+     - CAL_PASS low, CAL_CODE 3
+
+Inputs should change on the falling edge, as the controller does. The calibration cycles are falling edges
+counted from a release of RST_N one nanosecond after a falling edge, in an Icarus run of the controller with a
+behavioural memory that fails every code below a set one. That run is not part of CI. Each further code adds one
+march of a start cycle, 64 accesses and four drain cycles.
+
+4. Electrical figures
+=====================
+
+Every figure in this datasheet that names run 08ca0d7 comes from the CI run (``make test``) on a clean clone of
+revision 08ca0d7, whose design is that of this revision. The table below gives its figures at the five corners.
+Corners are named by process, supply and temperature, and the slow and fast corners carry worst-case and
+best-case passives. "Extracted" means the drawn column from its extraction (capacitance only) with the other
+blocks as schematics with estimated wire loads, and every macro figure is on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 11 11 15
+
+   * - Figure (limit)
+     - tt_1v20_25c
+     - ss_1v08_100c
+     - ff_1v32_m20c
+     - sf_1v08_m20c
+     - fs_1v32_100c
+     - Source
+   * - Words read wrong after calibration, of 36 reads (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Calibration pass and chosen code (pass)
+     - pass, 1
+     - pass, 1
+     - pass, 1
+     - pass, 1
+     - pass, 1
+     - extracted
+   * - DOUT changes during writes and idle cycles (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Clock to DOUT at the chosen code, ns (4.0)
+     - 1.64
+     - 2.71
+     - 1.10
+     - 2.10
+     - 1.48
+     - extracted
+   * - Average power at 200 MHz, mW (0.5 at tt)
+     - 0.630
+     - 0.491
+     - 0.802
+     - 0.503
+     - 0.796
+     - extracted
+   * - Bitline differential at code 3, mean minus 3 sigma, mV (90)
+     - 156.7
+     - 126.8
+     - 172.8
+     - 155.2
+     - 147.1
+     - extracted
+   * - Sense-amplifier offset sigma, mV (15)
+     - 8.71
+     - 8.36
+     - 8.86
+     - 8.38
+     - 9.14
+     - extracted
+   * - Smallest delay step, ps (80)
+     - 154.0
+     - 251.3
+     - 101.0
+     - 195.2
+     - 134.7
+     - schematic
+   * - Code-0 window W0, ps (0 or more)
+     - 193.5
+     - 346.0
+     - 123.2
+     - 222.1
+     - 205.0
+     - extracted
+   * - Read margin at code 3, ps (0 or more)
+     - 2655
+     - 1147
+     - 3432
+     - 2073
+     - 2864
+     - extracted
+   * - SAE low ahead of the next edge at code 3, ps (0 or more)
+     - 2299
+     - 643
+     - 3199
+     - 1574
+     - 2606
+     - extracted
+   * - Write margin at mean plus 4.5 sigma, ps (0 or more)
+     - \-
+     - 786
+     - \-
+     - 710
+     - \-
+     - extracted
+
+The bitline differential is taken at SAE at code 3 on the far cell (row 15), as mean minus 3 sigma over 20
+mismatch samples a corner. The offset is the sigma over 40 mismatch samples a corner. Average power is held at
+typical only. Figure 1 shows the access time at each corner.
+
+.. figure:: plots/access_time.png
+
+   Figure 1. Clock to DOUT at the chosen code, run 08ca0d7 (extracted column).
+
+5. Sense-enable ladder and code choice
+======================================
+
+Each code adds a step of the delay line to the time from the far wordline to SAE, so the differential that a
+cell gives the sense amplifier rises by the bitline slew times one step. Code 0 is set aggressive, near 26 mV on
+the nominal far cell at typical, so that the worst of a die's 16 offsets fails it on part of the dies, and code 3
+must give 90 mV on the weakest cell. The table below gives the ladder on nominal devices (ladder bench) and the
+smallest delay step (delay-line bench, schematic with wire loads) of run 08ca0d7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - Code 0 (mV)
+     - Code 1 (mV)
+     - Code 2 (mV)
+     - Code 3 (mV)
+     - Step (ps)
+     - W0 (ps)
+   * - tt_1v20_25c
+     - 25.9
+     - 79.1
+     - 132.7
+     - 181.4
+     - 154.0
+     - 193.5
+   * - ss_1v08_100c
+     - 28.1
+     - 73.0
+     - 117.6
+     - 150.4
+     - 251.3
+     - 346.0
+   * - ff_1v32_m20c
+     - 21.3
+     - 79.6
+     - 139.4
+     - 195.1
+     - 101.0
+     - 123.2
+   * - sf_1v08_m20c
+     - 26.4
+     - 82.0
+     - 137.2
+     - 186.2
+     - 195.2
+     - 222.1
+   * - fs_1v32_100c
+     - 26.2
+     - 74.2
+     - 122.8
+     - 167.6
+     - 134.7
+     - 205.0
+
+.. figure:: plots/bitline_ladder.png
+
+   Figure 2. Far-cell differential at SAE against code, nominal devices, run 08ca0d7 (extracted column).
+
+With mismatch, the choice spreads over codes 1 and 2. The share of the 1,000 seeded model macros a corner that
+chose each code in run 08ca0d7 is given below. Code 0 is never chosen, because the guard step is always added,
+and no macro needed code 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Chosen code
+     - tt_1v20_25c
+     - ss_1v08_100c
+     - ff_1v32_m20c
+     - sf_1v08_m20c
+     - fs_1v32_100c
+   * - 1
+     - 269
+     - 719
+     - 15
+     - 408
+     - 268
+   * - 2
+     - 731
+     - 281
+     - 985
+     - 592
+     - 732
+
+Figure 3 shows the sense-amplifier offsets of the 40 mismatch samples at typical.
+
+.. figure:: plots/offset_histogram.png
+
+   Figure 3. Sense-amplifier input offset, 40 mismatch samples at tt_1v20_25c, run 08ca0d7 (extracted column).
+
+6. Real-number model
+====================
+
+The model (rtl/model) is a SystemVerilog model of the core in real numbers. Its sense-enable delay is the sum of
+the dummy wordline delay, the replica discharge to RDET with the die's replica draw, the delay line to the
+selected tap and the SAE driver. A read of a cell gives the bitline slew times the time from the far wordline to
+SAE less a dead time, scaled by the cell's current draw, less the column's offset, plus a fresh read-noise draw.
+A write flips a cell only if its flip time lies inside the write window, so a die whose slowest cell cannot be
+written fails its march at every code. The model command (scripts/model.py) takes every parameter from its own
+decks at the corner: a timing-path deck with the drawn far column, decks of 40 mismatch copies for the sense
+amplifier, the cell read current, the replica path and the write flip time, a .noise deck for the read noise
+(an estimate), and the transistor core as the reference of the sense-enable delay. It then runs 1,000 seeded
+macros through the real controller in Icarus and a march at the chosen code on each. The table below gives its
+figures in run 08ca0d7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 15 15 15 15 15
+
+   * - Figure
+     - tt_1v20_25c
+     - ss_1v08_100c
+     - ff_1v32_m20c
+     - sf_1v08_m20c
+     - fs_1v32_100c
+   * - CLK to SAE, transistor core, codes 0 to 3 (ps)
+     - 1056.6, 1237.6, 1412.1, 1570.5
+     - 1729.9, 2025.4, 2306.1, 2559.4
+     - 712.1, 834.1, 953.4, 1061.7
+     - 1342.4, 1574.4, 1796.2, 1993.3
+     - 964.5, 1123.8, 1277.6, 1419.0
+   * - CLK to SAE, model, codes 0 to 3 (ps)
+     - 1056.6, 1235.7, 1410.5, 1570.3
+     - 1731.0, 2020.8, 2301.7, 2556.8
+     - 712.4, 834.0, 953.4, 1062.1
+     - 1343.5, 1571.4, 1793.4, 1991.2
+     - 965.6, 1123.2, 1277.5, 1420.2
+   * - Worst difference (``model_agreement``, limit 10%)
+     - 0.15%
+     - 0.23%
+     - 0.04%
+     - 0.19%
+     - 0.11%
+   * - Bitline slew (mV/ps) and dead time (ps), far cell
+     - 0.301, 115
+     - 0.155, 173
+     - 0.495, 85
+     - 0.242, 123
+     - 0.311, 127
+   * - Offset mean and sigma (mV), 40 copies
+     - 3.1, 10.4
+     - 3.1, 9.2
+     - 4.0, 11.2
+     - 1.8, 10.4
+     - 4.0, 10.8
+   * - Cell-current sigma (%), 40 copies
+     - 2.88
+     - 2.96
+     - 2.82
+     - 3.01
+     - 2.74
+   * - Replica sigma (ps), 40 copies
+     - 2.0
+     - 3.8
+     - 1.2
+     - 3.6
+     - 1.7
+   * - Flip time mean and sigma, write window (ps)
+     - 914, 21.5, 1415
+     - 1529, 35.3, 2836
+     - 642, 17.1, 973
+     - 977, 22.6, 1745
+     - 1058, 31.9, 1291
+   * - Read noise (mV), estimate from .noise
+     - 0.94
+     - 1.06
+     - 0.86
+     - 0.87
+     - 1.06
+   * - Macros, uncalibrated, reads wrong at the chosen code
+     - 1000, 0, 0
+     - 1000, 0, 0
+     - 1000, 0, 0
+     - 1000, 0, 0
+     - 1000, 0, 0
+   * - CPU time of the model command (s)
+     - 211
+     - 229
+     - 209
+     - 221
+     - 218
+
+The model's offset sigma (9.2 mV to 11.2 mV) lies above that of the offset bench (8.4 mV to 9.1 mV, section 4).
+Its staircase resolves each copy to half of a 4 mV step, and its amplifiers see a precharge cell and a bitline
+pair driven through 1 kOhm. The cause of the difference was not isolated. The larger sigma makes the model
+pessimistic on offset.
+
+.. figure:: plots/sae_delay.png
+
+   Figure 4. CLK to SAE against code, model and transistor core, run 08ca0d7.
+
+Every read in the model uses the far wordline's timing, whatever the row, which is pessimistic for the near
+rows.
+
+The planted fault of an unequal sense-amplifier load (the output latch's input inverter on SOB drawn 40 times
+too wide) moved the offset mean to 343 mV (tt), 243 mV (ss) and 417 mV (ff) in model runs outside CI, past the
+code-3 differential (the coarse steps of the staircase resolve such offsets only to 100 mV to 300 mV). In run
+08ca0d7 it left all 1,000 model macros uncalibrated at every corner, so the ``model_calibration`` row caught it.
+
+7. Column layout
+================
+
+One bit column is drawn with KLayout's Python API from the kit's PCells: 16 bitcells at a pitch of 5.32 um by
+3.00 um, three tap rows, PMOS precharge and equalize, the write driver and the latch-type sense amplifier, whose
+latch pairs are split into two fingers each and placed in common centroid with dummies. The column is 5.32 um by
+73.66 um (391.87 um2). Run 08ca0d7 found no DRC error and an LVS match, and the planted layout fault (the
+cross-coupling of one latch row swapped) failed LVS. Figure 5 shows the column.
+
+.. figure:: column_layout.png
+
+   Figure 5. The drawn bit column (scripts/layout/column.py).
+
+8. Figures not met
+==================
+
+One figure of the specification is not met. It stands in the project's pending list with its three recorded
+attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 10 50
+
+   * - Figure
+     - Measured
+     - Limit
+     - Attempts
+   * - Average power at 200 MHz, alternating writes and reads, tt_1v20_25c
+     - 0.630 mW (run 08ca0d7, extracted)
+     - 0.5 mW
+     - The self-timed core as built gave 0.601 mW, a far-end wordline copy cut to a quarter of a row 0.564 mW, and
+       the write-timer chain on writes only with the delay line held on writes 0.544 mW, all on the schematic
+       column. The long access devices load every wordline, DWL and WL_EN, and the drawn column adds the wiring
+       of SO, SOB, the bitlines and the cell nodes.
+
+The stretch target of 2.0 ns read access at typical is met (1.64 ns). The specification's aim of 30 minutes for
+a CI run is not met, as the README records. Every other row is met in run 08ca0d7.

@@ -32,9 +32,9 @@ and the input latches back on.
 The table below gives the figures measured on the present design. The source column says where each comes from:
 "extracted" is the drawn bit column from its extraction (capacitance only) with the other blocks as schematics
 with estimated wire loads, and "schematic" is a bench that holds no column. The CI run is `make test` on a clean
-clone of revision 01361bc, whose design is that of this revision. Figures of the schematic column before it was
+clone of revision 08ca0d7, whose design is that of this revision. Figures of the schematic column before it was
 drawn, and the reasons that they moved, are in the design note on the extracted column's figures. Crossing
-figures are in doc/crossings.rst.
+figures are in doc/crossings.rst, and the datasheet (doc/datasheet.rst) gives every figure at each corner.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
@@ -57,7 +57,16 @@ figures are in doc/crossings.rst.
 | Smallest delay step | 101.0 ps at ff_1v32_m20c, up to 251.3 ps at ss | 80 ps | schematic | CI run, delay_line |
 | Planted fault, delay taps out of order | caught by delay_step | must fail | schematic | CI run, faults |
 | Planted fault, latch cross-coupling swapped in the layout script | caught by LVS | must fail | layout | CI run, column faults |
+| Model sense-enable delay against the transistor core, worst code | 0.04% (ff) to 0.23% (ss) | 10% | model and transistors | CI run, model, each corner |
+| Seeded model macros a corner, uncalibrated, reads wrong at the chosen code | 1,000, 0, 0 at every corner | 1,000 or more, 0, 0 | model | the same runs |
+| Model parameters: offset mean and sigma, cell-current sigma, replica sigma, flip time | offset mean 1.8 mV to 4.0 mV and sigma 9.2 mV to 11.2 mV, cell current 2.7% to 3.0%, replica 1.2 ps to 3.8 ps, flip time 642 ps (ff) to 1529 ps (ss) with sigma 17 ps to 35 ps | every sigma above 0 | extracted (40 mismatch copies a deck) | the same runs |
+| Planted fault, unequal sense-amplifier load | caught by model_calibration (1,000 macros uncalibrated at every corner) | must fail | model | CI run, faults |
 | Controller Icarus testbench | 10 passed, 0 failed | all pass | logic | `make rtl-test` in the CI run |
+| Controller bench around the model, cases and failures | 10 cases, 0 failures | at least 4 cases, 0 failures | model (typical case file) | CI run, controller |
+| Planted fault, controller code wraps past code 3 | caught by controller_bench (2 failed cases) | must fail | model | CI run, faults |
+| Controller reset test, unknown output bits after the synchronizer releases (18 runs, 23 releases) | 0 | 0 | logic (Icarus) | CI run, reset |
+| Controller through the stock flow, router violations | 0 | 0 | layout (OpenROAD) | CI run, flow |
+| Controller worst slack with a 5% derate, slow and fast corners | setup 0.261 ns (slow), hold 0.112 ns (fast) | 0 ns or more | layout (OpenROAD and OpenSTA) | CI run, flow |
 
 ## 2 Use
 
@@ -68,7 +77,11 @@ Two commands do all the set-up on a fresh machine:
 - `make test` builds every netlist, the drawn column and the controller from source, runs the unit tests, the
   controller's Icarus testbench and `signoff run` on signoff/sram16x16.toml and signoff/column.toml, then prints
   signoff/pending. CI runs it.
-- `make layout` draws the column into build/gds/column.gds, and `make plots` writes doc/column_layout.png from it.
+- `make model` runs the real-number model at typical (block simulations, mismatch decks and 1,000 seeded macros
+  through the controller) and prints its four figures: macros, uncalibrated, read_failures and sae_error_pct.
+  `make model CORNER=ss_1v08_100c` runs it at another corner.
+- `make layout` draws the column into build/gds/column.gds. `make plots` writes doc/column_layout.png from it and
+  the datasheet's plots under doc/plots from the last `make test` (it needs matplotlib).
 - `make bench BENCH=ladder CORNER=ss_1v08_100c` runs one bench at one corner.
 - `make crossings` runs the delay-line, offset, write and ladder benches at the four crossings of the ranges,
   outside CI, and prints each bench's figures (doc/crossings.rst records the last run).
@@ -97,7 +110,7 @@ smallest of the three at each corner.
 On nominal devices code 0 passes at every corner, so the macro bench keeps code 1 everywhere. With mismatch,
 code 0 spread from 24.4 mV to 39.7 mV over 20 samples at ss on the schematic column of an earlier revision,
 against an offset sigma now of 8.4 mV to 9.1 mV on the extracted column, so the worst of 16 columns fails code 0 on part of the dies and calibration then keeps code 2.
-That share has not been counted yet. The seeded model population will count it.
+The model's 1,000 seeded macros a corner count that share (section 1 and the datasheet, section 5): 269 of 1,000 macros keep code 1 and 731 code 2 at tt, 719 and 281 at ss, 15 and 985 at ff, 408 and 592 at sf, and 268 and 732 at fs, with no macro uncalibrated and none at code 0 or 3.
 
 Code 0 no longer scales with the cell current, because the code-0 window is the replica discharge time less two
 gate delays. The replica discharges 16 cells into a bitline with the junction load of a data bitline, so code
@@ -138,17 +151,25 @@ A 30 ps cap moved the code-3 differential by 3% and a 40 ps cap by 11% at tt, fo
 cap stays at 20 ps. The design note on CI wall time holds the table.
 
 A whole macro run (reset, one calibration march, the user march and the nine-step alternating phase, 149 cycles)
-took 53.5 minutes at tt, 48.6 at ss, 62.1 at ff, 50.0 at sf and 54.0 at fs in the CI run on the extracted column,
-about 15% more than on the schematic column (46, 43, 54, 44 and 47 minutes), and 20 s to 25 s a cycle, with the
-simulations sharing eight cores. The ff run takes about 20% more steps a cycle than ss, and it sets the wall time
-of a CI run, since the five macro runs start first. A corner whose code 0 fails adds a march of 69 cycles, about
-28 minutes. The bitline bench runs two reads (about 54 s a sample, 100 samples), the ladder bench one run a
-corner (about 103 s), and the column's configuration runs beside the macro's on one core at a lower priority.
-One CI run on a clean clone of revision 01361bc with an empty HOME took 62.6 minutes of wall time (3751 s for
-`make test`) and about 384 core-minutes on 8 cores; its verdicts were SIGNOFF OPEN for the macro and SIGNOFF PASS
-for the column. That is 33 minutes over the specification's aim of 30 minutes, because the transistor core costs
-about 20 s a cycle and a macro run cannot be shorter than one calibration march and one user march. A 2-core
-machine would need about 190 minutes, past the 120 minutes of a CI run, so CI assumes 8 cores.
+took 64.5 minutes at tt, 59.3 at ss, 75.9 at ff, 61.2 at sf and 65.5 at fs in the CI run of revision 08ca0d7, 25 s
+to 31 s a cycle with the simulations sharing eight cores. The same runs of the same design took 53.5, 48.6, 62.1,
+50.0 and 54.0 minutes in a CI run of the previous stop, so the machine of this run was about 22% slower (the
+ladder bench alone took 133 s at tt against about 103 s then). The ff run takes about 20% more steps a cycle than
+ss, and it sets the wall time, since the five macro runs start first. A corner whose code 0 fails adds a march
+of 69 cycles. The bitline bench runs two reads and ends 0.8 ns after SAE (100 samples, about 59 s each), the
+ladder bench one run a corner (about 2 minutes), and the column's configuration runs beside the macro's on one
+core at a lower priority. The model command took 209 s (ff) to 229 s (ss) of CPU a corner, against the plan's
+4 minutes, of which the reference run on the transistor core takes 85 s to 115 s and the 1,000 seeded macros
+about 20 s. The flow takes about 3 minutes on one core, and the reset test and the controller bench a few
+seconds each.
+
+The CI run on a clean clone of revision 08ca0d7 with an empty HOME took 87.7 minutes of wall time (5255 s for
+`make test`) on 8 cores, and its verdicts were SIGNOFF OPEN for the macro (the power row only) and SIGNOFF PASS
+for the column. The specification rows took 76 minutes, set by the ff macro run, and the three planted faults of
+the macro ran after them, one after another, for 11.4 minutes, most of it the unequal-load fault rerunning the
+model command at five corners. That is over both the specification's aim of 30 minutes and the 60 minutes that
+the project set for this revision, and the project's pending list records it. A 2-core machine would need over
+four hours, past the 120 minutes of a CI run, so CI assumes 8 cores.
 
 ## 6 The drawn column
 
@@ -180,9 +201,10 @@ the other blocks use the drawn pitch.
 |---|---|
 | xschem | leaf cells, netlisted by make into build/xschem |
 | spice | blocks above the leaf cells and the core netlist |
-| rtl | batt_controller |
-| benches | sign-off benches and the macro bench's digital side |
-| scripts | waveform measurements (access time and power), the write-margin bench, and under layout/ the column's drawing and picture |
-| tests | unit tests, the controller testbench, planted faults, test inputs |
+| rtl | batt_controller, and under model/ the real-number model of the core |
+| flow | the controller's configuration, constraints and timing script for the stock OpenROAD flow |
+| benches | sign-off benches, the macro bench's digital side, and the Icarus benches of the model, the controller and its reset |
+| scripts | waveform measurements (access time and power), the write-margin bench, the model command, the controller bench, the reset test, the flow script, the datasheet plots, and under layout/ the column's drawing and picture |
+| tests | unit tests, the controller testbenches, planted faults, test inputs |
 | signoff | configuration, locked limits, pending list |
-| doc | design review table, design notes, crossing figures and the column picture |
+| doc | datasheet and its plots, design review table, design notes, crossing figures and the column picture |
