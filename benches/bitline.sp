@@ -400,7 +400,11 @@ cload15  DOUT15   0       20f
 * line and no figure.
 
 .control
-save vsup xcore.sae xcore.bl15 xcore.blb15
+save vsup xcore.sae
+save xcore.bl0 xcore.blb0 xcore.bl1 xcore.blb1 xcore.bl2 xcore.blb2 xcore.bl3 xcore.blb3
+save xcore.bl4 xcore.blb4 xcore.bl5 xcore.blb5 xcore.bl6 xcore.blb6 xcore.bl7 xcore.blb7
+save xcore.bl8 xcore.blb8 xcore.bl9 xcore.blb9 xcore.bl10 xcore.blb10 xcore.bl11 xcore.blb11
+save xcore.bl12 xcore.blb12 xcore.bl13 xcore.blb13 xcore.bl14 xcore.blb14 xcore.bl15 xcore.blb15
 * The trapezoidal rule needs the 20 ps step cap, without which the core reads
 * wrong words. The run ends 0.8 ns after SAE rises at ss, since nothing later
 * is measured.
@@ -409,15 +413,95 @@ tran 20p 11n 0 20p uic
 let supply = v(vsup)[0]
 let half   = supply / 2
 
-* row 15 stores 0 in column 15, so BL15 falls on a right read
-let signal = v(xcore.blb15) - v(xcore.bl15)
+* each column's differential has the sign of the data that row 15 holds there,
+* and the figure is the smallest of the 16
+let signal0  = v(xcore.bl0) - v(xcore.blb0)
+let signal1  = v(xcore.blb1) - v(xcore.bl1)
+let signal2  = v(xcore.bl2) - v(xcore.blb2)
+let signal3  = v(xcore.blb3) - v(xcore.bl3)
+let signal4  = v(xcore.bl4) - v(xcore.blb4)
+let signal5  = v(xcore.blb5) - v(xcore.bl5)
+let signal6  = v(xcore.bl6) - v(xcore.blb6)
+let signal7  = v(xcore.blb7) - v(xcore.bl7)
+let signal8  = v(xcore.bl8) - v(xcore.blb8)
+let signal9  = v(xcore.blb9) - v(xcore.bl9)
+let signal10 = v(xcore.bl10) - v(xcore.blb10)
+let signal11 = v(xcore.blb11) - v(xcore.bl11)
+let signal12 = v(xcore.bl12) - v(xcore.blb12)
+let signal13 = v(xcore.blb13) - v(xcore.bl13)
+let signal14 = v(xcore.bl14) - v(xcore.blb14)
+let signal15 = v(xcore.blb15) - v(xcore.bl15)
 
 let t_sae = -1
 meas tran t_sae when v(xcore.sae)=$&half rise=1 td=7.5n
 if t_sae lt 7.5n
   echo "Error: SAE did not rise in the code-3 read"
 else
-  meas tran dv find signal at=$&t_sae
+  let dv = 10
+  meas tran dv0 find signal0 at=$&t_sae
+  if dv0 lt dv
+    let dv = dv0
+  end
+  meas tran dv1 find signal1 at=$&t_sae
+  if dv1 lt dv
+    let dv = dv1
+  end
+  meas tran dv2 find signal2 at=$&t_sae
+  if dv2 lt dv
+    let dv = dv2
+  end
+  meas tran dv3 find signal3 at=$&t_sae
+  if dv3 lt dv
+    let dv = dv3
+  end
+  meas tran dv4 find signal4 at=$&t_sae
+  if dv4 lt dv
+    let dv = dv4
+  end
+  meas tran dv5 find signal5 at=$&t_sae
+  if dv5 lt dv
+    let dv = dv5
+  end
+  meas tran dv6 find signal6 at=$&t_sae
+  if dv6 lt dv
+    let dv = dv6
+  end
+  meas tran dv7 find signal7 at=$&t_sae
+  if dv7 lt dv
+    let dv = dv7
+  end
+  meas tran dv8 find signal8 at=$&t_sae
+  if dv8 lt dv
+    let dv = dv8
+  end
+  meas tran dv9 find signal9 at=$&t_sae
+  if dv9 lt dv
+    let dv = dv9
+  end
+  meas tran dv10 find signal10 at=$&t_sae
+  if dv10 lt dv
+    let dv = dv10
+  end
+  meas tran dv11 find signal11 at=$&t_sae
+  if dv11 lt dv
+    let dv = dv11
+  end
+  meas tran dv12 find signal12 at=$&t_sae
+  if dv12 lt dv
+    let dv = dv12
+  end
+  meas tran dv13 find signal13 at=$&t_sae
+  if dv13 lt dv
+    let dv = dv13
+  end
+  meas tran dv14 find signal14 at=$&t_sae
+  if dv14 lt dv
+    let dv = dv14
+  end
+  meas tran dv15 find signal15 at=$&t_sae
+  if dv15 lt dv
+    let dv = dv15
+  end
   let dv_mv = 1000 * dv
   print dv_mv
 end

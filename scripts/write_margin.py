@@ -25,6 +25,7 @@ ROW = 15
 PERIOD = 5e-9
 EDGE = 50e-12
 COLD = -20
+HOT = 100
 SIGMAS = 4.5
 WORDLINE = f"xcore.wl{ROW}"
 
@@ -240,8 +241,8 @@ def figures(events, suffix=""):
 
 
 def lower_margin(values):
-    """write_margin_ps becomes the lower of the hot and the cold point."""
-    both = [values["write_margin_ps"], values["write_margin_ps_cold"]]
+    """write_margin_ps becomes the lower of the cold and the hot end."""
+    both = [values["write_margin_ps_cold"], values["write_margin_ps_hot"]]
     return dict(values, write_margin_ps=min(both))
 
 
@@ -279,7 +280,6 @@ def simulate(folder, name, header_text, netlist, pdk_root, vdd):
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        process = os.environ["SIGNOFF_PROCESS"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         header = with_mismatch(Path(os.environ["SIGNOFF_HEADER"]).read_text())
@@ -287,12 +287,12 @@ def main():
         if ".subckt" not in netlist.read_text().lower():
             raise RunError(f"{netlist} holds no subcircuit")
 
-        values = figures(simulate(folder, "write", header, netlist, pdk_root, vdd))
-        # ss at 1.08 V is also held at the cold end of the range
-        if process == "ss":
-            cold = at_temperature(header, COLD)
-            values |= figures(simulate(folder, "write_cold", cold, netlist, pdk_root, vdd), "_cold")
-            values = lower_margin(values)
+        # every corner is held at both ends of the temperature range
+        values = {}
+        for suffix, temp in (("_cold", COLD), ("_hot", HOT)):
+            ended = at_temperature(header, temp)
+            values |= figures(simulate(folder, "write" + suffix, ended, netlist, pdk_root, vdd), suffix)
+        values = lower_margin(values)
     except (KeyError, OSError, ValueError, RunError) as error:
         print(f"error: write margin: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

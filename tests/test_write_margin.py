@@ -223,9 +223,10 @@ def test_too_few_flips_fail():
 
 @pytest.mark.parametrize("hot, cold", [(300.0, -40.0), (-40.0, 300.0)])
 def test_lower_margin_in_both_orders(hot, cold):
-    values = lower_margin({"write_margin_ps": hot, "write_margin_ps_cold": cold})
+    values = lower_margin({"write_margin_ps_hot": hot, "write_margin_ps_cold": cold})
     assert values["write_margin_ps"] == -40.0
     assert values["write_margin_ps_cold"] == cold
+    assert values["write_margin_ps_hot"] == hot
 
 
 # ------------------------------------------------------------------------------
