@@ -102,9 +102,9 @@ population:
 # Benches and sign-off
 # ------------------------------------------------------------------------------
 
-# The macro bench reads the leaf netlists and the compiled cosimulation top,
-# and keeps its run apart from the sign-off run's folder.
-macro: netlists $(COSIM)
+# Every target that simulates builds the netlists, the drawn column and the
+# controller first, because each bench reads the extracted column.
+macro: all
 	signoff sim $(CONFIG) macro --corner $(CORNER) --out $(BUILD)/sim/macro
 
 bench: all
