@@ -111,13 +111,18 @@ bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(BUILD)/sim/$(BENCH)
 
 # The model at one corner: block simulations, mismatch decks, 1,000 seeded
-# macros through the controller, and the four figures of its rows.
-MODEL_FIGURES := macros|uncalibrated|read_failures|sae_error_pct
+# macros through the controller, and the four figures of its rows. The command
+# prints its figures into command.log, and a missing one fails the target.
+MODEL_FIGURES := macros uncalibrated read_failures sae_error_pct
+MODEL_LOG     := $(BUILD)/sim/model/spec/model/$(CORNER)/command.log
 
 model: all
 	@mkdir -p $(BUILD)/sim
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/sim/model > $(BUILD)/sim/model.log 2>&1; \
-	    status=$$?; grep -E '^ *($(MODEL_FIGURES)) *=' $(BUILD)/sim/model/spec/model/$(CORNER)/run.log; \
+	    status=$$?; \
+	    for figure in $(MODEL_FIGURES); do \
+	        grep -E "^ *$$figure *=" $(MODEL_LOG) || { echo "no $$figure in $(MODEL_LOG)"; status=1; }; \
+	    done; \
 	    tail -n 6 $(BUILD)/sim/model.log; exit $$status
 
 # Each block's shortest bench once at the crossings of the ranges, outside CI.
