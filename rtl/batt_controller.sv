@@ -173,8 +173,8 @@ module batt_controller (
         endcase
     end
 
-    // Every register holds once calibration is done, so in user mode only the
-    // port multiplexer switches.
+    // Every register but the DOUT capture flops holds once calibration is
+    // done, so in user mode only the port multiplexer and those flops switch.
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state        <= START;
@@ -210,26 +210,35 @@ module batt_controller (
     // ------------------------------------------------------------------------
 
     // DOUT arrives up to 4.0 ns after the edge, so it goes straight into
-    // flip-flops and the compare is made one cycle later.
+    // flip-flops and the compare is made one cycle later. The capture flops
+    // load on every edge, also in user mode, because a hold would put a
+    // multiplexer in front of them and the library has no enable flop.
     logic        check_sampled,  check_captured;
     logic        expect_sampled, expect_captured;
     logic [15:0] dout_captured;
 
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            dout_captured <= 16'd0;
+        else
+            dout_captured <= core_dout;
+    end
+
+    // An unknown captured bit counts as a mismatch in simulation, so the case
+    // inequality is used. Synthesis treats it as a plain inequality.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             check_sampled   <= 1'b0;
             expect_sampled  <= 1'b0;
             check_captured  <= 1'b0;
             expect_captured <= 1'b0;
-            dout_captured   <= 16'd0;
             mismatch        <= 1'b0;
         end else if (!done) begin
             check_sampled   <= launch_check;
             expect_sampled  <= launch_data;
             check_captured  <= check_sampled;
             expect_captured <= expect_sampled;
-            dout_captured   <= core_dout;
-            mismatch        <= check_captured && (dout_captured != {16{expect_captured}});
+            mismatch        <= check_captured && (dout_captured !== {16{expect_captured}});
         end
     end
 

@@ -60,6 +60,7 @@ module tb_batt_controller;
     int  fault_word;
     int  fault_bit;
     int  fault_level;     // 0 or 1 corrupts only reads of that stored level, 2 both
+    int  unknown_from = 4;  // from this code on the faulty bit reads unknown
     bit  monitor_on;
     int  case_errors;
     int  passed;
@@ -85,9 +86,13 @@ module tb_batt_controller;
             memory[core_addr] <= core_din;
         end else if (core_en === 1'b1 && core_we === 1'b0) begin
             word = memory[core_addr];
-            if (core_code < threshold && core_addr == fault_word
-                    && (fault_level == 2 || word[fault_bit] == fault_level[0]))
-                word[fault_bit] = ~word[fault_bit];
+            if (core_addr == fault_word
+                    && (fault_level == 2 || word[fault_bit] == fault_level[0])) begin
+                if (core_code >= unknown_from)
+                    word[fault_bit] = 1'bx;
+                else if (core_code < threshold)
+                    word[fault_bit] = ~word[fault_bit];
+            end
             core_dout <= #1.0 16'hxxxx;
             core_dout <= #3.9 word;
         end
@@ -214,7 +219,10 @@ module tb_batt_controller;
         fault_bit   = bit_index;
         fault_level = level;
         case_errors = 0;
-        expect_marches = (case_threshold > 3) ? 4 : case_threshold + 1;
+        expect_marches = 4;
+        for (int c = 3; c >= 0; c--)
+            if (c >= case_threshold && c < unknown_from)
+                expect_marches = c + 1;
 
         reset_and_calibrate(finished);
         if (!finished)
@@ -265,9 +273,9 @@ module tb_batt_controller;
         held = {dut.state, dut.word, dut.code, dut.drain_count, dut.failed, dut.pass,
                 dut.launch_en, dut.launch_we, dut.launch_addr, dut.launch_data,
                 dut.launch_check, dut.check_sampled, dut.check_captured,
-                dut.expect_sampled, dut.expect_captured, dut.dout_captured, dut.mismatch};
+                dut.expect_sampled, dut.expect_captured, dut.mismatch};
 
-        // user traffic after calibration
+        // user traffic after calibration, which the DOUT capture flops follow
         for (int i = 0; i < 12; i++) begin
             @(negedge clk);
             user_en   <= 1'b1;
@@ -282,7 +290,7 @@ module tb_batt_controller;
             if (held !== {dut.state, dut.word, dut.code, dut.drain_count, dut.failed, dut.pass,
                           dut.launch_en, dut.launch_we, dut.launch_addr, dut.launch_data,
                           dut.launch_check, dut.check_sampled, dut.check_captured,
-                          dut.expect_sampled, dut.expect_captured, dut.dout_captured, dut.mismatch})
+                          dut.expect_sampled, dut.expect_captured, dut.mismatch})
                 report_error("controller register changed in user mode");
         end
 
@@ -299,6 +307,16 @@ module tb_batt_controller;
         @(negedge clk);
 
         finish_case(name, "user port ignored, then passed through");
+    endtask
+
+    // The faulty bit reads unknown from code first_unknown on, and flips
+    // below the threshold.
+    task automatic run_unknown_case(input string name, input int case_threshold,
+                                    input int first_unknown, input int word,
+                                    input int bit_index, input int level);
+        unknown_from = first_unknown;
+        run_code_case(name, case_threshold, word, bit_index, level, 3, 1'b0);
+        unknown_from = 4;
     endtask
 
     // Reset asserted in the middle of a march must restart at code 0.
@@ -343,6 +361,11 @@ module tb_batt_controller;
         run_code_case("cell fails first read",      2,        0,   0,  0,    3,   1'b1);
         run_code_case("cell fails last read",       1,        0,   15, 1,    2,   1'b1);
         run_code_case("cell fails read 1 mid word", 3,        9,   6,  1,    3,   1'b1);
+
+        //               name                             threshold unknown word bit level
+        run_unknown_case("unknown bit at every code",     0,        0,      5,   3,  2);
+        run_unknown_case("unknown at code-3 last read",   3,        3,      0,   15, 1);
+
         run_user_case("user port");
         run_reset_case("reset during calibration");
 
