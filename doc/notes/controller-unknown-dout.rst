@@ -6,4 +6,4 @@ unknown at the end of the code-3 march instead of 0. The compare now uses the ca
 unknown bit as a mismatch in simulation and is a plain inequality for synthesis (Yosys with the slang front end
 reads it without a warning). Two cases of the controller testbench drive one bit unknown, at every code and at
 the last read of the code-3 march only. Both end with CAL_PASS 0 at code 3, and both failed on the earlier RTL
-(CAL_PASS x in the second).
+with CAL_PASS x.

@@ -8,6 +8,8 @@ module tb_batt_controller;
 
     localparam int MARCH_STEPS = 64;
     localparam int CYCLE_LIMIT = 800;
+    localparam int FIRST_DONE  = 71;   // falling edges to CAL_DONE when code 0 passes
+    localparam int MARCH_EDGES = 69;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -153,6 +155,35 @@ module tb_batt_controller;
     end
 
     // ------------------------------------------------------------------------
+    // Falling edges from the release of RST_N
+    // ------------------------------------------------------------------------
+
+    // Edge 1 is the first falling edge after the release. The count is read
+    // when CAL_DONE rises, and the core port is read on the next rising edge.
+    int          edges;
+    int          done_edge;
+    bit          done_seen;
+    logic [4:0]  first_access;
+
+    always @(negedge clk)
+        edges++;
+
+    logic [15:0] memory_at_done [16];
+
+    always @(posedge cal_done) begin
+        done_edge      = edges;
+        for (int w = 0; w < 16; w++)
+            memory_at_done[w] = memory[w];
+    end
+
+    always @(posedge clk) begin
+        if (cal_done === 1'b1 && !done_seen) begin
+            done_seen    = 1'b1;
+            first_access = {core_en, core_addr};
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // Case runner
     // ------------------------------------------------------------------------
 
@@ -171,6 +202,9 @@ module tb_batt_controller;
         // release 20 ps before a falling edge
         @(posedge clk);
         #2.48 rst_n = 1'b1;
+        edges     = 0;
+        done_edge = 0;
+        done_seen = 1'b0;
 
         // core reset held for two launch edges by the synchronizer
         @(negedge clk);
@@ -237,9 +271,11 @@ module tb_batt_controller;
             report_error($sformatf("%0d marches, expected %0d", marches, expect_marches));
         if (step != 0)
             report_error($sformatf("last march stopped at step %0d", step));
+        if (done_edge != FIRST_DONE + MARCH_EDGES * (expect_marches - 1))
+            report_error($sformatf("CAL_DONE rose on falling edge %0d", done_edge));
 
-        finish_case(name, $sformatf("code %0d pass %b after %0d marches",
-                                    cal_code, cal_pass, marches));
+        finish_case(name, $sformatf("code %0d pass %b after %0d marches, done on edge %0d",
+                                    cal_code, cal_pass, marches, done_edge));
     endtask
 
     // The user port writes a pattern that the march never uses during
@@ -253,22 +289,29 @@ module tb_batt_controller;
         fault_level = 2;
         case_errors = 0;
 
+        // The traffic waits for the reset, because CAL_DONE of the previous
+        // case would otherwise end its loop at once.
         fork
             reset_and_calibrate(finished);
-            for (int i = 0; !cal_done; i++) begin
-                @(negedge clk);
-                user_en   <= 1'b1;
-                user_we   <= (i % 3 != 0);
-                user_addr <= 4'd7;
-                user_din  <= 16'ha5a5;
+            begin
+                wait (cal_done === 1'b0);
+                for (int i = 0; !cal_done; i++) begin
+                    @(negedge clk);
+                    user_en   <= 1'b1;
+                    user_we   <= (i % 3 != 0);
+                    user_addr <= 4'd7;
+                    user_din  <= 16'ha5a5;
+                end
             end
         join
 
         if (!finished || cal_code !== 2'd2 || cal_pass !== 1'b1)
             report_error("calibration result wrong with an active user port");
+        if (first_access !== {1'b1, 4'd7})
+            report_error("user access launched on the CAL_DONE edge did not reach the core");
         for (int w = 0; w < 16; w++)
-            if (memory[w] !== 16'hffff)
-                report_error($sformatf("word %0d holds %h after calibration", w, memory[w]));
+            if (memory_at_done[w] !== 16'hffff)
+                report_error($sformatf("word %0d holds %h at CAL_DONE", w, memory_at_done[w]));
 
         held = {dut.state, dut.word, dut.code, dut.drain_count, dut.failed, dut.pass,
                 dut.launch_en, dut.launch_we, dut.launch_addr, dut.launch_data,
