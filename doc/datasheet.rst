@@ -74,7 +74,7 @@ The macro's pins are listed below. CAL_CODE 0 is the shortest delay and 3 the lo
      - Read data, held through writes and idle cycles until the next read
    * - CAL_DONE
      - out
-     - Calibration finished. User accesses are ignored before it
+     - Calibration finished. User accesses are dropped before it
    * - CAL_PASS
      - out
      - A code passed the march
@@ -116,7 +116,7 @@ the macro bench over the five corners (section 4).
      - ns
      - limit 4.0 ns
    * - Calibration, code 0 passing
-     - 72
+     - 71
      - cycles
      - falling edges from RST_N release to CAL_DONE
    * - Calibration, each further code
@@ -124,14 +124,32 @@ the macro bench over the five corners (section 4).
      - cycles
      - one march of 64 accesses, one start and four drain cycles
    * - Calibration, no code passing
-     - 279
+     - 278
      - cycles
      - CAL_PASS low, CAL_CODE 3
 
-Inputs should change on the falling edge, as the controller does. The calibration cycles are falling edges
-counted from a release of RST_N one nanosecond after a falling edge, in an Icarus run of the controller with a
-behavioural memory that fails every code below a set one. That run is not part of CI. Each further code adds one
-march of a start cycle, 64 accesses and four drain cycles.
+Inputs should change on the falling edge, as the controller does.
+
+Calibration is counted in falling CLK edges after the release of RST_N, and edge 1 is the first falling edge
+after the release. The synchronizer takes two edges, and CAL_DONE rises on edge 71 when code 0 passes (CAL_CODE
+1). It rises on edge 140, 209 or 278 when the first passing code is 1, 2 or 3, and on edge 278 with CAL_PASS low
+when no code passes. Each further code adds one march of a start cycle, 64 accesses and four drain cycles.
+
+Until CAL_DONE rises the core port follows the march, so every user access is dropped. The port multiplexer
+switches on the falling edge that raises CAL_DONE, and the first access accepted is the one launched on that
+edge and sampled by the core on the next rising edge. The march ends with its read-1 element, so every word
+holds 0xFFFF when CAL_DONE rises and reads 0xFFFF until it is written.
+
+These counts and the first accepted access are checked by the controller's Icarus testbench (``make rtl-test``),
+which releases RST_N 20 ps before a falling edge and uses a behavioural memory that fails every code below a
+set one. A separate Icarus run of the controller with the release 1 ns after a falling edge gave the same
+counts. That run is not part of CI.
+
+Bench writers should note that the asynchronous reset acts only on a falling RST_N. A bench that holds RST_N low
+from time zero with no edge (an initialised declaration, for example) leaves every controller output unknown
+until the first falling CLK edge, when the synchronizer loads 0 and resets the rest of the controller. The
+reset test drives RST_N low by an assignment at time zero, which the simulator takes as a falling edge, and it
+found no unknown output bit in 18 runs with 23 releases.
 
 4. Electrical figures
 =====================
