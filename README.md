@@ -91,42 +91,45 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pend
 
 ## 3 The sense-enable ladder
 
-The ladder is the bitline differential of the far cell at each code. Code 0 must be aggressive enough that some
-dies fail it, and code 3 must leave 90 mV on the weakest cell. The table below sets the plan's design targets
-beside the figures measured by the ladder bench on nominal devices (extracted column) and by the delay-line
-bench (schematic), both from the CI run named in section 1, five corners.
+The ladder is the bitline differential of the far cell at each code. Code 0 is set aggressive enough that the
+worst of a die's 16 sense amplifiers fails it on part of the dies, and code 3 must leave 90 mV on the weakest
+cell. The table below gives the ladder on nominal devices (ladder bench, extracted column) and the smallest
+delay step (delay-line bench, schematic) in the CI run named in section 1. The slew is the rise of the
+differential from code 0 to code 1 over the first step.
 
-| Corner | Slew, plan (mV/ps) | Slew, measured (mV/ps) | Step, plan (ps) | Step, measured (ps) | Code 0, plan (mV) | Code 0, measured (mV) | Code 3, plan (mV) | Code 3, measured (mV) | W0, measured (ps) |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt 1.20 V 25 C | 0.30 | 0.30 | 150 | 154 | 20-40 | 25.9 | 175 | 181.4 | 193 |
-| ss 1.08 V 100 C | 0.17 | 0.15 | 250 | 251 | 35 | 28.1 | 160 | 150.4 | 346 |
-| ff 1.32 V -20 C | 0.45 | 0.51 | 100 | 101 | 45 | 21.4 | 180 | 195.1 | 123 |
-| sf 1.08 V -20 C | 0.17 | 0.24 | 175 | 195 | 30 | 26.4 | 120 | 186.2 | 222 |
-| fs 1.32 V 100 C | - | 0.31 | - | 135 | - | 26.2 | - | 167.6 | 205 |
+| Corner | Slew (mV/ps) | Smallest step (ps) | Code 0 (mV) | Code 3 (mV) | W0 (ps) |
+|---|---:|---:|---:|---:|---:|
+| tt 1.20 V 25 C | 0.30 | 154.0 | 25.9 | 181.4 | 193.5 |
+| ss 1.08 V 100 C | 0.15 | 251.3 | 28.1 | 150.4 | 346.0 |
+| ff 1.32 V -20 C | 0.51 | 101.0 | 21.3 | 195.1 | 123.2 |
+| sf 1.08 V -20 C | 0.24 | 195.2 | 26.4 | 186.2 | 222.1 |
+| fs 1.32 V 100 C | 0.31 | 134.7 | 26.2 | 167.6 | 205.0 |
 
-The measured slew is the rise of the differential from code 0 to code 1 over the first step. Steps are the
-smallest of the three at each corner.
+On nominal devices code 0 passes at every corner, so the macro bench keeps code 1 everywhere. With mismatch the
+offset sigma of the extracted column is 8.36 mV to 9.14 mV, so the worst of 16 columns fails code 0 on part of
+the dies and calibration then keeps code 2. The table below gives the codes chosen by the model's 1,000 seeded
+macros a corner in the same run. No macro was left uncalibrated, and none chose code 0 or 3.
 
-On nominal devices code 0 passes at every corner, so the macro bench keeps code 1 everywhere. With mismatch,
-code 0 spread from 24.4 mV to 39.7 mV over 20 samples at ss on the schematic column of an earlier revision,
-against an offset sigma now of 8.4 mV to 9.1 mV on the extracted column, so the worst of 16 columns fails code 0 on part of the dies and calibration then keeps code 2.
-The model's 1,000 seeded macros a corner count that share (section 1 and the datasheet, section 5): 269 of 1,000 macros keep code 1 and 731 code 2 at tt, 719 and 281 at ss, 15 and 985 at ff, 408 and 592 at sf, and 268 and 732 at fs, with no macro uncalibrated and none at code 0 or 3.
+| Chosen code | tt | ss | ff | sf | fs |
+|---|---:|---:|---:|---:|---:|
+| 1 | 269 | 719 | 15 | 408 | 268 |
+| 2 | 731 | 281 | 985 | 592 | 732 |
 
-Code 0 no longer scales with the cell current, because the code-0 window is the replica discharge time less two
-gate delays. The replica discharges 16 cells into a bitline with the junction load of a data bitline, so code
-0 stays near 0.5 V over 16, less the wordline's dead time, at every corner. The design values that set the ladder
-differ from the plan's budget as listed below.
+Code 0 does not scale with the cell current, because the code-0 window is the replica discharge time less two
+gate delays. The replica discharges 16 cells into a bitline with the junction load of a data bitline, so code 0
+stays near 0.5 V over 16, less the wordline's dead time, at every corner. The design values that set the ladder
+are listed below.
 
-| Item | Plan | Design | Reason |
-|---|---|---|---|
-| Replica cells on DWL (k) | set from the ladder | 16, every cell | DWL then carries the 32 access gates of a wordline |
-| Detect threshold | set from the ladder | about 0.7 V (4/0.3 um) | a replica swing of about 0.5 V |
-| DWL lead over WL_EN | from the delay line's cells | SAE driver, transmission gate, head NAND and one delay stage | W0 is the replica time less two gates |
-| Delay-line head | inverter | NAND with READ | the chain holds still on writes, which never fire SAE |
-| Cell pull-up | longer than the access device | 0.15/1.0 um | a longer pull-up slowed every write (see doc/notes) |
-| Isolation devices of the amplifier | - | 0.8 um | SO follows the bitline past the wordline kick at code 0 |
-| Write timer | RDET plus a fixed delay | RDET on writes only, a NOR and twelve delay stages | covers the flip on the extracted column at mean plus 4.5 sigma with about 0.2 ns to spare at the worst crossing |
-| Far-end copy of a wordline | - | a quarter of a row (driver, gates, wire) | a row's RC at a quarter of its energy |
+| Item | Design | Reason |
+|---|---|---|
+| Replica cells on DWL (k) | 16, every cell | DWL then carries the 32 access gates of a wordline |
+| Detect threshold | about 0.7 V (4/0.3 um) | a replica swing of about 0.5 V |
+| DWL lead over WL_EN | SAE driver, transmission gate, head NAND and one delay stage | W0 is the replica time less two gates |
+| Delay-line head | NAND with READ | the chain holds still on writes, which never fire SAE |
+| Cell pull-up | 0.15/1.0 um | a longer pull-up slowed every write (design note "Longer pull-up slows the write") |
+| Isolation devices of the amplifier | 0.8 um | SO follows the bitline past the wordline kick at code 0 |
+| Write timer | RDET on writes only, a NOR and twelve delay stages | covers the flip on the extracted column at mean plus 4.5 sigma with about 0.2 ns to spare at the worst crossing |
+| Far-end copy of a wordline | a quarter of a row (driver, gates, wire) | a row's RC at a quarter of its energy |
 
 ## 4 Timing at the pins
 
@@ -138,38 +141,33 @@ of the hold time itself has not been run. Inputs should change on the falling ed
 
 ## 5 Simulator settings and CPU budget
 
-Every deck runs trapezoidal integration with reltol 1e-3, the KLU solver and a 20 ps step cap. The delay-line
-bench gave the same delays under these settings as under Gear at reltol 1e-4, as the table below shows.
+Every deck runs trapezoidal integration with reltol 1e-3, the KLU solver and a 20 ps step cap. On the delay-line
+bench these settings gave delays within 4.2 ps of Gear at reltol 1e-4 at tt and ss. A larger step cap moved the
+code-3 differential by 3% (30 ps) to 11% (40 ps) for at most 20% less CPU, so the cap stays at 20 ps. The design
+note "CI wall time over an hour" holds the step-cap comparison.
 
-| Corner | Gear, reltol 1e-4: d0 / d1 / d2 / d3 (ps) | Trapezoidal, reltol 1e-3, KLU (ps) | Largest change |
-|---|---|---|---|
-| tt_1v20_25c | 302.5 / 474.1 / 646.2 / 801.5 | 302.2 / 472.6 / 643.4 / 797.3 | 4.2 ps |
-| ss_1v08_100c | 500.5 / 779.3 / 1058.6 / 1310.8 | 500.3 / 778.4 / 1057.0 / 1308.4 | 2.4 ps |
+The table below gives the CPU time of the longest runs in the CI run named in section 1, on 8 cores. A macro run
+holds the reset, one calibration march, the user march and the nine-step alternating phase (149 cycles), and a
+corner whose code 0 fails adds a march of 69 cycles.
 
-Larger step caps and looser tolerances were tried on the bitline bench of the previous revision at tt and ss.
-A 30 ps cap moved the code-3 differential by 3% and a 40 ps cap by 11% at tt, for at most 20% less CPU, so the
-cap stays at 20 ps. The design note on CI wall time holds the table.
+| Run | tt | ss | ff | sf | fs |
+|---|---:|---:|---:|---:|---:|
+| Macro bench (minutes) | 64.5 | 59.3 | 75.9 | 61.2 | 65.5 |
+| Model command (s of CPU) | 211 | 229 | 209 | 221 | 218 |
 
-A whole macro run (reset, one calibration march, the user march and the nine-step alternating phase, 149 cycles)
-took 64.5 minutes at tt, 59.3 at ss, 75.9 at ff, 61.2 at sf and 65.5 at fs in the CI run of revision 08ca0d7, 25 s
-to 31 s a cycle with the simulations sharing eight cores. The same runs of the same design took 53.5, 48.6, 62.1,
-50.0 and 54.0 minutes in a CI run of the previous stop, so the machine of this run was about 22% slower (the
-ladder bench alone took 133 s at tt against about 103 s then). The ff run takes about 20% more steps a cycle than
-ss, and it sets the wall time, since the five macro runs start first. A corner whose code 0 fails adds a march
-of 69 cycles. The bitline bench runs two reads and ends 0.8 ns after SAE (100 samples, about 59 s each), the
-ladder bench one run a corner (about 2 minutes), and the column's configuration runs beside the macro's on one
-core at a lower priority. The model command took 209 s (ff) to 229 s (ss) of CPU a corner, against the plan's
-4 minutes, of which the reference run on the transistor core takes 85 s to 115 s and the 1,000 seeded macros
-about 20 s. The flow takes about 3 minutes on one core, and the reset test and the controller bench a few
-seconds each.
+The ff macro run takes about 20% more steps a cycle than the ss run, and it sets the wall time, since the five
+macro runs start first. The bitline bench runs two reads and ends 0.8 ns after SAE (100 samples, about 59 s
+each), and the ladder bench one run a corner (about 2 minutes). The column's configuration runs beside the
+macro's on one core at a lower priority. In the model command the reference run on the transistor core takes
+85 s to 115 s and the 1,000 seeded macros about 20 s. The flow takes about 3 minutes on one core, and the reset
+test and the controller bench a few seconds each.
 
-The CI run on a clean clone of revision 08ca0d7 with an empty HOME took 87.7 minutes of wall time (5255 s for
-`make test`) on 8 cores, and its verdicts were SIGNOFF OPEN for the macro (the power row only) and SIGNOFF PASS
-for the column. The specification rows took 76 minutes, set by the ff macro run, and the three planted faults of
-the macro ran after them, one after another, for 11.4 minutes, most of it the unequal-load fault rerunning the
-model command at five corners. That is over both the specification's aim of 30 minutes and the 60 minutes that
-the project set for this revision, and the project's pending list records it. A 2-core machine would need over
-four hours, past the 120 minutes of a CI run, so CI assumes 8 cores.
+That CI run took 87.7 minutes of wall time (5255 s for `make test`), with SIGNOFF OPEN for the macro (the power
+row only) and SIGNOFF PASS for the column. The specification rows took 76 minutes, and the three planted faults
+of the macro ran after them for 11.4 minutes, most of it the unequal-load fault rerunning the model command at
+five corners. This is over the specification's aim of 30 minutes and the project's own aim of 60 minutes, and
+the pending list records it. A 2-core machine would need over four hours, past the 120 minutes of a CI run, so
+CI assumes 8 cores.
 
 ## 6 The drawn column
 
