@@ -8,6 +8,8 @@ module tb_batt_controller;
 
     localparam int MARCH_STEPS = 64;
     localparam int CYCLE_LIMIT = 800;
+    localparam int FIRST_DONE  = 71;   // falling edges to CAL_DONE when code 0 passes
+    localparam int MARCH_EDGES = 69;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -60,6 +62,7 @@ module tb_batt_controller;
     int  fault_word;
     int  fault_bit;
     int  fault_level;     // 0 or 1 corrupts only reads of that stored level, 2 both
+    int  unknown_from = 4;  // from this code on the faulty bit reads unknown
     bit  monitor_on;
     int  case_errors;
     int  passed;
@@ -85,9 +88,13 @@ module tb_batt_controller;
             memory[core_addr] <= core_din;
         end else if (core_en === 1'b1 && core_we === 1'b0) begin
             word = memory[core_addr];
-            if (core_code < threshold && core_addr == fault_word
-                    && (fault_level == 2 || word[fault_bit] == fault_level[0]))
-                word[fault_bit] = ~word[fault_bit];
+            if (core_addr == fault_word
+                    && (fault_level == 2 || word[fault_bit] == fault_level[0])) begin
+                if (core_code >= unknown_from)
+                    word[fault_bit] = 1'bx;
+                else if (core_code < threshold)
+                    word[fault_bit] = ~word[fault_bit];
+            end
             core_dout <= #1.0 16'hxxxx;
             core_dout <= #3.9 word;
         end
@@ -148,6 +155,35 @@ module tb_batt_controller;
     end
 
     // ------------------------------------------------------------------------
+    // Falling edges from the release of RST_N
+    // ------------------------------------------------------------------------
+
+    // Edge 1 is the first falling edge after the release. The count is read
+    // when CAL_DONE rises, and the core port is read on the next rising edge.
+    int          edges;
+    int          done_edge;
+    bit          done_seen;
+    logic [4:0]  first_access;
+
+    always @(negedge clk)
+        edges++;
+
+    logic [15:0] memory_at_done [16];
+
+    always @(posedge cal_done) begin
+        done_edge      = edges;
+        for (int w = 0; w < 16; w++)
+            memory_at_done[w] = memory[w];
+    end
+
+    always @(posedge clk) begin
+        if (cal_done === 1'b1 && !done_seen) begin
+            done_seen    = 1'b1;
+            first_access = {core_en, core_addr};
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // Case runner
     // ------------------------------------------------------------------------
 
@@ -166,6 +202,9 @@ module tb_batt_controller;
         // release 20 ps before a falling edge
         @(posedge clk);
         #2.48 rst_n = 1'b1;
+        edges     = 0;
+        done_edge = 0;
+        done_seen = 1'b0;
 
         // core reset held for two launch edges by the synchronizer
         @(negedge clk);
@@ -214,7 +253,10 @@ module tb_batt_controller;
         fault_bit   = bit_index;
         fault_level = level;
         case_errors = 0;
-        expect_marches = (case_threshold > 3) ? 4 : case_threshold + 1;
+        expect_marches = 4;
+        for (int c = 3; c >= 0; c--)
+            if (c >= case_threshold && c < unknown_from)
+                expect_marches = c + 1;
 
         reset_and_calibrate(finished);
         if (!finished)
@@ -229,9 +271,11 @@ module tb_batt_controller;
             report_error($sformatf("%0d marches, expected %0d", marches, expect_marches));
         if (step != 0)
             report_error($sformatf("last march stopped at step %0d", step));
+        if (done_edge != FIRST_DONE + MARCH_EDGES * (expect_marches - 1))
+            report_error($sformatf("CAL_DONE rose on falling edge %0d", done_edge));
 
-        finish_case(name, $sformatf("code %0d pass %b after %0d marches",
-                                    cal_code, cal_pass, marches));
+        finish_case(name, $sformatf("code %0d pass %b after %0d marches, done on edge %0d",
+                                    cal_code, cal_pass, marches, done_edge));
     endtask
 
     // The user port writes a pattern that the march never uses during
@@ -245,29 +289,36 @@ module tb_batt_controller;
         fault_level = 2;
         case_errors = 0;
 
+        // The traffic waits for the reset, because CAL_DONE of the previous
+        // case would otherwise end its loop at once.
         fork
             reset_and_calibrate(finished);
-            for (int i = 0; !cal_done; i++) begin
-                @(negedge clk);
-                user_en   <= 1'b1;
-                user_we   <= (i % 3 != 0);
-                user_addr <= 4'd7;
-                user_din  <= 16'ha5a5;
+            begin
+                wait (cal_done === 1'b0);
+                for (int i = 0; !cal_done; i++) begin
+                    @(negedge clk);
+                    user_en   <= 1'b1;
+                    user_we   <= (i % 3 != 0);
+                    user_addr <= 4'd7;
+                    user_din  <= 16'ha5a5;
+                end
             end
         join
 
         if (!finished || cal_code !== 2'd2 || cal_pass !== 1'b1)
             report_error("calibration result wrong with an active user port");
+        if (first_access !== {1'b1, 4'd7})
+            report_error("user access launched on the CAL_DONE edge did not reach the core");
         for (int w = 0; w < 16; w++)
-            if (memory[w] !== 16'hffff)
-                report_error($sformatf("word %0d holds %h after calibration", w, memory[w]));
+            if (memory_at_done[w] !== 16'hffff)
+                report_error($sformatf("word %0d holds %h at CAL_DONE", w, memory_at_done[w]));
 
         held = {dut.state, dut.word, dut.code, dut.drain_count, dut.failed, dut.pass,
                 dut.launch_en, dut.launch_we, dut.launch_addr, dut.launch_data,
                 dut.launch_check, dut.check_sampled, dut.check_captured,
-                dut.expect_sampled, dut.expect_captured, dut.dout_captured, dut.mismatch};
+                dut.expect_sampled, dut.expect_captured, dut.mismatch};
 
-        // user traffic after calibration
+        // user traffic after calibration, which the DOUT capture flops follow
         for (int i = 0; i < 12; i++) begin
             @(negedge clk);
             user_en   <= 1'b1;
@@ -282,7 +333,7 @@ module tb_batt_controller;
             if (held !== {dut.state, dut.word, dut.code, dut.drain_count, dut.failed, dut.pass,
                           dut.launch_en, dut.launch_we, dut.launch_addr, dut.launch_data,
                           dut.launch_check, dut.check_sampled, dut.check_captured,
-                          dut.expect_sampled, dut.expect_captured, dut.dout_captured, dut.mismatch})
+                          dut.expect_sampled, dut.expect_captured, dut.mismatch})
                 report_error("controller register changed in user mode");
         end
 
@@ -299,6 +350,16 @@ module tb_batt_controller;
         @(negedge clk);
 
         finish_case(name, "user port ignored, then passed through");
+    endtask
+
+    // The faulty bit reads unknown from code first_unknown on, and flips
+    // below the threshold.
+    task automatic run_unknown_case(input string name, input int case_threshold,
+                                    input int first_unknown, input int word,
+                                    input int bit_index, input int level);
+        unknown_from = first_unknown;
+        run_code_case(name, case_threshold, word, bit_index, level, 3, 1'b0);
+        unknown_from = 4;
     endtask
 
     // Reset asserted in the middle of a march must restart at code 0.
@@ -343,6 +404,11 @@ module tb_batt_controller;
         run_code_case("cell fails first read",      2,        0,   0,  0,    3,   1'b1);
         run_code_case("cell fails last read",       1,        0,   15, 1,    2,   1'b1);
         run_code_case("cell fails read 1 mid word", 3,        9,   6,  1,    3,   1'b1);
+
+        //               name                             threshold unknown word bit level
+        run_unknown_case("unknown bit at every code",     0,        0,      5,   3,  2);
+        run_unknown_case("unknown at code-3 last read",   3,        3,      0,   15, 1);
+
         run_user_case("user port");
         run_reset_case("reset during calibration");
 
