@@ -72,8 +72,9 @@ XCdwl_line dwl_line VSS cparasitic c=10.8f
 Xdwl_dum1  dwl_line VSS VSS dwl_dum1 VDD VSS wl_driver
 Xdwl_dum2  dwl_line VSS VSS dwl_dum2 VDD VSS wl_driver
 Xdwl_dum3  dwl_line VSS VSS dwl_dum3 VDD VSS wl_driver
-* rdone_b also stops the row driver itself, two gates sooner than the line
-Xdwl       dwl_line rdone_b VDD DWL VDD VSS wl_driver
+* The set node of the replica latch stops the row driver itself, one gate
+* after RDET, and rdone_b then holds it off.
+Xdwl       dwl_line rset_b rdone_b DWL VDD VSS wl_driver
 * DWL wire, as an extracted wordline across 16 columns
 XCdwl      DWL VSS cparasitic c=34.5f
 
@@ -96,8 +97,7 @@ Xlead1     ACTB     lead1     VDD VSS delay_stage
 Xlead2     lead1    lead2     VDD VSS delay_stage
 Xlead3     lead2    lead3     VDD VSS delay_stage
 Xlead4     lead3    lead4     VDD VSS delay_stage
-Xlead5     lead4    lead5     VDD VSS delay_stage
-Xlead_head lead5    VDD       lead_b    VDD VSS nand2_1
+Xlead_head lead4    VDD       lead_b    VDD VSS nand2_1
 Xlead_dum  lead_b   lead_dum  VDD VSS delay_stage
 Xlead_tg   lead_b   lead_tap  VDD VSS VDD VSS tgate
 Xlead_off1 VSS      lead_tap  VSS VDD VDD VSS tgate
@@ -109,7 +109,6 @@ XClead1    lead1    VSS cparasitic c=0.6f
 XClead2    lead2    VSS cparasitic c=0.6f
 XClead3    lead3    VSS cparasitic c=0.6f
 XClead4    lead4    VSS cparasitic c=0.6f
-XClead5    lead5    VSS cparasitic c=0.6f
 XClead_b   lead_b   VSS cparasitic c=2.2f
 XClead_tap lead_tap VSS cparasitic c=2.4f
 Xlead_fire lead_tap lead_fire VDD VSS inv_1
