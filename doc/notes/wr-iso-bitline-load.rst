@@ -31,7 +31,7 @@ timing control was not yet in place.
 Through a read, WR_ISO is low and both series devices conduct, so SO and SOB follow the bitlines as before, and
 each bitline now also carries the inner node (0.63 fF of wiring in the extraction) and the channel and junctions
 of a 1.6 um device. The replica bitline sees only the junction of its dummy amplifier's isolation device, which
-did not change, so SAE fires at the same time on a bitline that falls about 6% slower. This cause is an estimate
+did not change, so the read path keeps its timing (W0 moved by 0.7 ps) while the bitline falls about 6% slower. This cause is an estimate
 from the extracted capacitance and the device sizes; no run separated the channel load from the wiring.
 
 The code-3 differential stays well above its 90 mV bar, but the bitline bench and the code-3 row of the datasheet
