@@ -36,3 +36,8 @@ from the extracted capacitance and the device sizes; no run separated the channe
 
 The code-3 differential stays well above its 90 mV bar, but the bitline bench and the code-3 row of the datasheet
 were not rerun on the new column.
+
+Writes are not slowed. The write bench (``signoff sim`` at ss_1v08_100c, 32 flips with mismatch, extracted
+column, a private core with WR_ISO tied to VDD) gave a write margin of 782.3 ps at 100 C and 1076.4 ps at -20 C,
+against 786 ps in run 08ca0d7. The write energy that the isolation saves was not measured, because the macro
+bench needs the core's own WR_ISO drive.
