@@ -23,7 +23,7 @@ MODEL      := rtl/model/model_random.sv rtl/model/model_params.sv rtl/model/mode
 MODEL_VVP  := $(BUILD)/rtl/model_population.vvp $(BUILD)/rtl/controller_bench.vvp $(BUILD)/rtl/tb_model_read.vvp
 TYPICAL    := tests/cases/model_params_typical.txt
 
-.PHONY: all netlists layout plots datasheet-plots rtl rtl-test population macro model bench crossings test unit signoff clean
+.PHONY: all netlists layout plots datasheet-plots rtl rtl-test population macro model power bench crossings test unit signoff clean
 
 all: netlists rtl layout
 
@@ -119,6 +119,14 @@ model: all
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/sim/model > $(BUILD)/sim/model.log 2>&1; \
 	    status=$$?; grep -E '^ *($(MODEL_FIGURES)) *=' $(BUILD)/sim/model/spec/model/$(CORNER)/run.log; \
 	    tail -n 6 $(BUILD)/sim/model.log; exit $$status
+
+# Energy by block at one corner, on a copy of the core with one supply a
+# consumer. The table is taken from the bench's run log.
+power: netlists layout
+	@mkdir -p $(BUILD)/sim
+	signoff sim $(CONFIG) power --corner $(CORNER) --out $(BUILD)/sim/power > $(BUILD)/sim/power.log 2>&1; \
+	    status=$$?; sed -n '/^Energy by block/,/^Average/p' $(BUILD)/sim/power/spec/power/$(CORNER)/run.log; \
+	    tail -n 6 $(BUILD)/sim/power.log; exit $$status
 
 # Each block's shortest bench once at the crossings of the ranges, outside CI.
 # A bench that fails there is recorded and the others go on.
