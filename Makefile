@@ -125,7 +125,7 @@ model: all
 power: netlists layout
 	@mkdir -p $(BUILD)/sim
 	signoff sim $(CONFIG) power --corner $(CORNER) --out $(BUILD)/sim/power > $(BUILD)/sim/power.log 2>&1; \
-	    status=$$?; sed -n '/^Energy by block/,/^Average/p' $(BUILD)/sim/power/spec/power/$(CORNER)/run.log; \
+	    status=$$?; sed -n '/^Energy by block/,/^Average/p' $(BUILD)/sim/power/spec/power/$(CORNER)/command.log; \
 	    tail -n 6 $(BUILD)/sim/power.log; exit $$status
 
 # Each block's shortest bench once at the crossings of the ranges, outside CI.

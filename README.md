@@ -83,6 +83,8 @@ Two commands do all the set-up on a fresh machine:
 - `make layout` draws the column into build/gds/column.gds. `make plots` writes doc/column_layout.png from it and
   the datasheet's plots under doc/plots from the last `make test` (it needs matplotlib).
 - `make bench BENCH=ladder CORNER=ss_1v08_100c` runs one bench at one corner.
+- `make power` runs the core at typical with one supply a block over the accesses of the alternating phase at
+  code 1, and prints the energy of each block per read and per write and its leakage with the clock stopped.
 - `make crossings` runs the delay-line, offset, write and ladder benches at the four crossings of the ranges,
   outside CI, and prints each bench's figures (doc/crossings.rst records the last run).
 
