@@ -246,6 +246,112 @@ typical only. Figure 1 shows the access time at each corner.
 
    Figure 1. Clock to DOUT at the chosen code, run 08ca0d7 (extracted column).
 
+4.1 Power by block
+------------------
+
+The energy of each block is measured on a copy of the core whose supply is split by block. scripts/power_split.py
+writes the copy from the core netlist and the extracted column, and gives every block its own supply port. The
+drawn column holds no instance names, so its devices are assigned by their nets: a transistor by its gate (PCH_B
+to precharge, WE_EN and D to the write driver, SAE, SO and SOB to the amplifier, the wordlines and cell nodes to
+the cells), a capacitor by its first net off the rails, and the shorted dummies to the amplifier. A device that
+no rule assigns stops the run. Each supply is fed from the bench supply through a 1 mohm sense resistor, and the
+sum of the blocks must equal the bench supply's own figure within 1%.
+
+The bench drives the core directly at code 1 (CODE0 high, CODE1 low) with the nine accesses of the macro bench's
+alternating phase at 200 MHz, after two idle cycles: W14, W15, R14, W15, R1, W0, R15, W14 and R14, with all-zero
+and all-one words so that every read returns the complement of the one before. The energy of an access is the
+supply energy from its rising clock edge to the next. The clock then stops low with EN low, and leakage is the
+average over the last 10 ns of a 20 ns window. The run fails if a read returns a wrong word.
+
+The table below gives the energy per read and per write (the mean over the four reads and the five writes) and
+the leakage of run ``make power`` at revision 7e1a777, at tt_1v20_25c, with the column extracted and the other
+blocks as schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Block
+     - Read (pJ)
+     - Write (pJ)
+     - Leakage (uW)
+   * - Precharge and equalize
+     - 0.478
+     - 0.602
+     - 0.146
+   * - Write drivers
+     - 0.018
+     - -0.002
+     - 0.000
+   * - Sense amplifiers
+     - 0.205
+     - 0.172
+     - -0.016
+   * - Output latches
+     - 0.192
+     - 0.123
+     - 0.001
+   * - DOUT drivers
+     - 0.344
+     - 0.000
+     - 0.002
+   * - Input latches and latch-enable buffers
+     - 0.219
+     - 0.199
+     - -0.009
+   * - Bit cells and access gates
+     - 0.000
+     - 0.078
+     - 0.004
+   * - Wordline drivers and row decoder
+     - 0.219
+     - 0.287
+     - 0.013
+   * - WL_EN lead and driver
+     - 0.330
+     - 0.331
+     - 0.001
+   * - Far-end wordline copy
+     - 0.063
+     - 0.063
+     - 0.000
+   * - DWL path and replica column
+     - 0.397
+     - 0.393
+     - 0.004
+   * - SAE driver and delay line
+     - 0.482
+     - 0.000
+     - 0.003
+   * - Write timer
+     - 0.002
+     - 0.125
+     - 0.003
+   * - Access latch and set pulse
+     - 0.126
+     - 0.122
+     - 0.003
+   * - Clock, precharge, latch-open and enable logic
+     - 0.253
+     - 0.349
+     - 0.004
+   * - Sum of the blocks
+     - 3.327
+     - 2.840
+     - 0.157
+   * - One supply
+     - 3.327
+     - 2.840
+     - 0.157
+
+The nine accesses average 3.056 pJ a cycle, or 0.611 mW at 200 MHz, against 0.630 mW from the macro bench over
+the same accesses in run 08ca0d7, where the controller drives the core at its chosen code. The difference was not
+analysed. A negative figure is charge that a block returns to its supply through nets that another block drives.
+The write drivers pull a bitline to ground through NMOS devices alone, so the charge of a write is drawn by
+precharge, and their own supply feeds only the inverter of D. The delay line holds still on writes. The cells
+draw almost nothing from their own supply on a read, because a read cell discharges its bitline, whose charge
+also comes from precharge.
+
 5. Sense-enable ladder and code choice
 ======================================
 
