@@ -23,7 +23,7 @@ MODEL      := rtl/model/model_random.sv rtl/model/model_params.sv rtl/model/mode
 MODEL_VVP  := $(BUILD)/rtl/model_population.vvp $(BUILD)/rtl/controller_bench.vvp $(BUILD)/rtl/tb_model_read.vvp
 TYPICAL    := tests/cases/model_params_typical.txt
 
-.PHONY: all netlists layout plots datasheet-plots rtl rtl-test population macro model bench crossings test unit signoff clean
+.PHONY: all netlists layout plots datasheet-plots rtl rtl-test population macro model power bench crossings test unit signoff clean
 
 all: netlists rtl layout
 
@@ -124,6 +124,14 @@ model: all
 	        grep -E "^ *$$figure *=" $(MODEL_LOG) || { echo "no $$figure in $(MODEL_LOG)"; status=1; }; \
 	    done; \
 	    tail -n 6 $(BUILD)/sim/model.log; exit $$status
+
+# Energy by block at one corner, on a copy of the core with one supply a
+# consumer. The table is taken from the bench's run log.
+power: netlists layout
+	@mkdir -p $(BUILD)/sim
+	signoff sim $(CONFIG) power --corner $(CORNER) --out $(BUILD)/sim/power > $(BUILD)/sim/power.log 2>&1; \
+	    status=$$?; sed -n '/^Energy by block/,/^Average/p' $(BUILD)/sim/power/spec/power/$(CORNER)/command.log; \
+	    tail -n 6 $(BUILD)/sim/power.log; exit $$status
 
 # Each block's shortest bench once at the crossings of the ranges, outside CI.
 # A bench that fails there is recorded and the others go on.
