@@ -129,7 +129,7 @@ model: all
 # consumer. The table is taken from the bench's run log.
 power: netlists layout
 	@mkdir -p $(BUILD)/sim
-	signoff sim $(CONFIG) power --corner $(CORNER) --out $(BUILD)/sim/power > $(BUILD)/sim/power.log 2>&1; \
+	signoff sim benches/power.toml power --corner $(CORNER) --out $(BUILD)/sim/power > $(BUILD)/sim/power.log 2>&1; \
 	    status=$$?; sed -n '/^Energy by block/,/^Average/p' $(BUILD)/sim/power/spec/power/$(CORNER)/command.log; \
 	    tail -n 6 $(BUILD)/sim/power.log; exit $$status
 

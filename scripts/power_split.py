@@ -54,6 +54,7 @@ INSTANCE_RULES = {
     ],
     "timing_control": [
         ("xlead*",      "wl_en"),
+        ("xwl_stop",    "wl_en"),
         ("xcwl_en",     "wl_en"),
         ("xwl_far*",    "far_copy"),
         ("xfar*",       "far_copy"),
@@ -61,8 +62,9 @@ INSTANCE_RULES = {
         ("xdwl*",       "dwl"),
         ("xcdwl",       "dwl"),
         ("xrpch*",      "dwl"),
-        ("xrdet_n",     "dwl"),
-        ("xrdet_w",     "timer"),
+        ("xclear_b",    "dwl"),
+        ("xrset_b",     "dwl"),
+        ("xrdone*",     "dwl"),
         ("xtimer*",     "timer"),
         ("xwdone*",     "timer"),
         ("xpulse*",     "access"),
@@ -88,7 +90,7 @@ NET_RULES = {
     "column": [
         (r"PCH_B|BL|BLB",           "precharge"),
         (r"WE_EN|D|xwrite_\w+",     "write"),
-        (r"SAE|SO|SOB|xsense_\w+",  "sense"),
+        (r"SAE|WR_ISO|SO|SOB|xsense_\w+", "sense"),
         (r"WL\d+|xcell\d+_\w+",     "cells"),
     ],
 }

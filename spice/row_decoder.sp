@@ -14,16 +14,22 @@
 * ----------------------------------------------------------------------------
 * Addresses settle while CLK is low, so the high predecoders are off the clock
 * path. WL_EN is gated into the low predecoders, so an access switches one
-* predecode line of four row drivers instead of all sixteen drivers.
+* predecode line of four row drivers instead of all sixteen drivers. Two
+* NAND3 gates in parallel pull each inverter up, so the wordline falls soon
+* after WL_EN on a read.
 
 * WL_EN A1 A0
 Xlow0_nand  WL_EN A0B  A1B  low0_b VDD VSS nand3_1
+Xlow0_par   WL_EN A0B  A1B  low0_b VDD VSS nand3_1
 Xlow0_inv   low0_b low0 VDD VSS inv_4
 Xlow1_nand  WL_EN A0   A1B  low1_b VDD VSS nand3_1
+Xlow1_par   WL_EN A0   A1B  low1_b VDD VSS nand3_1
 Xlow1_inv   low1_b low1 VDD VSS inv_4
 Xlow2_nand  WL_EN A0B  A1   low2_b VDD VSS nand3_1
+Xlow2_par   WL_EN A0B  A1   low2_b VDD VSS nand3_1
 Xlow2_inv   low2_b low2 VDD VSS inv_4
 Xlow3_nand  WL_EN A0   A1   low3_b VDD VSS nand3_1
+Xlow3_par   WL_EN A0   A1   low3_b VDD VSS nand3_1
 Xlow3_inv   low3_b low3 VDD VSS inv_4
 
 * A3 A2

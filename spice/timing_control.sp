@@ -66,6 +66,7 @@ Xrdone_b   clear_b RDONE rdone_b VDD VSS nand2_1
 * set, which stops RBL near the detect threshold.
 
 Xdwl_pre   ACTB rdone_b VDD dwl_pre_b VDD VSS nand3_1
+Xdwl_par   ACTB rdone_b VDD dwl_pre_b VDD VSS nand3_1
 Xdwl_line  dwl_pre_b dwl_line VDD VSS inv_4
 * predecode line copy, 54 um at 0.2 fF/um, and three more row-driver inputs
 XCdwl_line dwl_line VSS cparasitic c=10.8f
