@@ -16,11 +16,11 @@ Vbench    vbench 0 {vdd}
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* One RDONE pulse a code, 2.6 ns apart. CODE changes once the falling edge has
+* One RDET pulse a code, 2.6 ns apart. CODE changes once the falling edge has
 * left the whole chain, so that no tap glitches SAE.
 
-Vrdone    rdone_in 0 pulse({vdd} 0 0.3n 50p 50p 1.0n 2.6n)
-Xrdone    rdone_in rdone vbench 0 inv_1
+Vrdet     rdet_in 0 pulse({vdd} 0 0.3n 50p 50p 1.0n 2.6n)
+Xrdet     rdet_in rdet vbench 0 inv_1
 
 Vcode0    code0_in 0 pwl(0 {vdd} 2.6n {vdd} 2.65n 0 5.2n 0 5.25n {vdd} 7.8n {vdd} 7.85n 0)
 Vcode1    code1_in 0 pwl(0 {vdd} 5.2n {vdd} 5.25n 0)
@@ -34,15 +34,11 @@ Xsae_en   sae_en_in sae_en vbench 0 inv_1
 * Delay line
 * ------------------------------------------------------------------------------
 
-* a read: the head passes RDONE
-Xdut      rdone vdd code0 code1 sae_en fire sae vdd 0 delay_line
+* a read: the head passes RDET
+Xdut      rdet vdd code0 code1 sae_en sae vdd 0 delay_line
 
-* the replica latch and SAE_EN gate on RDONE
-Xlatch_in rdone latch_b vdd 0 inv_1
-Xsae_in   rdone sae_in_b vdd 0 inv_1
-
-* FIRE into the WL_EN stop gate
-Xstop     fire stop_b vdd 0 inv_1
+* write timer input on RDET
+Xtimer    rdet timer_b vdd 0 inv_1
 
 * SAE rail across 16 drawn columns, 1.81 fF a column from the column's
 * extraction, which gives no resistance on it
@@ -112,13 +108,13 @@ Xlatch15  so15 sob15 sae q15 vdd 0 out_latch
 * Figures
 * ------------------------------------------------------------------------------
 
-.save v(rdone) v(sae)
+.save v(rdet) v(sae)
 .tran 6p 9.7n
 
-.meas tran d0 trig v(rdone) val='vdd/2' rise=1 targ v(sae) val='vdd/2' rise=1
-.meas tran d1 trig v(rdone) val='vdd/2' td=2.8n rise=1 targ v(sae) val='vdd/2' td=2.8n rise=1
-.meas tran d2 trig v(rdone) val='vdd/2' td=5.4n rise=1 targ v(sae) val='vdd/2' td=5.4n rise=1
-.meas tran d3 trig v(rdone) val='vdd/2' td=8.0n rise=1 targ v(sae) val='vdd/2' td=8.0n rise=1
+.meas tran d0 trig v(rdet) val='vdd/2' rise=1 targ v(sae) val='vdd/2' rise=1
+.meas tran d1 trig v(rdet) val='vdd/2' td=2.8n rise=1 targ v(sae) val='vdd/2' td=2.8n rise=1
+.meas tran d2 trig v(rdet) val='vdd/2' td=5.4n rise=1 targ v(sae) val='vdd/2' td=5.4n rise=1
+.meas tran d3 trig v(rdet) val='vdd/2' td=8.0n rise=1 targ v(sae) val='vdd/2' td=8.0n rise=1
 
 .meas tran d0_ps param='d0*1e12'
 .meas tran d1_ps param='d1*1e12'

@@ -413,7 +413,9 @@ cload15  DOUT15   0       20f
 * falling to BL15 back within 5% of the supply) measured after the same read.
 
 .control
-save clk dout15 vsup xcore.sae xcore.wl15 xcore.wl_en xcore.pch_b xcore.lat_open
+save clk vsup xcore.sae xcore.wl15 xcore.wl_en xcore.pch_b xcore.lat_open
+save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
+save dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 save xcore.bl15 xcore.blb15 xcore.xio.q15 xcore.xreplica.rbl
 * The trapezoidal rule needs the 20 ps step cap, without which the core reads
 * wrong words.
@@ -452,7 +454,157 @@ meas tran t_clk3     when v(clk)=$&half            rise=1 td=22.5n
 meas tran t_latch3   when v(xcore.lat_open)=$&half fall=1 td=22.5n
 meas tran t_wl_en3   when v(xcore.wl_en)=$&half    rise=1 td=22.5n
 meas tran t_q3       when v(xcore.xio.q15)=$&half  fall=1 td=22.5n
-meas tran t_dout3    when v(dout15)=$&half         fall=1 td=22.5n
+* every bit of the code-3 read changes, half of them each way, and the latest
+* sets the access
+let t_bit0 = -1
+let t_bit1 = -1
+let t_bit2 = -1
+let t_bit3 = -1
+let t_bit4 = -1
+let t_bit5 = -1
+let t_bit6 = -1
+let t_bit7 = -1
+let t_bit8 = -1
+let t_bit9 = -1
+let t_bit10 = -1
+let t_bit11 = -1
+let t_bit12 = -1
+let t_bit13 = -1
+let t_bit14 = -1
+let t_bit15 = -1
+meas tran t_bit0  when v(dout0)=$&half  rise=1 td=22.5n
+meas tran t_bit1  when v(dout1)=$&half  fall=1 td=22.5n
+meas tran t_bit2  when v(dout2)=$&half  rise=1 td=22.5n
+meas tran t_bit3  when v(dout3)=$&half  fall=1 td=22.5n
+meas tran t_bit4  when v(dout4)=$&half  rise=1 td=22.5n
+meas tran t_bit5  when v(dout5)=$&half  fall=1 td=22.5n
+meas tran t_bit6  when v(dout6)=$&half  rise=1 td=22.5n
+meas tran t_bit7  when v(dout7)=$&half  fall=1 td=22.5n
+meas tran t_bit8  when v(dout8)=$&half  rise=1 td=22.5n
+meas tran t_bit9  when v(dout9)=$&half  fall=1 td=22.5n
+meas tran t_bit10 when v(dout10)=$&half rise=1 td=22.5n
+meas tran t_bit11 when v(dout11)=$&half fall=1 td=22.5n
+meas tran t_bit12 when v(dout12)=$&half rise=1 td=22.5n
+meas tran t_bit13 when v(dout13)=$&half fall=1 td=22.5n
+meas tran t_bit14 when v(dout14)=$&half rise=1 td=22.5n
+meas tran t_bit15 when v(dout15)=$&half fall=1 td=22.5n
+let missed  = 0
+let t_dout3 = 0
+if t_bit0 lt 22.5n
+  let missed = 1
+else
+  if t_bit0 gt t_dout3
+    let t_dout3 = t_bit0
+  end
+end
+if t_bit1 lt 22.5n
+  let missed = 1
+else
+  if t_bit1 gt t_dout3
+    let t_dout3 = t_bit1
+  end
+end
+if t_bit2 lt 22.5n
+  let missed = 1
+else
+  if t_bit2 gt t_dout3
+    let t_dout3 = t_bit2
+  end
+end
+if t_bit3 lt 22.5n
+  let missed = 1
+else
+  if t_bit3 gt t_dout3
+    let t_dout3 = t_bit3
+  end
+end
+if t_bit4 lt 22.5n
+  let missed = 1
+else
+  if t_bit4 gt t_dout3
+    let t_dout3 = t_bit4
+  end
+end
+if t_bit5 lt 22.5n
+  let missed = 1
+else
+  if t_bit5 gt t_dout3
+    let t_dout3 = t_bit5
+  end
+end
+if t_bit6 lt 22.5n
+  let missed = 1
+else
+  if t_bit6 gt t_dout3
+    let t_dout3 = t_bit6
+  end
+end
+if t_bit7 lt 22.5n
+  let missed = 1
+else
+  if t_bit7 gt t_dout3
+    let t_dout3 = t_bit7
+  end
+end
+if t_bit8 lt 22.5n
+  let missed = 1
+else
+  if t_bit8 gt t_dout3
+    let t_dout3 = t_bit8
+  end
+end
+if t_bit9 lt 22.5n
+  let missed = 1
+else
+  if t_bit9 gt t_dout3
+    let t_dout3 = t_bit9
+  end
+end
+if t_bit10 lt 22.5n
+  let missed = 1
+else
+  if t_bit10 gt t_dout3
+    let t_dout3 = t_bit10
+  end
+end
+if t_bit11 lt 22.5n
+  let missed = 1
+else
+  if t_bit11 gt t_dout3
+    let t_dout3 = t_bit11
+  end
+end
+if t_bit12 lt 22.5n
+  let missed = 1
+else
+  if t_bit12 gt t_dout3
+    let t_dout3 = t_bit12
+  end
+end
+if t_bit13 lt 22.5n
+  let missed = 1
+else
+  if t_bit13 gt t_dout3
+    let t_dout3 = t_bit13
+  end
+end
+if t_bit14 lt 22.5n
+  let missed = 1
+else
+  if t_bit14 gt t_dout3
+    let t_dout3 = t_bit14
+  end
+end
+if t_bit15 lt 22.5n
+  let missed = 1
+else
+  if t_bit15 gt t_dout3
+    let t_dout3 = t_bit15
+  end
+end
+if missed eq 1
+  let t_dout3 = -1
+end
 meas tran t_sae_off3 when v(xcore.sae)=$&half      fall=1 td=22.5n
 meas tran t_pch3     when v(xcore.pch_b)=$&half    fall=1 td=22.5n
 meas tran t_next     when v(clk)=$&half            rise=1 td=27.5n

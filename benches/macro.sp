@@ -103,6 +103,10 @@ cload15 DOUT15 0 20f
 * counts as wrong, and hold_errors and code_match fail too, so that a dead core
 * or a run cut short passes no row.
 
+* RBL starts discharged, as after a power-up with DWL high, so the reset and
+* the first precharge must bring the replica up before calibration.
+.ic v(xcore.xreplica.rbl)=0
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -60,9 +60,9 @@ covers it. Where that part is not built yet, the entry names its row in signoff/
      - The compare logic behind DOUT misses setup at the slow library by 0.3 ns.
      - major
      - DOUT is captured in flip-flops with no logic in front and compared one cycle later.
-     - ``flow_setup_slack`` with a 5% derate at the slow and fast corners. The capture flops keep a hold-enable
-       multiplexer in front of them (the controller holds its state after calibration), and the DOUT paths still
-       have 0.92 ns of setup slack at the slow corner in the timing run of the flow script.
+     - ``flow_setup_slack`` with a 5% derate at the slow and fast corners. The capture flops load DOUT on every
+       rising edge with no multiplexer in front (finding 42), and the DOUT paths have 1.09 ns of setup slack at
+       the slow corner in a timing run of the routed design.
    * - 7
      - Without mismatch every corner passes code 0, so swapped code bits between controller and core pass.
      - major

@@ -8,16 +8,16 @@
 .include build/xschem/tgate.spice
 .include build/xschem/sae_driver.spice
 
-.subckt delay_line RDONE READ CODE0 CODE1 SAE_EN FIRE SAE VDD VSS
+.subckt delay_line RDET READ CODE0 CODE1 SAE_EN SAE VDD VSS
 
 * code decoder
 Xdecoder  CODE0 CODE1 sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b VDD VSS code_decoder
 
 * inverter chain, three stages (six inverters) a code step
-* Taps are taken after an odd number of inverters, so they fall as RDONE rises
+* Taps are taken after an odd number of inverters, so they fall as RDET rises
 * and the SAE driver needs only three gates. The head NAND holds the chain
 * still on writes, which never fire SAE.
-Xhead     RDONE  READ   T0     VDD VSS nand2_1
+Xhead     RDET   READ   T0     VDD VSS nand2_1
 Xstage1   T0     chain1 VDD VSS delay_stage
 Xstage2   chain1 chain2 VDD VSS delay_stage
 Xstage3   chain2 T1     VDD VSS delay_stage
@@ -53,8 +53,6 @@ XCtap3    T3     VSS cparasitic c=1.6f
 XCtap_b   tap_b  VSS cparasitic c=2.4f
 
 * SAE driver and wire
-* FIRE ends the read wordline one gate ahead of SAE.
-Xfire     tap_b FIRE VDD VSS inv_1
 Xdriver   tap_b SAE_EN SAE VDD VSS sae_driver
 * SAE wire to the first column, 10 um x 0.2 fF/um. The wire across the
 * columns comes from their extraction.

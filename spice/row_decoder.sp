@@ -3,7 +3,6 @@
 
 .include build/xschem/inv_4.spice
 .include build/xschem/nand2_1.spice
-.include build/xschem/nand3_1.spice
 .include build/xschem/wl_driver.spice
 
 .subckt row_decoder A0 A1 A2 A3 A0B A1B A2B A3B WL_EN
@@ -12,24 +11,16 @@
 * ----------------------------------------------------------------------------
 * Predecoders
 * ----------------------------------------------------------------------------
-* Addresses settle while CLK is low, so the high predecoders are off the clock
-* path. WL_EN is gated into the low predecoders, so an access switches one
-* predecode line of four row drivers instead of all sixteen drivers. Two
-* NAND3 gates in parallel pull each inverter up, so the wordline falls soon
-* after WL_EN on a read.
+* Addresses settle while CLK is low, so the predecoders are off the clock path.
 
-* WL_EN A1 A0
-Xlow0_nand  WL_EN A0B  A1B  low0_b VDD VSS nand3_1
-Xlow0_par   WL_EN A0B  A1B  low0_b VDD VSS nand3_1
+* A1 A0
+Xlow0_nand  A0B  A1B  low0_b VDD VSS nand2_1
 Xlow0_inv   low0_b low0 VDD VSS inv_4
-Xlow1_nand  WL_EN A0   A1B  low1_b VDD VSS nand3_1
-Xlow1_par   WL_EN A0   A1B  low1_b VDD VSS nand3_1
+Xlow1_nand  A0   A1B  low1_b VDD VSS nand2_1
 Xlow1_inv   low1_b low1 VDD VSS inv_4
-Xlow2_nand  WL_EN A0B  A1   low2_b VDD VSS nand3_1
-Xlow2_par   WL_EN A0B  A1   low2_b VDD VSS nand3_1
+Xlow2_nand  A0B  A1   low2_b VDD VSS nand2_1
 Xlow2_inv   low2_b low2 VDD VSS inv_4
-Xlow3_nand  WL_EN A0   A1   low3_b VDD VSS nand3_1
-Xlow3_par   WL_EN A0   A1   low3_b VDD VSS nand3_1
+Xlow3_nand  A0   A1   low3_b VDD VSS nand2_1
 Xlow3_inv   low3_b low3 VDD VSS inv_4
 
 * A3 A2
@@ -43,8 +34,7 @@ Xhigh3_nand  A2   A3   high3_b VDD VSS nand2_1
 Xhigh3_inv   high3_b high3 VDD VSS inv_4
 
 * predecode lines along the drawn array, 16 rows of 3.0 um and three tap rows
-* of 2.0 um, 54 um x 0.2 fF/um. The short WL_EN wire to the four low
-* predecoders is in the timing control.
+* of 2.0 um, 54 um x 0.2 fF/um. The WL_EN wire is in the timing control.
 XClow0   low0   VSS cparasitic c=10.8f
 XClow1   low1   VSS cparasitic c=10.8f
 XClow2   low2   VSS cparasitic c=10.8f
@@ -58,22 +48,22 @@ XChigh3  high3  VSS cparasitic c=10.8f
 * Wordline drivers
 * ----------------------------------------------------------------------------
 
-Xrow0   low0 high0 VDD WL0  VDD VSS wl_driver
-Xrow1   low1 high0 VDD WL1  VDD VSS wl_driver
-Xrow2   low2 high0 VDD WL2  VDD VSS wl_driver
-Xrow3   low3 high0 VDD WL3  VDD VSS wl_driver
-Xrow4   low0 high1 VDD WL4  VDD VSS wl_driver
-Xrow5   low1 high1 VDD WL5  VDD VSS wl_driver
-Xrow6   low2 high1 VDD WL6  VDD VSS wl_driver
-Xrow7   low3 high1 VDD WL7  VDD VSS wl_driver
-Xrow8   low0 high2 VDD WL8  VDD VSS wl_driver
-Xrow9   low1 high2 VDD WL9  VDD VSS wl_driver
-Xrow10  low2 high2 VDD WL10 VDD VSS wl_driver
-Xrow11  low3 high2 VDD WL11 VDD VSS wl_driver
-Xrow12  low0 high3 VDD WL12 VDD VSS wl_driver
-Xrow13  low1 high3 VDD WL13 VDD VSS wl_driver
-Xrow14  low2 high3 VDD WL14 VDD VSS wl_driver
-Xrow15  low3 high3 VDD WL15 VDD VSS wl_driver
+Xrow0   WL_EN low0 high0 WL0  VDD VSS wl_driver
+Xrow1   WL_EN low1 high0 WL1  VDD VSS wl_driver
+Xrow2   WL_EN low2 high0 WL2  VDD VSS wl_driver
+Xrow3   WL_EN low3 high0 WL3  VDD VSS wl_driver
+Xrow4   WL_EN low0 high1 WL4  VDD VSS wl_driver
+Xrow5   WL_EN low1 high1 WL5  VDD VSS wl_driver
+Xrow6   WL_EN low2 high1 WL6  VDD VSS wl_driver
+Xrow7   WL_EN low3 high1 WL7  VDD VSS wl_driver
+Xrow8   WL_EN low0 high2 WL8  VDD VSS wl_driver
+Xrow9   WL_EN low1 high2 WL9  VDD VSS wl_driver
+Xrow10  WL_EN low2 high2 WL10 VDD VSS wl_driver
+Xrow11  WL_EN low3 high2 WL11 VDD VSS wl_driver
+Xrow12  WL_EN low0 high3 WL12 VDD VSS wl_driver
+Xrow13  WL_EN low1 high3 WL13 VDD VSS wl_driver
+Xrow14  WL_EN low2 high3 WL14 VDD VSS wl_driver
+Xrow15  WL_EN low3 high3 WL15 VDD VSS wl_driver
 
 * wordline from the driver to the first column, 5 um x 0.2 fF/um. The wire
 * across the columns comes from their extraction.

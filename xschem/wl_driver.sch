@@ -13,30 +13,30 @@ C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=C}
 C {devices/opin.sym} -400 -80 0 0 {name=p4 lab=WL}
 C {devices/iopin.sym} -400 -40 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 0 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=3.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=1.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=wl_b}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {fast wl_b rise, ends the read at SAE} -40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 0 0 {name=MP2 l=0.13u w=3.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fast wl_b rise, ends the access} -40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 0 0 {name=MP2 l=0.13u w=1.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l6 lab=B}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l7 lab=wl_b}
 C {devices/lab_pin.sym} 260 0 0 0 {name=l8 lab=VDD}
-T {fast wl_b rise, ends the read at SAE} 200 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MP3 l=0.13u w=3.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fast wl_b rise, ends the access} 200 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MP3 l=0.13u w=1.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l10 lab=C}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l11 lab=wl_b}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l12 lab=VDD}
-T {fast wl_b rise, ends the read at SAE} 440 50 0 0 0.2 0.2 {}
+T {fast wl_b rise, ends the access} 440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MN1 l=0.13u w=1.80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l13 lab=wl_b}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l14 lab=A}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l15 lab=n1}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l16 lab=VSS}
-T {A is the late input, next to the output} 680 50 0 0 0.2 0.2 {}
+T {A is WL_EN, the late input, next to the output} 680 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MN2 l=0.13u w=1.80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -30 0 0 {name=l17 lab=n1}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l18 lab=B}
