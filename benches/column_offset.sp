@@ -9,7 +9,6 @@
 Vsupply    VSUP 0 {vdd}
 Rprecharge VSUP pch_b 1k
 Rwrite     we_en 0 1k
-Risolate   wr_iso 0 1k
 
 * ----------------------------------------------------------------------------
 * Bitline drive
@@ -32,7 +31,7 @@ Rsae    sae_src sae 300
 * inverters at their drawn sizes (PMOS 0.15/0.13, NMOS 0.3/0.13), each loaded
 * by the 0.6/0.13 NMOS gate that it drives in the latch.
 Xcolumn bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+       pch_b we_en 0 sae wr_iso so sob VSUP 0 column
++       pch_b we_en 0 sae so sob VSUP 0 column
 XMPso   sox  so  VSUP VSUP sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XMNso   sox  so  0    0    sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
 XMPsob  sobx sob VSUP VSUP sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1

@@ -70,22 +70,22 @@ Vblb      blb_level 0 {vdd-0.05}
 Rbl       bl_level  bl  2k
 Rblb      blb_level blb 2k
 
-Xsa0      bl blb sae 0 so0  sob0  vdd 0 sense_amp
-Xsa1      bl blb sae 0 so1  sob1  vdd 0 sense_amp
-Xsa2      bl blb sae 0 so2  sob2  vdd 0 sense_amp
-Xsa3      bl blb sae 0 so3  sob3  vdd 0 sense_amp
-Xsa4      bl blb sae 0 so4  sob4  vdd 0 sense_amp
-Xsa5      bl blb sae 0 so5  sob5  vdd 0 sense_amp
-Xsa6      bl blb sae 0 so6  sob6  vdd 0 sense_amp
-Xsa7      bl blb sae 0 so7  sob7  vdd 0 sense_amp
-Xsa8      bl blb sae 0 so8  sob8  vdd 0 sense_amp
-Xsa9      bl blb sae 0 so9  sob9  vdd 0 sense_amp
-Xsa10     bl blb sae 0 so10 sob10 vdd 0 sense_amp
-Xsa11     bl blb sae 0 so11 sob11 vdd 0 sense_amp
-Xsa12     bl blb sae 0 so12 sob12 vdd 0 sense_amp
-Xsa13     bl blb sae 0 so13 sob13 vdd 0 sense_amp
-Xsa14     bl blb sae 0 so14 sob14 vdd 0 sense_amp
-Xsa15     bl blb sae 0 so15 sob15 vdd 0 sense_amp
+Xsa0      bl blb sae so0  sob0  vdd 0 sense_amp
+Xsa1      bl blb sae so1  sob1  vdd 0 sense_amp
+Xsa2      bl blb sae so2  sob2  vdd 0 sense_amp
+Xsa3      bl blb sae so3  sob3  vdd 0 sense_amp
+Xsa4      bl blb sae so4  sob4  vdd 0 sense_amp
+Xsa5      bl blb sae so5  sob5  vdd 0 sense_amp
+Xsa6      bl blb sae so6  sob6  vdd 0 sense_amp
+Xsa7      bl blb sae so7  sob7  vdd 0 sense_amp
+Xsa8      bl blb sae so8  sob8  vdd 0 sense_amp
+Xsa9      bl blb sae so9  sob9  vdd 0 sense_amp
+Xsa10     bl blb sae so10 sob10 vdd 0 sense_amp
+Xsa11     bl blb sae so11 sob11 vdd 0 sense_amp
+Xsa12     bl blb sae so12 sob12 vdd 0 sense_amp
+Xsa13     bl blb sae so13 sob13 vdd 0 sense_amp
+Xsa14     bl blb sae so14 sob14 vdd 0 sense_amp
+Xsa15     bl blb sae so15 sob15 vdd 0 sense_amp
 
 Xlatch0   so0  sob0  sae q0  vdd 0 out_latch
 Xlatch1   so1  sob1  sae q1  vdd 0 out_latch

@@ -10,7 +10,6 @@
 Vsupply    VSUP 0 {vdd}
 Rprecharge VSUP pch_b 1k
 Rwrite     we_en 0 1k
-Risolate   wr_iso 0 1k
 
 * ----------------------------------------------------------------------------
 * Bitline drive
@@ -30,7 +29,7 @@ Rsae    sae_src sae 300
 * Column and output latch
 * ----------------------------------------------------------------------------
 Xcolumn bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+       pch_b we_en 0 sae wr_iso so sob VSUP 0 column
++       pch_b we_en 0 sae so sob VSUP 0 column
 Xlatch  so sob sae q VSUP 0 out_latch
 * DOUT driver input
 XCq     q 0 cparasitic c=2f

@@ -577,10 +577,9 @@ code-3 differential (the coarse steps of the staircase resolve such offsets only
 
 One bit column is drawn with KLayout's Python API from the kit's PCells: 16 bitcells at a pitch of 5.32 um by
 3.00 um, three tap rows, PMOS precharge and equalize, the write driver and the latch-type sense amplifier, whose
-latch pairs are split into two fingers each and placed in common centroid with dummies. A series PMOS on each
-side, gated by WR_ISO, keeps the amplifier off the bitlines through writes. The column is 5.32 um by 75.16 um
-(399.85 um2). The column configuration's sign-off run at commit 5f99abe found no DRC error and an LVS match, and
-the planted layout fault (the cross-coupling of one latch row swapped) failed LVS. Figure 5 shows the column.
+latch pairs are split into two fingers each and placed in common centroid with dummies. The column is 5.32 um by
+73.66 um (391.87 um2). Run 08ca0d7 found no DRC error and an LVS match, and the planted layout fault (the
+cross-coupling of one latch row swapped) failed LVS. Figure 5 shows the column.
 
 .. figure:: column_layout.png
 

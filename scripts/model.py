@@ -154,14 +154,14 @@ def spice_number(text):
     return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
 
 
-SENSE_PORTS = ["BL", "BLB", "SAE", "WR_ISO", "SO", "SOB", "VDD", "VSS"]
+SENSE_NETS = {"BL", "BLB", "SAE", "SO", "SOB", "VDD", "VSS"}
 
 
 def sense_subcircuit(column):
     """The drawn sense amplifier with the capacitance of its nets in the extracted column."""
-    text, count = column.carve("sense_drawn", SENSE_PORTS,
-                               lambda node: node in SENSE_PORTS or node.startswith("xsense_"))
-    if count < 9 or not all(re.search(rf"(?m)^X\S* \S+ {gate} ", text) for gate in ("SAE", "WR_ISO")):
+    text, count = column.carve("sense_drawn", ["BL", "BLB", "SAE", "SO", "SOB", "VDD", "VSS"],
+                               lambda node: node in SENSE_NETS or node.startswith("xsense_"))
+    if count < 7 or not re.search(r"(?m)^X\S* \S+ SAE ", text):
         raise RunError(f"the sense amplifier carved from the column has {count} devices")
     return text
 
@@ -469,7 +469,7 @@ def path_deck(header, netlist, sense, pdk_root, vdd, wave):
         " VSUP 0 row_decoder",
         "",
         "* far column, extracted, with its output latch",
-        "xfar BL BLB " + " ".join(f"WL{row}" for row in range(ROWS)) + " PCH_B WE_EN D SAE 0 SO SOB VSUP 0 column",
+        "xfar BL BLB " + " ".join(f"WL{row}" for row in range(ROWS)) + " PCH_B WE_EN D SAE SO SOB VSUP 0 column",
         "xfar_out SO SOB SAE q VSUP 0 out_latch",
         "cfar_q q 0 2f",
         "",
@@ -480,7 +480,7 @@ def path_deck(header, netlist, sense, pdk_root, vdd, wave):
         lines += [
             f"xcell{number} bl{number} blb{number} WL15 VSUP 0 bitcell",
             f"xpre{number} bl{number} blb{number} PCH_B VSUP 0 precharge",
-            f"xsense{number} bl{number} blb{number} SAE 0 so{number} sob{number} VSUP 0 sense_amp",
+            f"xsense{number} bl{number} blb{number} SAE so{number} sob{number} VSUP 0 sense_amp",
             f"xout{number} SAE 0 latch_sae",
             f"cwl{number} WL15 0 {sense.wordline:.6g}",
             f"cpch{number} PCH_B 0 {sense.precharge:.6g}",
@@ -624,7 +624,7 @@ def sense_deck(header, sense, pdk_root, vdd, wave):
                 f"rbl{copy} bl_src{copy} bl{copy} 1k",
                 f"rblb{copy} blb_src{copy} blb{copy} 1k",
                 f"xpre{copy} bl{copy} blb{copy} pch{group} VSUP 0 precharge",
-                f"xsense{copy} bl{copy} blb{copy} sae{group} 0 so{copy} sob{copy} VSUP 0 sense_drawn",
+                f"xsense{copy} bl{copy} blb{copy} sae{group} so{copy} sob{copy} VSUP 0 sense_drawn",
                 f"xout{copy} so{copy} sob{copy} VSUP 0 latch_input",
             ]
             saved += [f"so{copy}", f"sob{copy}"]
@@ -632,11 +632,10 @@ def sense_deck(header, sense, pdk_root, vdd, wave):
     return "\n".join(lines) + "\n"
 
 
-def slice_instance(name, bitline, bitline_b, wordline, precharge, write, data, sense_enable, isolate, out,
-                   out_b):
+def slice_instance(name, bitline, bitline_b, wordline, precharge, write, data, sense_enable, out, out_b):
     wordlines = ["0"] * (ROWS - 1) + [wordline]
     return (f"{name} {bitline} {bitline_b} {' '.join(wordlines)} {precharge} {write} {data} {sense_enable} "
-            f"{isolate} {out} {out_b} VSUP 0 column_slice")
+            f"{out} {out_b} VSUP 0 column_slice")
 
 
 def cell_deck(header, sliced, pdk_root, vdd, end, write, wave):
@@ -650,12 +649,11 @@ def cell_deck(header, sliced, pdk_root, vdd, end, write, wave):
         f"VSUP VSUP 0 {vdd:.6g}",
         f"VDRV VDRV 0 {vdd:.6g}",
         "",
-        "* precharge off, write enable and WR_ISO, then the wordline, through kit drivers",
+        "* precharge off, write enable, then the wordline, through kit drivers",
         f"vpch pch_src 0 {digital([(0, 0), (0.2e-9, 1)], vdd)}",
         f"vwe we_src 0 {digital([(0, 0), (0.3e-9, 1 if write else 0)], vdd)}",
         f"vwl wl_src 0 {digital([(0, 0), (launch, 1)], vdd)}",
         f"vdata data_src 0 {vdd if write else 0:.6g}",
-        f"visolate isolate_src 0 {vdd if write else 0:.6g}",
         "vlow low_src 0 0",
     ]
     saved = []
@@ -668,13 +666,11 @@ def cell_deck(header, sliced, pdk_root, vdd, end, write, wave):
             f"xwl{group} wl_in{group} VSUP VSUP wl{group} VSUP 0 wl_driver",
             f"xcwl{group} wl{group} 0 cparasitic c=1f",
             f"xsae{group} sae{group} low_src VDRV 0 sg13g2_buf_1",
-            f"xisolate{group} isolate{group} isolate_src VDRV 0 sg13g2_buf_1",
         ]
         saved.append(f"wl{group}")
         for copy in members:
             lines.append(slice_instance(f"xslice{copy}", f"bl{copy}", f"blb{copy}", f"wl{group}", f"pch{group}",
-                                        f"we{group}", f"d{group}", f"sae{group}", f"isolate{group}", f"so{copy}",
-                                        f"sob{copy}"))
+                                        f"we{group}", f"d{group}", f"sae{group}", f"so{copy}", f"sob{copy}"))
             lines.append(f".ic v(xslice{copy}.xcell{FAR}_q)=0 v(xslice{copy}.xcell{FAR}_qb)={vdd:.6g} "
                          f"v(bl{copy})={vdd:.6g} v(blb{copy})={vdd:.6g}")
             saved += [f"xslice{copy}.xcell{FAR}_q"] if write else [f"bl{copy}", f"blb{copy}"]
@@ -738,7 +734,7 @@ def noise_deck(header, netlist, pdk_root, vdd, low):
         "xwl_in wl_in high_src VDRV 0 sg13g2_buf_1",
         "xwl wl_in VSUP VSUP WL15 VSUP 0 wl_driver",
         "xlow ctl_low low_src VDRV 0 sg13g2_buf_4",
-        "xcol BL BLB " + " ".join(["0"] * (ROWS - 1)) + " WL15 ctl_low ctl_low ctl_low ctl_low ctl_low SO SOB VSUP 0 column",
+        "xcol BL BLB " + " ".join(["0"] * (ROWS - 1)) + " WL15 ctl_low ctl_low ctl_low ctl_low SO SOB VSUP 0 column",
     ]
     for row in range(ROWS):
         q, qb = (0, vdd) if row == FAR else (vdd, 0)

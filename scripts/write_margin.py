@@ -12,8 +12,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import WaveError, crossings, read_wave  # noqa: E402
@@ -30,7 +28,6 @@ COLD = -20
 HOT = 100
 SIGMAS = 4.5
 WORDLINE = f"xcore.wl{ROW}"
-ISOLATE = "xcore.wr_iso"
 
 # row 15 starts at 0, is written with ones and then with zeros again
 WRITES = ("rise", "fall")
@@ -127,7 +124,7 @@ def deck(header, netlist, pdk_root, wave):
             cell = f"xcore.xcolumn{column}.xcell{row}"
             lines.append(f".ic v({cell}_q)={q} v({cell}_qb)={qb}")
 
-    saved = " ".join([WORDLINE, ISOLATE] + [f"{node(column, 'q')} {node(column, 'qb')}" for column in range(BITS)])
+    saved = " ".join([WORDLINE] + [f"{node(column, 'q')} {node(column, 'qb')}" for column in range(BITS)])
     lines += [
         "",
         ".control",
@@ -204,14 +201,6 @@ def flips(wave, vdd, columns=BITS, writes=WRITES):
     found = pulses(time, wave[WORDLINE], vdd / 2)
     if len(found) != len(writes):
         raise WaveError(f"the wordline made {len(found)} pulses, not the {len(writes)} writes of the deck")
-
-    # A flip with the amplifier still on the bitlines is not the core's write, so WR_ISO must be high
-    # through every wordline pulse.
-    for write, (rise, fall) in enumerate(found):
-        during = (time >= rise) & (time <= fall)
-        if not np.all(wave[ISOLATE][during] > vdd / 2):
-            raise WaveError(f"WR_ISO is not high through write {write} ({rise * 1e9:.3f} to {fall * 1e9:.3f} ns)")
-
     events = []
     for write, ((rise, fall), direction) in enumerate(zip(found, writes)):
         end = found[write + 1][0] if write + 1 < len(found) else float(time[-1])
@@ -224,7 +213,7 @@ def flips(wave, vdd, columns=BITS, writes=WRITES):
 
 def read_flips(path, vdd):
     """Every flip in a wave file of the deck, which must reach the end of the run."""
-    wave = read_wave(path, [WORDLINE, ISOLATE] + [node(column, part) for column in range(BITS) for part in ("q", "qb")])
+    wave = read_wave(path, [WORDLINE] + [node(column, part) for column in range(BITS) for part in ("q", "qb")])
     if wave["time"][-1] < 3 * PERIOD * 0.999:
         raise WaveError(f"{path}: the run stops at {wave['time'][-1] * 1e9:.3f} ns")
     return flips(wave, vdd)

@@ -7,7 +7,7 @@
 .include build/xschem/sense_amp.spice
 
 .subckt column BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WE_EN D SAE WR_ISO SO SOB VDD VSS
++ PCH_B WE_EN D SAE SO SOB VDD VSS
 
 * ----------------------------------------------------------------------------
 * Cells
@@ -35,8 +35,8 @@ Xcell15  BL BLB WL15 VDD VSS  bitcell
 * Periphery
 * ----------------------------------------------------------------------------
 
-Xprecharge  BL BLB PCH_B VDD VSS               precharge
-Xwrite      BL BLB D WE_EN VDD VSS             write_driver
-Xsense      BL BLB SAE WR_ISO SO SOB VDD VSS   sense_amp
+Xprecharge  BL BLB PCH_B VDD VSS            precharge
+Xwrite      BL BLB D WE_EN VDD VSS          write_driver
+Xsense      BL BLB SAE SO SOB VDD VSS       sense_amp
 
 .ends column

@@ -64,7 +64,7 @@ Xprecharge2 RBL VDD RPCH_B VDD VSS  precharge
 * An idle write driver and sense amplifier give RBL the junction load of a
 * data bitline, so RBL falls k times faster than the bitline being read.
 Xwrite      RBL VDD VSS VSS VDD VSS              write_driver
-Xsense      RBL VDD VDD VDD sense_dum sense_dum_b VDD VSS   sense_amp
+Xsense      RBL VDD VDD sense_dum sense_dum_b VDD VSS sense_amp
 
 * RDET rises once RBL has fallen about 0.5 V.
 Xdetect     RBL RDET VDD VSS     detect_inv

@@ -55,11 +55,11 @@ def test_seed_from_the_environment():
 # ------------------------------------------------------------------------------
 
 COLUMN = """* extracted
-.subckt column BL BLB WL0 WL1 PCH_B SAE WR_ISO SO SOB VDD VSS
+.subckt column BL BLB WL0 WL1 PCH_B SAE SO SOB VDD VSS
 X0 BL WL1 xcell1_q VSS sg13_lv_nmos w=0.15u l=2u
 X1 xcell0_q WL0 BL VSS sg13_lv_nmos w=0.15u l=2u
-X2 xsense_mid SAE BL VDD sg13_lv_pmos w=0.8u l=0.13u
-X3 xsense_midb SAE BLB VDD sg13_lv_pmos w=0.8u l=0.13u
+X2 SO SAE BL VDD sg13_lv_pmos w=0.8u l=0.13u
+X3 SOB SAE BLB VDD sg13_lv_pmos w=0.8u l=0.13u
 X4 xsense_tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u
 X5 SO SOB xsense_tail VSS sg13_lv_nmos w=1u l=0.2u
 X6 SOB SO xsense_tail VSS sg13_lv_nmos w=1u l=0.2u
@@ -67,8 +67,6 @@ X7 VDD SOB SO VDD sg13_lv_pmos w=0.3u l=0.2u
 X8 VDD SO SOB VDD sg13_lv_pmos w=0.3u l=0.2u
 X9 VSS VSS VSS VSS sg13_lv_nmos w=1u l=0.2u
 X10 VDD PCH_B BL VDD sg13_lv_pmos w=0.5u l=0.13u
-X11 SO WR_ISO xsense_mid VDD sg13_lv_pmos w=1.6u l=0.13u
-X12 SOB WR_ISO xsense_midb VDD sg13_lv_pmos w=1.6u l=0.13u
 Cw0 BL VSS 6f
 Cw1 BL SO 1.2f
 Cw2 BL PCH_B 0.8f
@@ -97,7 +95,7 @@ def test_total_capacitance_of_a_net():
 def test_sense_amplifier_is_carved_with_its_loads():
     text = sense_subcircuit(Column(COLUMN))
     names = [line.split()[0] for line in text.splitlines()[1:-1]]
-    assert [name for name in names if name.startswith("X")] == ["X2", "X3", "X4", "X5", "X6", "X7", "X8", "X11", "X12"]
+    assert [name for name in names if name.startswith("X")] == ["X2", "X3", "X4", "X5", "X6", "X7", "X8"]
     # coupling within the amplifier stays, a cap to a dropped net goes to VSS
     assert "Cw1 BL SO 1.2e-15" in text
     assert "Cw2 BL VSS 8e-16" in text
@@ -111,19 +109,13 @@ def test_sense_amplifier_missing_is_an_error():
         sense_subcircuit(Column(without))
 
 
-def test_sense_amplifier_without_its_write_isolation_is_an_error():
-    without = "\n".join(line for line in COLUMN.splitlines() if " WR_ISO " not in line or line.startswith(".subckt"))
-    with pytest.raises(RunError):
-        sense_subcircuit(Column(without))
-
-
 def test_slice_keeps_only_the_far_cell():
     column = Column(COLUMN.replace("xcell1_q", "xcell15_q"))
     text = slice_subcircuit(column)
     assert "xcell15_q" in text
     assert "xcell0_q" not in text
     assert "X9 " not in text
-    assert text.splitlines()[0] == ".subckt column_slice BL BLB WL0 WL1 PCH_B SAE WR_ISO SO SOB VDD VSS"
+    assert text.splitlines()[0] == ".subckt column_slice BL BLB WL0 WL1 PCH_B SAE SO SOB VDD VSS"
 
 
 def test_garbled_column_is_refused():

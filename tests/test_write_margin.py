@@ -118,8 +118,7 @@ def row_wave(delays, starts=(5.0e-9, 10.0e-9), width=2.0e-9):
     """Row 15 written up at the first pulse and down at the second. delays[column] is the time from each
     pulse's start to the start of that column's 200 ps swap."""
     time = np.arange(0, 15e-9, 2 * STEP)
-    wave = {"time": time, write_margin.WORDLINE: wordline(time, starts, width),
-            write_margin.ISOLATE: np.full_like(time, VDD)}
+    wave = {"time": time, write_margin.WORDLINE: wordline(time, starts, width)}
     for column, delay in enumerate(delays):
         q, qb = cell(time, [start + delay for start in starts])
         wave[write_margin.node(column, "q")] = q
@@ -152,13 +151,6 @@ def test_row_with_a_late_cell():
 def test_extra_wordline_pulse_fails():
     with pytest.raises(WaveError):
         flips(row_wave([300e-12] * 16, starts=(5e-9, 10e-9, 12.5e-9), width=1e-9), VDD)
-
-
-def test_write_with_the_amplifier_connected_fails():
-    wave = row_wave([300e-12] * 16)
-    wave[write_margin.ISOLATE] = np.where(wave["time"] > 11e-9, 0.0, VDD)
-    with pytest.raises(WaveError):
-        flips(wave, VDD)
 
 
 def write_wave(path, wave):

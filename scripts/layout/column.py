@@ -90,12 +90,12 @@ def bbox_on(cell, name):
 
 
 # One kit PCell, placed by the lower left corner of its Activ after a turn of
-# 0 to 3 quarters. Source and drain are its outer Metal1 pads, left and right
-# before the turn, and pads and gates list every finger's.
+# 0 to 3 quarters. Source and drain are its Metal1 pads, left and right before
+# the turn.
 class Mos:
 
-    def __init__(self, cell, kind, w, l, x, y, turn=0, ng=1):
-        pcell = layout.create_cell(kind, "SG13_dev", {"w": w * 1e-6, "l": l * 1e-6, "ng": ng})
+    def __init__(self, cell, kind, w, l, x, y, turn=0):
+        pcell = layout.create_cell(kind, "SG13_dev", {"w": w * 1e-6, "l": l * 1e-6, "ng": 1})
         rotation = db.DTrans(turn, False, 0, 0)
         active = rotation * bbox_on(pcell, "activ")
         trans = db.DTrans(turn, False, x - active.left, y - active.bottom)
@@ -103,14 +103,9 @@ class Mos:
 
         self.active = trans * bbox_on(pcell, "activ")
         self.gate = trans * bbox_on(pcell, "poly")
-        self.pads = [trans * p for p in merged_boxes(pcell, "metal1")]
-        self.gates = [trans * p for p in merged_boxes(pcell, "poly")]
-        self.source, self.drain = self.pads[0], self.pads[-1]
-
-
-def merged_boxes(cell, name):
-    shapes = db.Region(cell.begin_shapes_rec(layer[name])).merged()
-    return sorted((p.bbox().to_dtype(layout.dbu) for p in shapes.each()), key=lambda b: b.left)
+        pads = db.Region(pcell.begin_shapes_rec(layer["metal1"])).merged()
+        pads = sorted((p.bbox().to_dtype(layout.dbu) for p in pads.each()), key=lambda b: b.left)
+        self.source, self.drain = (trans * p for p in pads)
 
 
 # ------------------------------------------------------------------------------
@@ -344,42 +339,12 @@ via1(periphery, M2_VDD, 0.60, m1=0.34, m2=0)
 pmos_gap, _, _ = latch(periphery, "pmos", 0.30, 1.30)
 via1(periphery, M2_VDD, pmos_gap, m1=0, m2=0)
 
-Y_WR_ISO  = 4.85
-Y_OUT     = Y_WR_ISO + 0.50
-ISO_Y     = Y_OUT + 0.35
-Y_BRIDGE  = ISO_Y + 1.08
-Y_SAE     = ISO_Y + 1.55
-
-# The WR_ISO device is drawn as two fingers of 0.8 um, as high as the
-# isolation device, and abuts it so that the two share the inner diffusion.
-# Its outer finger reaches that node again by a Metal1 bridge above the row.
-iso_bl     = Mos(periphery, "pmos", 0.80, 0.13, EDGE_P, ISO_Y)
-series_bl  = Mos(periphery, "pmos", 1.60, 0.13, iso_bl.active.right - 0.30, ISO_Y, ng=2)
-series_blb = Mos(periphery, "pmos", 1.60, 0.13, CELL_W - series_bl.active.right, ISO_Y, ng=2)
-iso_blb    = Mos(periphery, "pmos", 0.80, 0.13, series_blb.active.right - 0.30, ISO_Y)
-for x in (M2_BL, CELL_W - M2_BL):
+ISO_Y = 4.60
+Y_SAE = 5.75
+iso_bl  = Mos(periphery, "pmos", 0.80, 0.13, EDGE_P, ISO_Y)
+iso_blb = Mos(periphery, "pmos", 0.80, 0.13, CELL_W - EDGE_P - 0.81, ISO_Y)
+for x in (M2_BL, X_SO, X_SOB, CELL_W - M2_BL):
     via1(periphery, x, ISO_Y + 0.40, m1=NARROW, m2=0)
-
-for series, x_out, x_gate in ((series_bl, X_SO, X_LEFT), (series_blb, X_SOB, X_RIGHT)):
-    inner, out, outer = series.pads
-    for pad in (inner, outer):
-        extend(periphery, pad, Y_BRIDGE + 0.10)
-    box(periphery, "metal1", inner.left, Y_BRIDGE - 0.10, outer.right, Y_BRIDGE + 0.10)
-
-    # output down and across to its line, below the row
-    extend(periphery, out, Y_OUT)
-    box(periphery, "metal1", min(x_out - 0.145, out.left), Y_OUT - 0.145, max(x_out + 0.145, out.right), Y_OUT + 0.145)
-    via1(periphery, x_out, Y_OUT, m1=0)
-
-    # both gates on one poly bar, contacted between them and the rail
-    first, second = series.gates
-    for gate in (first, second):
-        box(periphery, "poly", gate.left, Y_WR_ISO, gate.right, gate.bottom + 0.01)
-    box(periphery, "poly", min(first.left, x_gate - 0.15), Y_WR_ISO - 0.15, max(second.right, x_gate + 0.15), Y_WR_ISO + 0.15)
-    poly_contact(periphery, x_gate, Y_WR_ISO)
-    stack(periphery, x_gate, Y_WR_ISO)
-rail(periphery, "metal3", Y_WR_ISO)
-
 gate_contact(periphery, iso_bl, X_LEFT, Y_SAE)
 gate_contact(periphery, iso_blb, X_RIGHT, Y_SAE)
 stack(periphery, X_LEFT, Y_SAE)
@@ -392,7 +357,7 @@ box(periphery, "nwell", 0, 0, CELL_W, Y_SAE)
 # Band 2: tail and NMOS latch
 # ------------------------------------------------------------------------------
 
-TAIL_Y = Y_SAE + 0.35
+TAIL_Y = 6.10
 tail_left  = Mos(periphery, "nmos", 1.00, 0.13, CELL_W / 2 - 0.105 - 0.81, TAIL_Y)
 tail_right = Mos(periphery, "nmos", 1.00, 0.13, CELL_W / 2 + 0.105, TAIL_Y)
 box(periphery, "poly", tail_left.gate.left, Y_SAE - 0.15, tail_right.gate.right, Y_SAE + 0.15)
@@ -409,13 +374,13 @@ box(periphery, "metal1", tail_right.drain.left, tail_mid - 0.15, CELL_W - 0.20, 
 for x in (0.20, CELL_W - 0.60):
     periphery.insert(db.DCellInstArray(ptap.cell_index(), db.DTrans(0, False, x, tail_mid - 0.25)))
 
-nmos_gap, so_level, sob_level = latch(periphery, "nmos", 1.00, Y_SAE + 1.90)
+nmos_gap, so_level, sob_level = latch(periphery, "nmos", 1.00, 7.65)
 line(periphery, X_VSS, tail_mid - 0.145, nmos_gap + 0.145)
 via1(periphery, X_VSS, nmos_gap, m1=0, m2=0)
 
 # The end dummies and the tail reach the ground rail of the write driver along
 # both edges of the column, on Metal1.
-VSS_RAIL_Y = Y_SAE + 6.85
+VSS_RAIL_Y = 12.60
 for x in (0.20, CELL_W - 0.36):
     box(periphery, "metal1", x, tail_mid - 0.15, x + 0.16, VSS_RAIL_Y)
 
@@ -430,7 +395,7 @@ for x in (1.60, CELL_W - 1.60):
     periphery.insert(db.DCellInstArray(ptap_rail.cell_index(), db.DTrans(0, False, x - 0.25, VSS_RAIL_Y - 0.20)))
 via1(periphery, X_VSS, VSS_RAIL_Y, m1=0, m2=0)
 
-Y_D_LOW  = VSS_RAIL_Y + 0.60
+Y_D_LOW  = 13.20
 Y_DB     = Y_D_LOW + LEVEL
 ROW3B    = Y_DB + 0.35
 ROW3A    = ROW3B + 1.60
@@ -569,7 +534,7 @@ line(top, X_VSS, tap_y[0] - 0.01, tap_y[0] + RAIL_VSS + 0.145)
 
 for row, y in enumerate(row_y):
     label(top, "metal3", f"WL{row}", 0.0, y + WL_Y - 0.15, 0.30, y + WL_Y + 0.15)
-for name, y in (("WR_ISO", Y_WR_ISO), ("SAE", Y_SAE), ("WE_EN", Y_WE), ("PCH_B", Y_PCH)):
+for name, y in (("SAE", Y_SAE), ("WE_EN", Y_WE), ("PCH_B", Y_PCH)):
     label(top, "metal3", name, 0.0, y - 0.15, 0.30, y + 0.15)
 for name, x in (("SO", X_SO), ("SOB", X_SOB), ("D", X_D)):
     label(top, "metal2", name, x - 0.10, 0.0, x + 0.10, 0.30)

@@ -176,18 +176,16 @@ CI assumes 8 cores.
 One bit column is drawn by scripts/layout/column.py, which KLayout's Python ($PYTHON_EXE) runs to write
 build/gds/column.gds. It places the kit's PCells one at a time and wires them on fixed tracks: 16 bitcells at a
 pitch of 5.32 um by 3.00 um, three tap rows (under the array, between rows 7 and 8, and on top), and the periphery
-of precharge and equalize, write driver and sense amplifier. The column is 5.32 um by 75.16 um (399.85 um2, the
-`column.area_um2` figure of the column's sign-off), of which the periphery takes 21.16 um. doc/column_layout.png
+of precharge and equalize, write driver and sense amplifier. The column is 5.32 um by 73.66 um (391.87 um2, the
+`column.area_um2` figure of the column's sign-off), of which the periphery takes 19.66 um. doc/column_layout.png
 shows it; `make plots` writes that picture with scripts/layout/plot_column.py.
 
 - Metal2 runs BL, VSS, VDD, VDD, VSS and BLB down the column, and Metal3 carries the wordlines, the supply rails
-  of the tap rows and the periphery's control rails (WR_ISO, SAE, WE_EN, PCH_B) across it.
+  of the tap rows and the periphery's control rails (SAE, WE_EN, PCH_B) across it.
 - Each latch device of the sense amplifier is split into two fingers, and each row of the pair reads D A B D
   over D B A D, so both devices of a pair share one centroid. The end fingers are dummies tied to the common
   node (PMOS) or to VSS (NMOS). The two crossings of SO and SOB are turned round against each other, so each
   output owns one inner and one outer level, and BL has a strap beside the PCH_B rail like BLB's.
-- The WR_ISO device of each side is drawn as two 0.8 um fingers that abut the SAE isolation device and share its
-  inner diffusion, so the isolation row keeps its height. The two sides are mirror images.
 - Every port is labelled on metal in the top cell.
 
 signoff/column.toml (kind analog) includes the locked column limits and checks DRC, LVS, extraction and the
