@@ -88,7 +88,7 @@ NET_RULES = {
     "column": [
         (r"PCH_B|BL|BLB",           "precharge"),
         (r"WE_EN|D|xwrite_\w+",     "write"),
-        (r"SAE|WR_ISO|SO|SOB|xsense_\w+", "sense"),
+        (r"SAE|SO|SOB|xsense_\w+",  "sense"),
         (r"WL\d+|xcell\d+_\w+",     "cells"),
     ],
 }

@@ -24,7 +24,7 @@ xio LAT_OPEN EN WE ADDR0 ADDR1 ADDR2 ADDR3
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD VSS io
 
 * self timing
-xtiming CLK RST EN_L WE_L RDET SAE PCH_B WL_EN DWL RPCH_B WE_EN WR_ISO LAT_OPEN SAE_EN READ VDD VSS
+xtiming CLK RST EN_L WE_L RDET SAE PCH_B WL_EN DWL RPCH_B WE_EN LAT_OPEN SAE_EN READ VDD VSS
 + timing_control
 xreplica DWL RPCH_B RDET VDD VSS replica_column
 xdelay RDET READ CODE0 CODE1 SAE_EN SAE VDD VSS delay_line
@@ -36,51 +36,51 @@ xdecoder A0 A1 A2 A3 A0B A1B A2B A3B WL_EN
 * bit columns
 xcolumn0 BL0 BLB0
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WE_EN D0 SAE WR_ISO SO0 SOB0 VDD VSS column
++ PCH_B WE_EN D0 SAE SO0 SOB0 VDD VSS column
 xcolumn1 BL1 BLB1
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WE_EN D1 SAE WR_ISO SO1 SOB1 VDD VSS column
++ PCH_B WE_EN D1 SAE SO1 SOB1 VDD VSS column
 xcolumn2 BL2 BLB2
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WE_EN D2 SAE WR_ISO SO2 SOB2 VDD VSS column
++ PCH_B WE_EN D2 SAE SO2 SOB2 VDD VSS column
 xcolumn3 BL3 BLB3
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WE_EN D3 SAE WR_ISO SO3 SOB3 VDD VSS column
++ PCH_B WE_EN D3 SAE SO3 SOB3 VDD VSS column
 xcolumn4 BL4 BLB4
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WE_EN D4 SAE WR_ISO SO4 SOB4 VDD VSS column
++ PCH_B WE_EN D4 SAE SO4 SOB4 VDD VSS column
 xcolumn5 BL5 BLB5
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WE_EN D5 SAE WR_ISO SO5 SOB5 VDD VSS column
++ PCH_B WE_EN D5 SAE SO5 SOB5 VDD VSS column
 xcolumn6 BL6 BLB6
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WE_EN D6 SAE WR_ISO SO6 SOB6 VDD VSS column
++ PCH_B WE_EN D6 SAE SO6 SOB6 VDD VSS column
 xcolumn7 BL7 BLB7
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WE_EN D7 SAE WR_ISO SO7 SOB7 VDD VSS column
++ PCH_B WE_EN D7 SAE SO7 SOB7 VDD VSS column
 xcolumn8 BL8 BLB8
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WE_EN D8 SAE WR_ISO SO8 SOB8 VDD VSS column
++ PCH_B WE_EN D8 SAE SO8 SOB8 VDD VSS column
 xcolumn9 BL9 BLB9
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WE_EN D9 SAE WR_ISO SO9 SOB9 VDD VSS column
++ PCH_B WE_EN D9 SAE SO9 SOB9 VDD VSS column
 xcolumn10 BL10 BLB10
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WE_EN D10 SAE WR_ISO SO10 SOB10 VDD VSS column
++ PCH_B WE_EN D10 SAE SO10 SOB10 VDD VSS column
 xcolumn11 BL11 BLB11
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WE_EN D11 SAE WR_ISO SO11 SOB11 VDD VSS column
++ PCH_B WE_EN D11 SAE SO11 SOB11 VDD VSS column
 xcolumn12 BL12 BLB12
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WE_EN D12 SAE WR_ISO SO12 SOB12 VDD VSS column
++ PCH_B WE_EN D12 SAE SO12 SOB12 VDD VSS column
 xcolumn13 BL13 BLB13
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WE_EN D13 SAE WR_ISO SO13 SOB13 VDD VSS column
++ PCH_B WE_EN D13 SAE SO13 SOB13 VDD VSS column
 xcolumn14 BL14 BLB14
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WE_EN D14 SAE WR_ISO SO14 SOB14 VDD VSS column
++ PCH_B WE_EN D14 SAE SO14 SOB14 VDD VSS column
 xcolumn15 BL15 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCH_B WE_EN D15 SAE WR_ISO SO15 SOB15 VDD VSS column
++ PCH_B WE_EN D15 SAE SO15 SOB15 VDD VSS column
 
 .ends sram16x16_core

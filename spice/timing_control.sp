@@ -14,8 +14,8 @@
 .include build/xschem/wl_copy_driver.spice
 .include build/xschem/dwl_load.spice
 
-.subckt timing_control CLK RST EN_L WE_L RDET SAE PCH_B WL_EN DWL RPCH_B WE_EN WR_ISO
-+ LAT_OPEN SAE_EN READ VDD VSS
+.subckt timing_control CLK RST EN_L WE_L RDET SAE PCH_B WL_EN DWL RPCH_B WE_EN LAT_OPEN
++ SAE_EN READ VDD VSS
 
 * ------------------------------------------------------------------------------
 * Clock buffer and set pulse
@@ -138,7 +138,7 @@ Xwdone_b   rdet_w   timer12   wdone_b   VDD VSS nand2_1
 Xwdone     wdone_b  wdone     VDD VSS inv_1
 
 * ------------------------------------------------------------------------------
-* Write enable, sense enable and amplifier isolation
+* Write enable and sense enable
 * ------------------------------------------------------------------------------
 
 Xwe_en_b   WL_EN WE_L we_en_b VDD VSS nand2_1
@@ -153,18 +153,6 @@ XCwe_en    WE_EN VSS cparasitic c=2f
 Xread      WE_L     READ      VDD VSS inv_1
 Xsae_en_b  READ dwl_in sae_en_b VDD VSS nand2_1
 Xsae_en    sae_en_b SAE_EN    VDD VSS inv_4
-
-* WR_ISO takes WE_L only while the access latch is set, so it changes at the
-* start of an access, while every bitline and amplifier output is still at
-* the supply. A write keeps the amplifiers off the bitlines until the next read.
-Xiso_set   ACTB WE_L iso_set_b VDD VSS nand2_1
-Xiso_clr   ACTB READ iso_clr_b VDD VSS nand2_1
-Xiso       iso_set_b iso_b iso VDD VSS nand2_1
-Xiso_b     iso_clr_b iso rst_b iso_b VDD VSS nand3_1
-Xiso_drv   iso_b    WR_ISO    VDD VSS inv_4
-* WR_ISO wire to the first column, 10 um at 0.2 fF/um. The wire across the
-* columns comes from their extraction.
-XCwr_iso   WR_ISO VSS cparasitic c=2f
 
 * ------------------------------------------------------------------------------
 * Precharge and latch open
