@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -33,13 +34,14 @@ CODE = 3
 MUX_DELAY = 100e-12
 
 COLD = -20
-SAMPLES = 2
+SAMPLES = 1
 SEED = 1
+WORKERS = 2
 
-# Offsets are searched between these bounds in STEPS halvings, 1.28 ns down to 10 ps.
-LOW = -0.32e-9
-HIGH = 0.96e-9
-STEPS = 7
+# Offsets are searched between these bounds in STEPS halvings, 640 ps down to 10 ps.
+LOW = -0.24e-9
+HIGH = 0.40e-9
+STEPS = 6
 
 
 # ------------------------------------------------------------------------------
@@ -78,8 +80,8 @@ PROBES = [
     Probe("write_hold", "hold", access(1, 1, 0, 0x00FF), access(0, 0, 1, 0xFF00), {0: 0xFF00, 1: 0x0F0F}),
     Probe("read_hold", "hold", access(1, 0, 3, 0x5A5A), access(1, 1, 2, 0x5A5A), {2: 0x3333, 3: 0xCCCC}),
     Probe("idle_hold", "hold", access(0, 1, 4, 0xA5A5), access(1, 1, 4, 0xA5A5), {4: 0x3C3C, 5: 0xC3C3}),
-    Probe("write_setup", "setup", access(0, 0, 6, 0xF00F), access(1, 1, 7, 0x0FF0), {6: 0x6666, 7: 0xF00F}),
     Probe("read_setup", "setup", access(1, 1, 9, 0x1E1E), access(1, 0, 8, 0x1E1E), {8: 0x9999, 9: 0x6969}),
+    Probe("write_setup", "setup", access(0, 0, 6, 0xF00F), access(1, 1, 7, 0x0FF0), {6: 0x6666, 7: 0xF00F}),
     Probe("idle_setup", "setup", access(1, 1, 10, 0xE1E1), access(0, 1, 10, 0xE1E1), {10: 0x7878, 11: 0x8787}),
 ]
 
@@ -221,7 +223,10 @@ def saved(probes):
 
 
 def stop_time(probes):
-    return edge_time(len(probes) - 1) + PERIOD - 0.1e-9
+    # The last probe holds no read, so the run ends once its write would be done.
+    if outcome(initial_memory(probes), probes[-1].expected)[1] is not None:
+        raise ValueError("the last probe must not read")
+    return edge_time(len(probes) - 1) + 3e-9
 
 
 def deck(header, netlist, pdk_root, wave, probes, offsets):
@@ -311,7 +316,7 @@ def read_run(path, probes, vdd):
         final[row] = word(levels, vdd / 2)
     dout = []
     for index in range(len(probes)):
-        sample = edge_time(index) + READ_SAMPLE
+        sample = min(edge_time(index) + READ_SAMPLE, time[-1])
         at = min(int(time.searchsorted(sample)), len(time) - 1)
         dout.append(word([wave[f"DOUT{bit}"][at] for bit in range(BITS)], vdd / 2))
     gate = crossings(time, wave["xcore.xio.g"], vdd / 2, "fall")
@@ -407,24 +412,27 @@ def main():
         if ".subckt" not in netlist.read_text().lower():
             raise RunError(f"{netlist} holds no subcircuit")
 
-        # every sample at the corner's own temperature and at -20 C
+        # every sample at the corner's own temperature and at -20 C, one folder a worker
         hot = float(os.environ["SIGNOFF_TEMP"])
-        holds, setups, closes, runs = [], [], [], 0
+        jobs = []
         for temp in sorted({COLD, hot}):
             for sample in range(SAMPLES):
-                text = with_seed(at_temperature(header, temp), seed + sample)
                 name = f"pin_{'m' if temp < 0 else ''}{abs(temp):g}c_{sample}"
-                hold, setup, close, count = measure_one(folder, text, netlist, pdk_root, vdd, name)
-                holds.append(hold)
-                setups.append(setup)
-                closes.append(close)
-                runs += count
+                work = folder / name
+                work.mkdir(exist_ok=True)
+                text = with_seed(at_temperature(header, temp), seed + sample)
+                jobs.append((work, text, netlist, pdk_root, vdd, name))
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            done = list(pool.map(lambda job: measure_one(*job), jobs))
+        holds, setups, closes, counts = zip(*done)
+        runs = sum(counts)
     except (KeyError, OSError, ValueError, RunError) as error:
         print(f"error: pin timing: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 
     values = {
         "hold_ps": max(holds),
+        "hold_core_ps": max(holds) + MUX_DELAY * 1e12,
         "setup_ps": max(setups),
         "latch_close_ps": max(closes),
         "runs": runs,

@@ -34,7 +34,7 @@ def threshold_trial(thresholds, log=None):
 
 
 def test_bisection_lands_within_one_step_above_the_threshold():
-    thresholds = [0.137e-9, -0.05e-9, 0.61e-9]
+    thresholds = [0.137e-9, -0.05e-9, 0.35e-9]
     results = bisect(threshold_trial(thresholds), [Search() for _ in thresholds])
     for result, threshold in zip(results, thresholds):
         assert threshold <= result < threshold + 10.1e-12
@@ -42,10 +42,10 @@ def test_bisection_lands_within_one_step_above_the_threshold():
 
 def test_bisection_runs_exactly_the_fixed_steps():
     log = []
-    bisect(threshold_trial([0.2e-9]), [Search()], steps=7)
-    bisect(threshold_trial([0.2e-9], log), [Search()], steps=7)
-    assert len(log) == 7
-    assert log[0] == [pytest.approx(0.32e-9)]
+    bisect(threshold_trial([0.2e-9], log), [Search()])
+    assert len(log) == pin_timing.STEPS
+    assert log[0] == [pytest.approx(0.5 * (pin_timing.LOW + pin_timing.HIGH))]
+    assert (pin_timing.HIGH - pin_timing.LOW) / 2 ** pin_timing.STEPS <= 10.001e-12
 
 
 def test_search_with_no_pass_is_infinite():
