@@ -130,6 +130,56 @@ the macro bench over the five corners (section 4).
 
 Inputs should change on the falling edge, as the controller does.
 
+Setup and hold at the pins are measured by the pin-timing bench (``signoff sim signoff/sram16x16.toml pin
+--corner ss_1v08_100c``), which is held by the rows pin_setup and pin_hold against the rule above. The bench
+drives the core through the controller's output stage as the macro bench models it (the change reaches a kit
+buffer on the core supply 100 ps after the user pin, with a 50 ps edge) and judges the access on transistors
+with the column extracted. Six probe edges are run in each deck, and all the pins of a probe change together.
+The probes are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 40 26
+
+   * - Probe
+     - Kind
+     - Pins changed
+     - Judged by
+   * - write_hold
+     - hold
+     - EN and WE fall, ADDR0 rises, 8 DIN bits rise and 8 fall
+     - rows 0 and 1
+   * - read_hold
+     - hold
+     - WE rises, ADDR0 falls
+     - rows 2 and 3, DOUT
+   * - idle_hold
+     - hold
+     - EN rises
+     - rows 4 and 5
+   * - read_setup
+     - setup
+     - WE falls, ADDR0 falls
+     - rows 8 and 9, DOUT
+   * - write_setup
+     - setup
+     - EN and WE rise, ADDR0 rises, 8 DIN bits rise and 8 fall
+     - rows 6 and 7
+   * - idle_setup
+     - setup
+     - EN falls
+     - rows 10 and 11
+
+Each probe's offset is found by bisection between -0.24 ns and 0.40 ns in six steps (10 ps), with one
+mismatch sample (seed 1) at 100 C and at -20 C of ss at 1.08 V and code 3. Hold and setup are taken from the
+user pin to CLK at 50% at the CLK pin, and the figure is the worst probe. The bench also prints hold at the
+core-side buffer inputs (hold_core_ps), without the 100 ps of the controller model.
+
+No full run of the bench has finished on this revision, so the table above still gives the design rule. In
+the first deck at -20 C, the read that follows a write started before the input latches had opened, which
+fails the read probes whatever the pin timing (design note 'Input latches open late after a write at ss and
+-20 C').
+
 Calibration is counted in falling CLK edges after the release of RST_N, and edge 1 is the first falling edge
 after the release. The synchronizer takes two edges, and CAL_DONE rises on edge 71 when code 0 passes (CAL_CODE
 1). It rises on edge 140, 209 or 278 when the first passing code is 1, 2 or 3, and on edge 278 with CAL_PASS low

@@ -6,11 +6,11 @@ wrote row 0 on the first edge (2.63 ns at the CLK pin) and read row 3 on the sec
 PCH_B fell only at 7.52 ns and LAT_OPEN rose at 7.35 ns, about 2.2 ns after the falling CLK edge at 5.12 ns and
 0.28 ns ahead of the next rising edge. The inputs presented on the falling edge therefore reached EN_L, WE_L and
 the address lines only as the read started. WE_L was still high from the write when CLK rose and fell at
-7.81 ns, no wordline rose in the read and DOUT kept its reset value, so both read probes failed at every
-offset. The writes themselves were correct.
+7.81 ns, no wordline rose in the read and DOUT kept its reset value, so both read probes failed at the
+first offset tried (320 ps). The writes themselves were correct.
 
 Precharge and the latch opening wait for the far wordline and DWL to fall, so the write wordline held for about
 4.7 ns after the edge in that run. The cause in the write timer or the wordline end was not traced. The run was
 made on the core of this revision (timing control with the WR_ISO latch), which the macro bench has not run at
-this temperature. Until it is fixed, the pin-timing rows fail at this corner with no finite read figure, and
-setup cannot be judged apart from it.
+this temperature. Until it is fixed, a read that follows a write at this temperature can fail whatever the pin timing, so the
+pin-timing bench cannot judge the read probes apart from it.
