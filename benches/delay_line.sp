@@ -35,7 +35,11 @@ Xsae_en   sae_en_in sae_en vbench 0 inv_1
 * ------------------------------------------------------------------------------
 
 * a read: the head passes RDET
-Xdut      rdet vdd code0 code1 sae_en sae vdd 0 delay_line
+Xdut      rdet vdd code0 code1 sae_en fire sae vdd 0 delay_line
+
+* FIRE into the two WL_EN stop gates
+Xstop1    fire stop1_b vdd 0 inv_1
+Xstop2    fire stop2_b vdd 0 inv_1
 
 * write timer input on RDET
 Xtimer    rdet timer_b vdd 0 inv_1

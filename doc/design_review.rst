@@ -249,3 +249,119 @@ drawn column's asymmetries holds the figures.
      - LVS of the drawn column against its schematic.
      - Planted fault ``latch_cross_swapped`` in the column configuration, caught by ``lvs``.
 
+
+4. Review of the drawn column, model and logic
+==============================================
+
+Findings 30 to 45 come from runs of revision cf3f47f and from the power-by-block bench. The table gives each case
+with the fix that this revision carries, or states that it is still open, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - ``make macro`` on a fresh clone stops, because build/gds/column.gds does not exist.
+     - minor
+     - The macro target builds the netlists, the layout and the controller first, as every target that
+       simulates does.
+     - ``make -n macro`` and ``make layout netlists`` on a fresh clone with an empty HOME, and the CI run.
+   * - 31
+     - ``make model`` reads run.log, prints none of its four figures and exits 0.
+     - minor
+     - The recipe reads command.log and fails when any of macros, uncalibrated, read_failures or
+       sae_error_pct is missing.
+     - ``make model`` on a fresh clone at tt (1000, 0, 0, 0.154).
+   * - 32
+     - An unknown DOUT bit at a capture makes CAL_PASS unknown after the code-3 march.
+     - major
+     - The compare uses case inequality, so an unknown bit is a mismatch. It synthesises as a plain inequality.
+     - Testbench cases with an unknown bit at every code and at the last read of the code-3 march, both ending
+       with CAL_PASS 0 (``make rtl-test``).
+   * - 33
+     - Write margin is held only at sf cold and ss, where it is largest. At ff, 1.32 V and 100 C the twelve-stage
+       write timer leaves -74.3 ps.
+     - major
+     - The write bench runs every corner at -20 C and at 100 C and keeps the lower margin. The timer has sixteen
+       stages. ff_1v08_100c stays a crossing corner with its own figure.
+     - The ``write_margin`` row at every corner.
+   * - 34
+     - Access at code 3 is held by no row, though dies choose codes 2 and 3.
+     - major
+     - The ladder bench times all 16 DOUT bits of the code-3 read, half of them rising and half falling, and
+       keeps the latest.
+     - The project's ``code3_access`` row (4.0 ns) at every corner.
+   * - 35
+     - The model agrees with the transistors by construction. Its SAE delay is the sum of stage delays read off
+       one path deck, and its read decision is compared with nothing.
+     - major
+     - Open. The model is not yet rebuilt from separately measured blocks, and the rows that would hold its dv0
+       to dv3, its code-3 sigma, its nominal code and its write window against the benches are not written.
+     - Listed on the pending list as ``model_from_blocks``.
+   * - 36
+     - The bitline bench reads column 15 only.
+     - minor
+     - Each sample's figure is the smallest differential of the 16 columns on row 15.
+     - The ``bitline_differential`` row.
+   * - 37
+     - The documents take the input latches' closing from LAT_OPEN, but G and GB reach 50% about 0.26 ns later at
+       ss, so hold at the core pins is about 0.33 ns against the 0.3 ns of the pin rule.
+     - major
+     - A pin-timing bench sweeps EN, WE, ADDR0 and DIN against CLK through the controller's output stage at
+       ss_1v08_100c, at 100 C and at -20 C with mismatch.
+     - The ``pin_hold`` and ``pin_setup`` rows.
+   * - 38
+     - WL_EN's 54 um wire was in both the row decoder and the timing control, DWL carried an 18 fF estimate and the
+       far-end copy 4.5 fF.
+     - major
+     - The extracted column gives 2.09 fF of WL15 a column, so DWL carries 34.5 fF and the far-end copy, a quarter
+       of a row, 8.6 fF. WL_EN's wire is in the timing control only. The heavier copy starts precharge later,
+       which at ss needed the read wordline to end at the selected tap (FIRE).
+     - The ladder bench at every corner (``read_margin``, ``sae_fall_margin``, ``code0_window``).
+   * - 39
+     - The delay-line bench has no wire on its chain, taps or SAE.
+     - minor
+     - The delay line carries 0.6 fF a stage, 1.6 fF a tap and 2.4 fF on the tap node, the lead copies them, and
+       the bench loads SAE with 1.81 fF a column across 16 columns, from the column's extraction.
+     - The ``delay_step`` row.
+   * - 40
+     - The datasheet gives 72 and 279 cycles for calibration and does not say how edges are counted.
+     - minor
+     - Calibration ends 71, 140, 209 or 278 falling edges after the release. Dropped user accesses, the first
+       accepted access, 0xFFFF after calibration and the outputs left unknown by RST_N held low from time zero
+       are stated.
+     - The controller testbench checks the CAL_DONE edge and the first accepted access (``make rtl-test``).
+   * - 41
+     - The README's results and design sections read as a log of runs, with a stale schematic figure.
+     - minor
+     - Both are short descriptions with the present figures.
+     - Not covered by a run.
+   * - 42
+     - Synthesis puts a hold-enable multiplexer in front of each DOUT capture flop.
+     - major
+     - The capture flops load DOUT on every rising edge, and the registers behind them keep the hold.
+     - Flow bench netlist, ``flow_setup_slack``.
+   * - 43
+     - The controller testbench's user-port case left the user port idle during calibration.
+     - minor
+     - The traffic waits for CAL_DONE to fall, and the 0xFFFF check reads the memory at CAL_DONE.
+     - ``make rtl-test``, case "user port".
+   * - 44
+     - Average power is 0.630 mW at tt against 0.5 mW.
+     - major
+     - Open after six recorded attempts. The read wordline ends at the selected tap. A gated wordline path with a
+       replica latch saved 7% but failed the code-3 read at ss, and amplifier isolation through writes saved
+       nothing. The power-by-block bench gives the split.
+     - ``make power`` and the ``power`` row, pending.
+   * - 45
+     - No row holds the nominal code-0 differential away from the amplifier's offset, so a corner could drift to
+       a second march.
+     - major
+     - The ladder's code-0 differential is held at 15 mV or more and the column's offset mean within 5 mV at
+       every corner.
+     - The project's ``code0_nominal`` row and the column's ``sa_offset_mean_corners`` row.

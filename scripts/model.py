@@ -462,9 +462,9 @@ def path_deck(header, netlist, sense, pdk_root, vdd, wave):
         "xdata D low_src VDRV 0 sg13g2_buf_1",
         "",
         "* timing path",
-        "xtiming CLK RST EN_L WE_L RDET SAE PCH_B WL_EN DWL RPCH_B WE_EN LAT_OPEN SAE_EN READ VSUP 0 timing_control",
+        "xtiming CLK RST EN_L WE_L RDET FIRE SAE PCH_B WL_EN DWL RPCH_B WE_EN LAT_OPEN SAE_EN READ VSUP 0 timing_control",
         "xreplica DWL RPCH_B RDET VSUP 0 replica_column",
-        "xdelay RDET READ CODE0 CODE1 SAE_EN SAE VSUP 0 delay_line",
+        "xdelay RDET READ CODE0 CODE1 SAE_EN FIRE SAE VSUP 0 delay_line",
         "xdecoder A0 A1 A2 A3 A0B A1B A2B A3B WL_EN " + " ".join(f"WL{row}" for row in range(ROWS)) +
         " VSUP 0 row_decoder",
         "",

@@ -54,6 +54,7 @@ INSTANCE_RULES = {
     ],
     "timing_control": [
         ("xlead*",      "wl_en"),
+        ("xfire_b",     "wl_en"),
         ("xcwl_en",     "wl_en"),
         ("xwl_far*",    "far_copy"),
         ("xfar*",       "far_copy"),

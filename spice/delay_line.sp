@@ -8,7 +8,7 @@
 .include build/xschem/tgate.spice
 .include build/xschem/sae_driver.spice
 
-.subckt delay_line RDET READ CODE0 CODE1 SAE_EN SAE VDD VSS
+.subckt delay_line RDET READ CODE0 CODE1 SAE_EN FIRE SAE VDD VSS
 
 * code decoder
 Xdecoder  CODE0 CODE1 sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b VDD VSS code_decoder
@@ -53,6 +53,8 @@ XCtap3    T3     VSS cparasitic c=1.6f
 XCtap_b   tap_b  VSS cparasitic c=2.4f
 
 * SAE driver and wire
+* FIRE ends WL_EN one gate ahead of SAE, without waiting for the access latch.
+Xfire     tap_b FIRE VDD VSS inv_1
 Xdriver   tap_b SAE_EN SAE VDD VSS sae_driver
 * SAE wire to the first column, 10 um x 0.2 fF/um. The wire across the
 * columns comes from their extraction.

@@ -24,10 +24,10 @@ xio LAT_OPEN EN WE ADDR0 ADDR1 ADDR2 ADDR3
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD VSS io
 
 * self timing
-xtiming CLK RST EN_L WE_L RDET SAE PCH_B WL_EN DWL RPCH_B WE_EN LAT_OPEN SAE_EN READ VDD VSS
+xtiming CLK RST EN_L WE_L RDET FIRE SAE PCH_B WL_EN DWL RPCH_B WE_EN LAT_OPEN SAE_EN READ VDD VSS
 + timing_control
 xreplica DWL RPCH_B RDET VDD VSS replica_column
-xdelay RDET READ CODE0 CODE1 SAE_EN SAE VDD VSS delay_line
+xdelay RDET READ CODE0 CODE1 SAE_EN FIRE SAE VDD VSS delay_line
 
 * row decoder
 xdecoder A0 A1 A2 A3 A0B A1B A2B A3B WL_EN

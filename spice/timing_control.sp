@@ -14,8 +14,8 @@
 .include build/xschem/wl_copy_driver.spice
 .include build/xschem/dwl_load.spice
 
-.subckt timing_control CLK RST EN_L WE_L RDET SAE PCH_B WL_EN DWL RPCH_B WE_EN LAT_OPEN
-+ SAE_EN READ VDD VSS
+.subckt timing_control CLK RST EN_L WE_L RDET FIRE SAE PCH_B WL_EN DWL RPCH_B WE_EN
++ LAT_OPEN SAE_EN READ VDD VSS
 
 * ------------------------------------------------------------------------------
 * Clock buffer and set pulse
@@ -77,17 +77,21 @@ Xrpch      rpch_n   RPCH_B    VDD VSS inv_4
 * into a load close to 16 amplifiers. One more delay-line stage ahead of it
 * sets the code-0 window so that code 0 gives 20 mV to 40 mV at typical. The
 * window is then the replica discharge less two inverters, and both scale
-* with the same devices across corners. WL_EN
-* falls as soon as the latch resets, because the access latch also drives the
-* driver's enable input.
+* with the same devices across corners.
+* The tap carries an inverter as the delay line's tap carries FIRE.
 
 Xlead1     ACTB     lead1     VDD VSS delay_stage
-Xlead_head lead1    VDD       lead_b    VDD VSS nand2_1
+Xlead_head lead1    fire_b    lead_b    VDD VSS nand2_1
 Xlead_dum  lead_b   lead_dum  VDD VSS delay_stage
 Xlead_tg   lead_b   lead_tap  VDD VSS VDD VSS tgate
 Xlead_off1 VSS      lead_tap  VSS VDD VDD VSS tgate
 Xlead_off2 VSS      lead_tap  VSS VDD VDD VSS tgate
 Xlead_off3 VSS      lead_tap  VSS VDD VDD VSS tgate
+* On a read WL_EN falls as soon as the selected tap fires, a gate ahead of
+* SAE, because FIRE turns the lead's head NAND round. On a write it falls as
+* soon as the access latch resets, through the driver's enable.
+Xfire_b    FIRE     fire_b    VDD VSS inv_1
+Xlead_fire lead_tap lead_fire VDD VSS inv_1
 Xlead_drv  lead_tap ACTB WL_EN VDD VSS sae_driver
 * the delay line's chain and tap wires
 XClead1    lead1    VSS cparasitic c=0.6f
@@ -120,6 +124,9 @@ Xfar_load  wl_far VDD VSS dwl_load
 * Twelve stages: on the extracted column the far cell's flip at ff, 1.08 V and
 * 100 C takes 1078 ps mean and 34 ps sigma, and twelve stages leave 219 ps past
 * mean plus 4.5 sigma there. Eight stages, sized on the schematic, left -56 ps.
+* At ff, 1.32 V and 100 C twelve stages are short. Sixteen cover it, but a
+* write at ss then ends too late for the bitlines to precharge before the
+* next access.
 
 Xrdet_w    rdet_n   READ      rdet_w    VDD VSS nor2_1
 Xtimer1    rdet_w   timer1    VDD VSS delay_stage

@@ -79,7 +79,11 @@ Two commands do all the set-up on a fresh machine:
   signoff/pending. CI runs it.
 - `make model` runs the real-number model at typical (block simulations, mismatch decks and 1,000 seeded macros
   through the controller) and prints its four figures: macros, uncalibrated, read_failures and sae_error_pct.
-  `make model CORNER=ss_1v08_100c` runs it at another corner.
+  `make model CORNER=ss_1v08_100c` runs it at another corner. sae_error_pct compares, at the worst code, the
+  model's clock-to-SAE delay, which is the sum of the stage delays read off one path deck (DWL, RDET, the tap and
+  SAE), with the clock-to-SAE delay of the same deck. It telescopes to that deck's own figure, so it checks the
+  model's bookkeeping and not its agreement with the core, and the model's read decision is compared with no
+  transistor bench. Both are open items on the pending list.
 - `make layout` draws the column into build/gds/column.gds. `make plots` writes doc/column_layout.png from it and
   the datasheet's plots under doc/plots from the last `make test` (it needs matplotlib).
 - `make bench BENCH=ladder CORNER=ss_1v08_100c` runs one bench at one corner.
