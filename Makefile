@@ -23,7 +23,7 @@ MODEL      := rtl/model/model_random.sv rtl/model/model_params.sv rtl/model/mode
 MODEL_VVP  := $(BUILD)/rtl/model_population.vvp $(BUILD)/rtl/controller_bench.vvp $(BUILD)/rtl/tb_model_read.vvp
 TYPICAL    := tests/cases/model_params_typical.txt
 
-.PHONY: all netlists layout plots datasheet-plots rtl rtl-test population macro model power bench crossings test unit signoff clean
+.PHONY: all netlists layout plots datasheet-plots rtl rtl-test population macro model power pin bench crossings test unit signoff clean
 
 all: netlists rtl layout
 
@@ -132,6 +132,11 @@ power: netlists layout
 	signoff sim benches/power.toml power --corner $(CORNER) --out $(BUILD)/sim/power > $(BUILD)/sim/power.log 2>&1; \
 	    status=$$?; sed -n '/^Energy by block/,/^Average/p' $(BUILD)/sim/power/spec/power/$(CORNER)/command.log; \
 	    tail -n 6 $(BUILD)/sim/power.log; exit $$status
+
+# Setup and hold at the user pins at ss, hot and cold, outside CI for now.
+pin: all
+	@mkdir -p $(BUILD)/sim
+	signoff sim benches/pin.toml pin --corner ss_1v08_100c --out $(BUILD)/sim/pin
 
 # Each block's shortest bench once at the crossings of the ranges, outside CI.
 # A bench that fails there is recorded and the others go on.

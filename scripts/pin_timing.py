@@ -311,8 +311,11 @@ def read_run(path, probes, vdd):
     final = {}
     for row in sorted(initial_memory(probes)):
         levels = [wave[cell(row, column)][-1] for column in range(BITS)]
+        # A probe that breaks the pin rule can leave a cell half written, which
+        # fails that probe rather than the run.
         if any(abs(value - vdd / 2) < vdd / 4 for value in levels):
-            raise WaveError(f"{path}: a cell of row {row} ends between the rails")
+            final[row] = None
+            continue
         final[row] = word(levels, vdd / 2)
     dout = []
     for index in range(len(probes)):

@@ -58,7 +58,7 @@ Xact_buf   act_n    ACTB      VDD VSS inv_4
 * ground.
 
 Xrdet_n    RDET     rdet_n    VDD VSS inv_1
-* Two gates in parallel drive the DWL driver and SAE_EN.
+* Two gates in parallel drive the DWL driver.
 Xdwl_in1   act_n rdet_n dwl_in VDD VSS nand2_1
 Xdwl_in2   act_n rdet_n dwl_in VDD VSS nand2_1
 Xdwl       dwl_in VDD VDD DWL VDD VSS wl_driver
@@ -154,11 +154,14 @@ Xwe_en     we_en_b  WE_EN     VDD VSS inv_4
 * columns comes from their extraction.
 XCwe_en    WE_EN VSS cparasitic c=2f
 
-* SAE_EN is high while the latch is set or RBL is still low, so SAE falls
-* once the replica is precharged, without waiting for RDET's fall to run
-* through the delay line.
+* SAE_EN holds for one delay stage after the access latch resets, so SAE
+* falls without waiting for the replica to precharge or RDET's fall to run
+* through the delay line. At ss the amplifier outputs then share into the
+* bitlines early in precharge, not at its end.
 Xread      WE_L     READ      VDD VSS inv_1
-Xsae_en_b  READ dwl_in sae_en_b VDD VSS nand2_1
+Xact_late  act_n    act_late  VDD VSS delay_stage
+Xsae_hold  act_n act_late sae_hold VDD VSS nand2_1
+Xsae_en_b  READ sae_hold sae_en_b VDD VSS nand2_1
 Xsae_en    sae_en_b SAE_EN    VDD VSS inv_4
 
 * ------------------------------------------------------------------------------
