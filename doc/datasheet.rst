@@ -35,9 +35,10 @@ therefore covers the sense-amplifier offset of the die in hand.
      | io: output latches (change only while SAE is high) --> DOUT                |
      +---------------------------------------------------------------------------+
 
-A rising clock edge on an enabled cycle sets an access latch in the core. SAE resets it on a read, and a write
-timer (RDET plus a fixed delay that does not depend on the code) resets it on a write, so every access ends by
-itself well before the clock falls. The falling edge only lets precharge and the input latches back on.
+A rising clock edge on an enabled cycle sets an access latch in the core. On a read the selected tap ends WL_EN a
+gate ahead of SAE, SAE resets the latch, and SAE falls one delay stage later. A write timer (RDET plus a fixed
+delay that does not depend on the code) resets the latch on a write. Every access therefore ends by itself. The
+falling edge only lets precharge and the input latches back on, once a quarter-size copy of a wordline is down.
 
 2. Pins
 =======
@@ -130,8 +131,9 @@ the macro bench over the five corners (section 4).
 
 Inputs should change on the falling edge, as the controller does.
 
-Setup and hold at the pins are measured by the pin-timing bench (``signoff sim signoff/sram16x16.toml pin
---corner ss_1v08_100c``), which is held by the rows pin_setup and pin_hold against the rule above. The bench
+Setup and hold at the pins are measured by the pin-timing bench (``make pin``, which runs ``signoff sim
+benches/pin.toml pin --corner ss_1v08_100c``), whose rows pin_setup and pin_hold hold it against the rule above.
+The rows run outside the sign-off run until a whole run of the bench has finished. The bench
 drives the core through the controller's output stage as the macro bench models it (the change reaches a kit
 buffer on the core supply 100 ps after the user pin, with a 50 ps edge) and judges the access on transistors
 with the column extracted. Six probe edges are run in each deck, and all the pins of a probe change together.
@@ -175,10 +177,11 @@ mismatch sample (seed 1) at 100 C and at -20 C of ss at 1.08 V and code 3. Hold 
 user pin to CLK at 50% at the CLK pin, and the figure is the worst probe. The bench also prints hold at the
 core-side buffer inputs (hold_core_ps), without the 100 ps of the controller model.
 
-No full run of the bench has finished on this revision, so the table above still gives the design rule. In
-the first deck at -20 C, the read that follows a write started before the input latches had opened, which
-fails the read probes whatever the pin timing (design note 'Input latches open late after a write at ss and
--20 C').
+No whole run of the bench has finished on this revision, so the table above still gives the design rule. In a
+run on a cut of the timing control that was later taken out, the read that followed a write at -20 C started
+before the input latches had opened (design note 'Input latches open late after a write at ss and -20 C'). In the
+first decks on this revision, hold at 80 ps after the edge failed for the read and write probes at both
+temperatures.
 
 Calibration is counted in falling CLK edges after the release of RST_N, and edge 1 is the first falling edge
 after the release. The synchronizer takes two edges, and CAL_DONE rises on edge 71 when code 0 passes (CAL_CODE

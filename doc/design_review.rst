@@ -314,7 +314,8 @@ with the fix that this revision carries, or states that it is still open, and th
      - major
      - A pin-timing bench sweeps EN, WE, ADDR0 and DIN against CLK through the controller's output stage at
        ss_1v08_100c, at 100 C and at -20 C with mismatch.
-     - The ``pin_hold`` and ``pin_setup`` rows.
+     - The ``pin_hold`` and ``pin_setup`` rows, held outside the sign-off run (``make pin``) and on the pending list
+       until a whole run of the bench has finished.
    * - 38
      - WL_EN's 54 um wire was in both the row decoder and the timing control, DWL carried an 18 fF estimate and the
        far-end copy 4.5 fF.

@@ -14,3 +14,8 @@ Precharge and the latch opening wait for the far wordline and DWL to fall, so th
 made on the core of this revision (timing control with the WR_ISO latch), which the macro bench has not run at
 this temperature. Until it is fixed, a read that follows a write at this temperature can fail whatever the pin timing, so the
 pin-timing bench cannot judge the read probes apart from it.
+
+That core carried the gated wordline path, which was taken out again (design note 'Gated wordline path too slow
+at ss'). On the core of this revision, a private deck with the alternating accesses at code 1 (run outside the
+project, ss_1v08_100c, nominal devices) started precharge 0.77 ns ahead of the next edge after every write and
+read every word right. No run at -20 C has been made on this revision.

@@ -23,9 +23,10 @@ guard step.
 A rising clock edge on an enabled cycle sets an access latch in the core. The latch launches the dummy wordline
 DWL at once, and WL_EN a fixed lag later through a copy of the delay line's own cells. All 16 replica cells pull
 the replica bitline down about 16 times faster than a data bitline, the detect inverter raises RDET, and the delay
-line adds the coded delay before SAE. SAE resets the access latch, so every read ends by itself, and a write ends
-by a write timer that starts at RDET and does not depend on the code. The falling clock edge only lets precharge
-and the input latches back on.
+line adds the coded delay before SAE. The selected tap also ends WL_EN one gate ahead of SAE, and SAE resets the
+access latch, so every read ends by itself. SAE falls one delay stage after the latch resets. A write ends by a
+write timer that starts at RDET and does not depend on the code. The falling clock edge only lets precharge and
+the input latches back on, once a quarter-size copy of a wordline has fallen.
 
 ## 1 Results
 
@@ -130,11 +131,13 @@ are listed below.
 |---|---|---|
 | Replica cells on DWL (k) | 16, every cell | DWL then carries the 32 access gates of a wordline |
 | Detect threshold | about 0.7 V (4/0.3 um) | a replica swing of about 0.5 V |
-| DWL lead over WL_EN | SAE driver, transmission gate, head NAND and one delay stage | W0 is the replica time less two gates |
+| DWL lead over WL_EN | SAE driver, transmission gate, head NAND and one delay stage, with the delay line's wire loads | W0 is the replica time less two gates |
+| Read wordline end | FIRE, the selected tap inverted, turns the lead's head NAND | WL_EN falls a gate ahead of SAE, which gives precharge its time at ss |
+| Wire loads of DWL and the far-end copy | 34.5 fF and 8.6 fF | 2.09 fF of WL15 a drawn column in the extraction |
 | Delay-line head | NAND with READ | the chain holds still on writes, which never fire SAE |
 | Cell pull-up | 0.15/1.0 um | a longer pull-up slowed every write (design note "Longer pull-up slows the write") |
 | Isolation devices of the amplifier | 0.8 um | SO follows the bitline past the wordline kick at code 0 |
-| Write timer | RDET on writes only, a NOR and twelve delay stages | covers the flip on the extracted column at mean plus 4.5 sigma with about 0.2 ns to spare at the worst crossing |
+| Write timer | RDET on writes only, a NOR and twelve delay stages | covers the flip at mean plus 4.5 sigma at every corner but ff at 1.32 V and 100 C, which is open |
 | Far-end copy of a wordline | a quarter of a row (driver, gates, wire) | a row's RC at a quarter of its energy |
 
 ## 4 Timing at the pins
