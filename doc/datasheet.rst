@@ -180,8 +180,9 @@ core-side buffer inputs (hold_core_ps), without the 100 ps of the controller mod
 No whole run of the bench has finished on this revision, so the table above still gives the design rule. In a
 run on a cut of the timing control that was later taken out, the read that followed a write at -20 C started
 before the input latches had opened (design note 'Input latches open late after a write at ss and -20 C'). In the
-first decks on this revision, hold at 80 ps after the edge failed for the read and write probes at both
-temperatures.
+first decks of a run made just before SAE was held past the access latch, hold at 80 ps after the edge failed
+for the read and write probes at both temperatures, and the run stopped on a half-written cell, which the bench
+now counts as a failed probe.
 
 Calibration is counted in falling CLK edges after the release of RST_N, and edge 1 is the first falling edge
 after the release. The synchronizer takes two edges, and CAL_DONE rises on edge 71 when code 0 passes (CAL_CODE
