@@ -74,10 +74,10 @@ def with_seed(header, seed):
     return header.rstrip("\n") + f"\n.option seed={seed}\n"
 
 
-def base_seed(environment):
+def base_seed(environment, default=SEED):
     text = environment.get("SIGNOFF_SEED", "").strip()
     if not text:
-        return SEED
+        return default
     if not text.isdigit():
         raise RunError(f"SIGNOFF_SEED is not a whole number: {text!r}")
     return int(text)

@@ -16,6 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import WaveError, crossings, read_wave  # noqa: E402
 from write_margin import RunError, at_temperature, check_log, with_mismatch  # noqa: E402
+import model  # noqa: E402
+from model import with_seed  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "spice" / "sram16x16_core.sp"
@@ -331,22 +333,8 @@ def read_run(path, probes, vdd):
 # Runs
 # ------------------------------------------------------------------------------
 
-SEED_OPTION = re.compile(r"(?im)^(\.options?\b.*?\bseed\s*=\s*)(\d+)")
-
-
-def with_seed(header, seed):
-    if SEED_OPTION.search(header):
-        return SEED_OPTION.sub(lambda match: f"{match[1]}{seed}", header)
-    return header.rstrip("\n") + f"\n.option seed={seed}\n"
-
-
 def base_seed(environment):
-    text = environment.get("SIGNOFF_SEED", "").strip()
-    if not text:
-        return SEED
-    if not text.isdigit():
-        raise RunError(f"SIGNOFF_SEED is not a whole number: {text!r}")
-    return int(text)
+    return model.base_seed(environment, SEED)
 
 
 class Runner:
