@@ -336,8 +336,9 @@ supply energy from its rising clock edge to the next. The clock then stops low w
 average over the last 10 ns of a 20 ns window. The run fails if a read returns a wrong word.
 
 The table below gives the energy per read and per write (the mean over the four reads and the five writes) and
-the leakage of run ``make power`` at revision 7e1a777, at tt_1v20_25c, with the column extracted and the other
-blocks as schematics with estimated wire loads.
+the leakage of run ``make power`` at revision 9e7df95, at tt_1v20_25c, with the column extracted and the other
+blocks as schematics with estimated wire loads. That revision is this one but for SAE, which there fell once the
+replica was precharged and here falls one delay stage after the access latch resets.
 
 .. list-table::
    :header-rows: 1
@@ -348,20 +349,20 @@ blocks as schematics with estimated wire loads.
      - Write (pJ)
      - Leakage (uW)
    * - Precharge and equalize
-     - 0.478
-     - 0.602
+     - 0.459
+     - 0.605
      - 0.146
    * - Write drivers
      - 0.018
      - -0.002
      - 0.000
    * - Sense amplifiers
-     - 0.205
-     - 0.172
+     - 0.194
+     - 0.168
      - -0.016
    * - Output latches
-     - 0.192
-     - 0.123
+     - 0.191
+     - 0.119
      - 0.001
    * - DOUT drivers
      - 0.344
@@ -376,49 +377,49 @@ blocks as schematics with estimated wire loads.
      - 0.078
      - 0.004
    * - Wordline drivers and row decoder
-     - 0.219
-     - 0.287
+     - 0.218
+     - 0.288
      - 0.013
    * - WL_EN lead and driver
-     - 0.330
-     - 0.331
-     - 0.001
+     - 0.327
+     - 0.327
+     - 0.018
    * - Far-end wordline copy
-     - 0.063
-     - 0.063
+     - 0.069
+     - 0.069
      - 0.000
    * - DWL path and replica column
-     - 0.397
-     - 0.393
+     - 0.422
+     - 0.418
      - 0.004
    * - SAE driver and delay line
-     - 0.482
-     - 0.000
+     - 0.501
+     - -0.000
      - 0.003
    * - Write timer
      - 0.002
      - 0.125
      - 0.003
    * - Access latch and set pulse
-     - 0.126
-     - 0.122
+     - 0.125
+     - 0.120
      - 0.003
    * - Clock, precharge, latch-open and enable logic
-     - 0.253
+     - 0.252
      - 0.349
      - 0.004
-   * - Sum of the blocks
-     - 3.327
-     - 2.840
-     - 0.157
+   * - Sum of the consumers
+     - 3.340
+     - 2.864
+     - 0.175
    * - One supply
-     - 3.327
-     - 2.840
-     - 0.157
+     - 3.340
+     - 2.864
+     - 0.175
 
-The nine accesses average 3.056 pJ a cycle, or 0.611 mW at 200 MHz, against 0.630 mW from the macro bench over
-the same accesses in run 08ca0d7, where the controller drives the core at its chosen code. The difference was not
-analysed. A negative figure is charge that a block returns to its supply through nets that another block drives.
+The nine accesses average 3.076 pJ a cycle, or 0.615 mW at 200 MHz. The landed core of run 08ca0d7 gave 0.611 mW
+on the same bench and 0.630 mW on the macro bench, where the controller drives the core at its chosen code. The
+difference between the two benches was not analysed. A negative figure is charge that a block returns to its supply through nets that another block drives.
 The write drivers pull a bitline to ground through NMOS devices alone, so the charge of a write is drawn by
 precharge, and their own supply feeds only the inverter of D. The delay line holds still on writes. The cells
 draw almost nothing from their own supply on a read, because a read cell discharges its bitline, whose charge
