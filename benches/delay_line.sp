@@ -113,7 +113,7 @@ Xlatch15  so15 sob15 sae q15 vdd 0 out_latch
 * ------------------------------------------------------------------------------
 
 .save v(rdet) v(sae)
-.tran 6p 9.7n
+.tran 6p 10.9n
 
 .meas tran d0 trig v(rdet) val='vdd/2' rise=1 targ v(sae) val='vdd/2' rise=1
 .meas tran d1 trig v(rdet) val='vdd/2' td=2.8n rise=1 targ v(sae) val='vdd/2' td=2.8n rise=1
