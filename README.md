@@ -33,7 +33,9 @@ the input latches back on, once a quarter-size copy of a wordline has fallen.
 The table below gives the figures measured on the present design. The source column says where each comes from:
 "extracted" is the drawn bit column from its extraction (capacitance only) with the other blocks as schematics
 with estimated wire loads, and "schematic" is a bench that holds no column. The CI run is `make test` on a clean
-clone of revision 08ca0d7, whose design is that of this revision. Figures of the schematic column before it was
+clone of revision b9ead32, whose design is that of this revision. Its delay-line bench ran too short at ss, which
+the next revision mends (design note 'Delay-line bench too short at ss'), and the figure given for it is from a
+single run of that bench. Figures of the schematic column before it was
 drawn, and the reasons that they moved, are in the design note on the extracted column's figures. Crossing
 figures are in doc/crossings.rst, and the datasheet (doc/datasheet.rst) gives every figure at each corner.
 
@@ -42,27 +44,28 @@ figures are in doc/crossings.rst, and the datasheet (doc/datasheet.rst) gives ev
 | Post-calibration march and alternating phase, words read wrong (36 reads due) | 0 at every corner | 0 words | extracted | CI run, macro, each corner |
 | Calibration pass and chosen code | pass, code 1 at every corner | pass | extracted | the same runs |
 | DOUT held through writes and idle cycles, selected tap against CAL_CODE | 0 changes, taps match, at every corner | 0 changes, match | extracted | the same runs |
-| Clock-to-DOUT access at the chosen code | 1.64 ns (tt), 2.71 ns (ss), 1.10 ns (ff), 2.10 ns (sf), 1.48 ns (fs) | 4.0 ns, stretch 2.0 ns at tt | extracted | the same runs |
-| Average power at 200 MHz, alternating writes and reads | 0.630 mW at tt, not met (pending after three attempts) | 0.5 mW | extracted | CI run, macro, tt_1v20_25c |
-| Bitline differential at code 3, far row 15, 20 mismatch samples a corner | 126.8 mV (ss) to 172.8 mV (ff) as mean minus 3 sigma (at ss mean 150.0 mV, sigma 7.7 mV) | 90 mV | extracted | CI run, bitline |
-| Code 0 on the nominal far cell | 25.9 mV at tt, 21.4 mV to 28.1 mV over five corners | 20 mV to 40 mV at tt | extracted | CI run, ladder |
-| Code-0 window W0 (far wordline to SAE) | 123.2 ps (ff) to 346.0 ps (ss) | 0 ps or more | extracted | the same run |
-| Read access through DOUT at code 3 | 1.32 ns (ff) to 3.21 ns (ss) | none, the macro bench holds 4.0 ns | extracted | the same run |
-| Read margin at code 3, output latch set to latest precharge start | 1147 ps (ss) to 3432 ps (ff) | 0 ps or more | extracted | the same run |
-| SAE low ahead of the next rising edge at code 3 | 643 ps (ss) to 3199 ps (ff) | 0 ps or more | extracted | the same run |
-| Write margin, far-cell flip to wordline fall, mean minus 4.5 sigma of 32 flips with mismatch | 710 ps (sf), 786 ps (ss), 1075 ps (ss at -20 C) | 0 ps or more | extracted | CI run, write, sf and ss |
-| Flip time of the far cell, mean and sigma | 934 and 23.5 ps (sf), 1341 and 35.0 ps (ss), 1014 and 23.5 ps (ss at -20 C) | none | extracted | the same run |
-| Sense-amplifier offset sigma, 40 mismatch samples, macro configuration | 8.36 mV to 9.14 mV over five corners (mean 2.9 mV to 4.2 mV) | 15 mV | extracted | CI run, sa_offset |
-| Sense-amplifier offset sigma, 40 mismatch samples, the column alone | 8.72 mV at tt (locked row), 8.35 mV to 9.15 mV over five corners (project row) | 15 mV | extracted | CI run, column configuration |
+| Clock-to-DOUT access at the chosen code | 1.78 ns (tt), 2.96 ns (ss), 2.30 ns (sf), 1.60 ns (fs), ff in the datasheet | 4.0 ns, stretch 2.0 ns at tt | extracted | the same runs |
+| Average power at 200 MHz, alternating writes and reads | 0.637 mW at tt, not met (pending after six attempts) | 0.5 mW | extracted | CI run, macro, tt_1v20_25c |
+| Core energy by block at tt, code 1, nine accesses | 3.340 pJ a read, 2.864 pJ a write, 0.615 mW (datasheet section 4.1) | none | extracted | `make power` at 9e7df95 |
+| Bitline differential at code 3, far row 15, smallest of 16 columns, 20 mismatch samples a corner | 135.0 mV (ss) to 196.7 mV (ff) as mean minus 3 sigma (at ss mean 155.5 mV, sigma 6.8 mV) | 90 mV | extracted | CI run, bitline |
+| Code 0 on the nominal far cell | 25.0 mV at tt, 19.2 mV (ff) to 28.2 mV (ss) over five corners | 20 mV to 40 mV at tt, 15 mV or more at every corner (project row) | extracted | CI run, ladder |
+| Code-0 window W0 (far wordline to SAE) | 119.8 ps (ff) to 346.4 ps (ss) | 0 ps or more | extracted | the same run |
+| Read access at code 3, last of 16 DOUT bits, both edges | 1.44 ns (ff) to 3.58 ns (ss) | 4.0 ns (project row) | extracted | the same run |
+| Read margin at code 3, output latch set to latest precharge start | 819 ps (ss) to 3320 ps (ff) | 0 ps or more | extracted | the same run |
+| SAE low ahead of the next rising edge at code 3 | 865 ps (ss) to 3305 ps (ff) | 0 ps or more | extracted | the same run |
+| Write margin, far-cell flip to wordline fall, mean minus 4.5 sigma of 32 flips with mismatch, lower of -20 C and 100 C | 151 ps (fs), 189 ps (tt), 210 ps (sf), 670 ps (ss); ff 207 ps at -20 C and 7 of 32 writes failed at 100 C (open) | 0 ps or more | extracted | CI run, write, each corner |
+| Flip time of the far cell at 100 C, mean and sigma | 975 and 32.4 ps (tt), 1340 and 41.4 ps (ss) | none | extracted | the same run |
+| Sense-amplifier offset sigma, 40 mismatch samples, macro configuration | 8.36 mV to 9.14 mV over five corners (mean 2.93 mV to 4.20 mV) | 15 mV | extracted | CI run, sa_offset |
+| Sense-amplifier offset sigma and mean, 40 mismatch samples, the column alone | sigma and mean within their rows at every corner (SIGNOFF PASS) | sigma 15 mV, mean within 5 mV | extracted | CI run, column configuration |
 | Column DRC errors, LVS, area | 0, match, 391.87 um2 | 0, match | layout | CI run, column configuration |
-| Smallest delay step | 101.0 ps at ff_1v32_m20c, up to 251.3 ps at ss | 80 ps | schematic | CI run, delay_line |
+| Smallest delay step, with chain, tap and SAE wire loads | 119.9 ps (ff) to 312.7 ps (ss) | 80 ps | schematic | CI run, delay_line; ss from the single run after the mend |
 | Planted fault, delay taps out of order | caught by delay_step | must fail | schematic | CI run, faults |
 | Planted fault, latch cross-coupling swapped in the layout script | caught by LVS | must fail | layout | CI run, column faults |
-| Model sense-enable delay against the transistor core, worst code | 0.04% (ff) to 0.23% (ss) | 10% | model and transistors | CI run, model, each corner |
+| Model sense-enable delay against its own path deck, worst code | 0.05% (ff) to 0.23% (ss) | 10% | model and transistors | CI run, model, each corner |
 | Seeded model macros a corner, uncalibrated, reads wrong at the chosen code | 1,000, 0, 0 at every corner | 1,000 or more, 0, 0 | model | the same runs |
-| Model parameters: offset mean and sigma, cell-current sigma, replica sigma, flip time | offset mean 1.8 mV to 4.0 mV and sigma 9.2 mV to 11.2 mV, cell current 2.7% to 3.0%, replica 1.2 ps to 3.8 ps, flip time 642 ps (ff) to 1529 ps (ss) with sigma 17 ps to 35 ps | every sigma above 0 | extracted (40 mismatch copies a deck) | the same runs |
+| Model parameters: offset mean and sigma, cell-current sigma, replica sigma, flip time | offset mean 1.8 mV to 4.0 mV and sigma 9.2 mV to 11.2 mV, cell current 2.7% to 3.0%, replica 1.2 ps to 3.8 ps, flip time 642 ps (ff) to 1529 ps (ss) with sigma 17 ps to 35 ps | every sigma above 0 | extracted (40 mismatch copies a deck) | CI run of 08ca0d7, model (not read off the b9ead32 run) |
 | Planted fault, unequal sense-amplifier load | caught by model_calibration (1,000 macros uncalibrated at every corner) | must fail | model | CI run, faults |
-| Controller Icarus testbench | 10 passed, 0 failed | all pass | logic | `make rtl-test` in the CI run |
+| Controller Icarus testbench | 12 passed, 0 failed | all pass | logic | `make rtl-test` in the CI run |
 | Controller bench around the model, cases and failures | 10 cases, 0 failures | at least 4 cases, 0 failures | model (typical case file) | CI run, controller |
 | Planted fault, controller code wraps past code 3 | caught by controller_bench (2 failed cases) | must fail | model | CI run, faults |
 | Controller reset test, unknown output bits after the synchronizer releases (18 runs, 23 releases) | 0 | 0 | logic (Icarus) | CI run, reset |
