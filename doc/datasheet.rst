@@ -113,7 +113,7 @@ the macro bench over the five corners (section 4).
      - ns
      - the input latches close 0.09 ns (ff) to 0.20 ns (ss) after CLK
    * - Clock to DOUT at the chosen code
-     - 2.71
+     - 2.96
      - ns
      - limit 4.0 ns
    * - Calibration, code 0 passing
@@ -208,8 +208,10 @@ found no unknown output bit in 18 runs with 23 releases.
 4. Electrical figures
 =====================
 
-Every figure in this datasheet that names run 08ca0d7 comes from the CI run (``make test``) on a clean clone of
-revision 08ca0d7, whose design is that of this revision. The table below gives its figures at the five corners.
+The table below gives the figures of the CI run (``make test``) on a clean clone of revision b9ead32, whose
+design is that of this revision, at the five corners. Its delay-line bench ran too short at ss, so that corner's
+delay step comes from a single run of the mended bench. Figures elsewhere that name run 08ca0d7 come from the CI
+run of that earlier revision.
 Corners are named by process, supply and temperature, and the slow and fast corners carry worst-case and
 best-case passives. "Extracted" means the drawn column from its extraction (capacitance only) with the other
 blocks as schematics with estimated wire loads, and every macro figure is on transistors.
@@ -228,44 +230,44 @@ blocks as schematics with estimated wire loads, and every macro figure is on tra
    * - Words read wrong after calibration, of 36 reads (0)
      - 0
      - 0
-     - 0
+     - \-
      - 0
      - 0
      - extracted
    * - Calibration pass and chosen code (pass)
      - pass, 1
      - pass, 1
-     - pass, 1
+     - \-
      - pass, 1
      - pass, 1
      - extracted
    * - DOUT changes during writes and idle cycles (0)
      - 0
      - 0
-     - 0
+     - \-
      - 0
      - 0
      - extracted
    * - Clock to DOUT at the chosen code, ns (4.0)
-     - 1.64
-     - 2.71
-     - 1.10
-     - 2.10
-     - 1.48
+     - 1.78
+     - 2.96
+     - \-
+     - 2.30
+     - 1.60
      - extracted
    * - Average power at 200 MHz, mW (0.5 at tt)
-     - 0.630
-     - 0.491
-     - 0.802
-     - 0.503
-     - 0.796
+     - 0.637
+     - 0.497
+     - \-
+     - 0.509
+     - 0.806
      - extracted
    * - Bitline differential at code 3, mean minus 3 sigma, mV (90)
-     - 156.7
-     - 126.8
-     - 172.8
-     - 155.2
-     - 147.1
+     - 186.1
+     - 135.0
+     - 196.7
+     - 194.0
+     - 171.6
      - extracted
    * - Sense-amplifier offset sigma, mV (15)
      - 8.71
@@ -275,43 +277,58 @@ blocks as schematics with estimated wire loads, and every macro figure is on tra
      - 9.14
      - extracted
    * - Smallest delay step, ps (80)
-     - 154.0
-     - 251.3
-     - 101.0
-     - 195.2
-     - 134.7
+     - 186.4
+     - 312.7
+     - 119.9
+     - 245.7
+     - 161.8
      - schematic
    * - Code-0 window W0, ps (0 or more)
-     - 193.5
-     - 346.0
-     - 123.2
-     - 222.1
-     - 205.0
+     - 190.8
+     - 346.4
+     - 119.8
+     - 219.0
+     - 205.4
+     - extracted
+   * - Code-0 differential on nominal devices, mV (15, project row)
+     - 25.0
+     - 28.2
+     - 19.2
+     - 25.7
+     - 26.0
+     - extracted
+   * - Clock to the last of 16 DOUT bits at code 3, ns (4.0, project row)
+     - 2.16
+     - 3.58
+     - 1.44
+     - 2.80
+     - 1.93
      - extracted
    * - Read margin at code 3, ps (0 or more)
-     - 2655
-     - 1147
-     - 3432
-     - 2073
-     - 2864
+     - 2466
+     - 819
+     - 3320
+     - 1800
+     - 2709
      - extracted
    * - SAE low ahead of the next edge at code 3, ps (0 or more)
-     - 2299
-     - 643
-     - 3199
-     - 1574
-     - 2606
+     - 2473
+     - 865
+     - 3305
+     - 1744
+     - 2746
      - extracted
    * - Write margin at mean plus 4.5 sigma, ps (0 or more)
-     - \-
-     - 786
-     - \-
-     - 710
-     - \-
+     - 189
+     - 670
+     - fails at 100 C
+     - 210
+     - 151
      - extracted
 
-The bitline differential is taken at SAE at code 3 on the far cell (row 15), as mean minus 3 sigma over 20
-mismatch samples a corner. The offset is the sigma over 40 mismatch samples a corner. Average power is held at
+The bitline differential is taken at SAE at code 3 on the far row (row 15), as the smallest of the 16 columns
+in each sample and mean minus 3 sigma over 20 mismatch samples a corner. The write margin is the lower of -20 C
+and 100 C at the corner's process and supply. The offset is the sigma over 40 mismatch samples a corner. Average power is held at
 typical only. Figure 1 shows the access time at each corner.
 
 .. figure:: plots/access_time.png
@@ -643,8 +660,7 @@ cross-coupling of one latch row swapped) failed LVS. Figure 5 shows the column.
 8. Figures not met
 ==================
 
-One figure of the specification is not met. It stands in the project's pending list with its three recorded
-attempts.
+Three figures of this revision are not met. They stand in the project's pending list with their attempts.
 
 .. list-table::
    :header-rows: 1
@@ -655,12 +671,21 @@ attempts.
      - Limit
      - Attempts
    * - Average power at 200 MHz, alternating writes and reads, tt_1v20_25c
-     - 0.630 mW (run 08ca0d7, extracted)
+     - 0.637 mW (run b9ead32, extracted)
      - 0.5 mW
-     - The self-timed core as built gave 0.601 mW, a far-end wordline copy cut to a quarter of a row 0.564 mW, and
-       the write-timer chain on writes only with the delay line held on writes 0.544 mW, all on the schematic
-       column. The long access devices load every wordline, DWL and WL_EN, and the drawn column adds the wiring
-       of SO, SOB, the bitlines and the cell nodes.
+     - Six attempts, recorded in the design note on average power. The best, a gated wordline path with a
+       replica latch, drew 0.5685 mW in the core but failed the code-3 read at ss, and isolating the amplifiers
+       through writes saved nothing. Section 4.1 gives the split.
+   * - Write margin at ff, 1.32 V and 100 C
+     - 7 of 32 writes do not flip (run b9ead32, extracted), 207 ps at -20 C
+     - 0 ps
+     - Twelve timer stages fail there, and sixteen pass at 65 ps but end a write at ss too late for the bitlines
+       to precharge before the next read. The timer does not track the cell over temperature.
+   * - Setup and hold at the pins
+     - no whole run yet
+     - 0.5 ns and 0.3 ns
+     - The pin-timing bench's rows run outside the sign-off run (section 3).
 
-The stretch target of 2.0 ns read access at typical is met (1.64 ns). The specification's aim of 30 minutes for
-a CI run is not met, as the README records. Every other row is met in run 08ca0d7.
+The stretch target of 2.0 ns read access at typical is met (1.78 ns). The specification's aim of 30 minutes for
+a CI run is not met, as the README records. The model's own rows compare it with its path deck only, and rows
+against the ladder, bitline, macro and write benches are not yet written.
