@@ -287,9 +287,10 @@ with the fix that this revision carries, or states that it is still open, and th
      - Write margin is held only at sf cold and ss, where it is largest. At ff, 1.32 V and 100 C the twelve-stage
        write timer leaves -74.3 ps.
      - major
-     - The write bench runs every corner at -20 C and at 100 C and keeps the lower margin. The timer has sixteen
-       stages. ff_1v08_100c stays a crossing corner with its own figure.
-     - The ``write_margin`` row at every corner.
+     - The write bench runs every corner at -20 C and at 100 C and keeps the lower margin. ff_1v08_100c stays a
+       crossing corner with its own figure. At ff, 1.32 V and 100 C the fault is open: sixteen stages pass there
+       but end a write at ss too late for precharge, so the timer keeps twelve.
+     - The ``write_margin`` row at tt, ss, sf and fs, and ``write_margin_ff``, pending.
    * - 34
      - Access at code 3 is held by no row, though dies choose codes 2 and 3.
      - major
@@ -355,7 +356,8 @@ with the fix that this revision carries, or states that it is still open, and th
    * - 44
      - Average power is 0.630 mW at tt against 0.5 mW.
      - major
-     - Open after six recorded attempts. The read wordline ends at the selected tap. A gated wordline path with a
+     - Open after six recorded attempts (0.637 mW in the CI run of b9ead32). The read wordline ends at the
+       selected tap. A gated wordline path with a
        replica latch saved 7% but failed the code-3 read at ss, and amplifier isolation through writes saved
        nothing. The power-by-block bench gives the split.
      - ``make power`` and the ``power`` row, pending.
