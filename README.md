@@ -109,21 +109,21 @@ differential from code 0 to code 1 over the first step.
 
 | Corner | Slew (mV/ps) | Smallest step (ps) | Code 0 (mV) | Code 3 (mV) | W0 (ps) |
 |---|---:|---:|---:|---:|---:|
-| tt 1.20 V 25 C | 0.30 | 154.0 | 25.9 | 181.4 | 193.5 |
-| ss 1.08 V 100 C | 0.15 | 251.3 | 28.1 | 150.4 | 346.0 |
-| ff 1.32 V -20 C | 0.51 | 101.0 | 21.3 | 195.1 | 123.2 |
-| sf 1.08 V -20 C | 0.24 | 195.2 | 26.4 | 186.2 | 222.1 |
-| fs 1.32 V 100 C | 0.31 | 134.7 | 26.2 | 167.6 | 205.0 |
+| tt 1.20 V 25 C | 0.31 | 186.4 | 25.0 | 212.9 | 190.8 |
+| ss 1.08 V 100 C | 0.16 | 312.7 | 28.2 | 169.9 | 346.4 |
+| ff 1.32 V -20 C | 0.52 | 119.9 | 19.2 | 225.6 | 119.8 |
+| sf 1.08 V -20 C | 0.25 | 245.7 | 25.7 | 225.2 | 219.0 |
+| fs 1.32 V 100 C | 0.33 | 161.8 | 26.0 | 194.5 | 205.4 |
 
 On nominal devices code 0 passes at every corner, so the macro bench keeps code 1 everywhere. With mismatch the
 offset sigma of the extracted column is 8.36 mV to 9.14 mV, so the worst of 16 columns fails code 0 on part of
 the dies and calibration then keeps code 2. The table below gives the codes chosen by the model's 1,000 seeded
-macros a corner in the same run. No macro was left uncalibrated, and none chose code 0 or 3.
+macros a corner in the same run (its block decks read the timing path of this revision). No macro was left uncalibrated, and none chose code 0 or 3.
 
 | Chosen code | tt | ss | ff | sf | fs |
 |---|---:|---:|---:|---:|---:|
-| 1 | 269 | 719 | 15 | 408 | 268 |
-| 2 | 731 | 281 | 985 | 592 | 732 |
+| 1 | 362 | 847 | 18 | 487 | 382 |
+| 2 | 638 | 153 | 982 | 513 | 618 |
 
 Code 0 does not scale with the cell current, because the code-0 window is the replica discharge time less two
 gate delays. The replica discharges 16 cells into a bitline with the junction load of a data bitline, so code 0
