@@ -230,35 +230,35 @@ blocks as schematics with estimated wire loads, and every macro figure is on tra
    * - Words read wrong after calibration, of 36 reads (0)
      - 0
      - 0
-     - \-
+     - 0
      - 0
      - 0
      - extracted
    * - Calibration pass and chosen code (pass)
      - pass, 1
      - pass, 1
-     - \-
+     - pass, 1
      - pass, 1
      - pass, 1
      - extracted
    * - DOUT changes during writes and idle cycles (0)
      - 0
      - 0
-     - \-
+     - 0
      - 0
      - 0
      - extracted
    * - Clock to DOUT at the chosen code, ns (4.0)
      - 1.78
      - 2.96
-     - \-
+     - 1.18
      - 2.30
      - 1.60
      - extracted
    * - Average power at 200 MHz, mW (0.5 at tt)
      - 0.637
      - 0.497
-     - \-
+     - 0.811
      - 0.509
      - 0.806
      - extracted

@@ -44,7 +44,7 @@ figures are in doc/crossings.rst, and the datasheet (doc/datasheet.rst) gives ev
 | Post-calibration march and alternating phase, words read wrong (36 reads due) | 0 at every corner | 0 words | extracted | CI run, macro, each corner |
 | Calibration pass and chosen code | pass, code 1 at every corner | pass | extracted | the same runs |
 | DOUT held through writes and idle cycles, selected tap against CAL_CODE | 0 changes, taps match, at every corner | 0 changes, match | extracted | the same runs |
-| Clock-to-DOUT access at the chosen code | 1.78 ns (tt), 2.96 ns (ss), 2.30 ns (sf), 1.60 ns (fs), ff in the datasheet | 4.0 ns, stretch 2.0 ns at tt | extracted | the same runs |
+| Clock-to-DOUT access at the chosen code | 1.78 ns (tt), 2.96 ns (ss), 1.18 ns (ff), 2.30 ns (sf), 1.60 ns (fs) | 4.0 ns, stretch 2.0 ns at tt | extracted | the same runs |
 | Average power at 200 MHz, alternating writes and reads | 0.637 mW at tt, not met (pending after six attempts) | 0.5 mW | extracted | CI run, macro, tt_1v20_25c |
 | Core energy by block at tt, code 1, nine accesses | 3.340 pJ a read, 2.864 pJ a write, 0.615 mW (datasheet section 4.1) | none | extracted | `make power` at 9e7df95 |
 | Bitline differential at code 3, far row 15, smallest of 16 columns, 20 mismatch samples a corner | 135.0 mV (ss) to 196.7 mV (ff) as mean minus 3 sigma (at ss mean 155.5 mV, sigma 6.8 mV) | 90 mV | extracted | CI run, bitline |
