@@ -321,7 +321,7 @@ blocks as schematics with estimated wire loads, and every macro figure is on tra
    * - Write margin at mean plus 4.5 sigma, ps (0 or more)
      - 189
      - 670
-     - fails at 100 C
+     - open at 100 C
      - 210
      - 151
      - extracted
@@ -677,7 +677,8 @@ Three figures of this revision are not met. They stand in the project's pending 
        replica latch, drew 0.5685 mW in the core but failed the code-3 read at ss, and isolating the amplifiers
        through writes saved nothing. Section 4.1 gives the split.
    * - Write margin at ff, 1.32 V and 100 C
-     - 7 of 32 writes do not flip (run b9ead32, extracted), 207 ps at -20 C
+     - no figure at 100 C in run b9ead32 (ngspice stopped, timestep too small), 7 of 32 writes unflipped in a run
+       of the revision before it, 207 ps at -20 C (extracted)
      - 0 ps
      - Twelve timer stages fail there, and sixteen pass at 65 ps but end a write at ss too late for the bitlines
        to precharge before the next read. The timer does not track the cell over temperature.

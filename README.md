@@ -53,7 +53,7 @@ figures are in doc/crossings.rst, and the datasheet (doc/datasheet.rst) gives ev
 | Read access at code 3, last of 16 DOUT bits, both edges | 1.44 ns (ff) to 3.58 ns (ss) | 4.0 ns (project row) | extracted | the same run |
 | Read margin at code 3, output latch set to latest precharge start | 819 ps (ss) to 3320 ps (ff) | 0 ps or more | extracted | the same run |
 | SAE low ahead of the next rising edge at code 3 | 865 ps (ss) to 3305 ps (ff) | 0 ps or more | extracted | the same run |
-| Write margin, far-cell flip to wordline fall, mean minus 4.5 sigma of 32 flips with mismatch, lower of -20 C and 100 C | 151 ps (fs), 189 ps (tt), 210 ps (sf), 670 ps (ss); ff 207 ps at -20 C and 7 of 32 writes failed at 100 C (open) | 0 ps or more | extracted | CI run, write, each corner |
+| Write margin, far-cell flip to wordline fall, mean minus 4.5 sigma of 32 flips with mismatch, lower of -20 C and 100 C | 151 ps (fs), 189 ps (tt), 210 ps (sf), 670 ps (ss); ff 207 ps at -20 C and no figure at 100 C (open: ngspice stopped in this run, and 7 of 32 writes did not flip in a run of the revision before) | 0 ps or more | extracted | CI run, write, each corner |
 | Flip time of the far cell at 100 C, mean and sigma | 975 and 32.4 ps (tt), 1340 and 41.4 ps (ss) | none | extracted | the same run |
 | Sense-amplifier offset sigma, 40 mismatch samples, macro configuration | 8.36 mV to 9.14 mV over five corners (mean 2.93 mV to 4.20 mV) | 15 mV | extracted | CI run, sa_offset |
 | Sense-amplifier offset sigma and mean, 40 mismatch samples, the column alone | sigma and mean within their rows at every corner (SIGNOFF PASS) | sigma 15 mV, mean within 5 mV | extracted | CI run, column configuration |
