@@ -164,7 +164,7 @@ corner whose code 0 fails adds a march of 69 cycles.
 
 | Run | tt | ss | ff | sf | fs |
 |---|---:|---:|---:|---:|---:|
-| Macro bench (minutes) | 64.5 | 59.3 | 75.9 | 61.2 | 65.5 |
+| Macro bench (minutes) | 59.9 | 56.8 | 71.4 | 58.9 | 61.5 |
 | Model command (s of CPU) | 211 | 229 | 209 | 221 | 218 |
 
 The ff macro run takes about 20% more steps a cycle than the ss run, and it sets the wall time, since the five
@@ -174,12 +174,11 @@ macro's on one core at a lower priority. In the model command the reference run 
 85 s to 115 s and the 1,000 seeded macros about 20 s. The flow takes about 3 minutes on one core, and the reset
 test and the controller bench a few seconds each.
 
-That CI run took 87.7 minutes of wall time (5255 s for `make test`), with SIGNOFF OPEN for the macro (the power
-row only) and SIGNOFF PASS for the column. The specification rows took 76 minutes, and the three planted faults
-of the macro ran after them for 11.4 minutes, most of it the unequal-load fault rerunning the model command at
-five corners. This is over the specification's aim of 30 minutes and the project's own aim of 60 minutes, and
-the pending list records it. A 2-core machine would need over four hours, past the 120 minutes of a CI run, so
-CI assumes 8 cores.
+That CI run took 81.1 minutes of wall time on 8 cores, about 649 core-minutes at most, with SIGNOFF FAIL for the macro, because its delay-line bench ran too short at ss (mended in the next revision and rerun at ss alone, 312.7 ps), which also left the tap fault unable to fail, with the power and ff write rows open, and SIGNOFF PASS for the column.
+The specification rows took 71.4 minutes and the planted faults of the macro 9.5 minutes after them, most of
+it the unequal-load fault rerunning the model command at five corners. This is over the specification's aim of 30
+minutes and the project's own aim of 60 minutes, and the pending list records it. A 2-core machine would need over
+four hours, past the 120 minutes of a CI run, so CI assumes 8 cores.
 
 ## 6 The drawn column
 
