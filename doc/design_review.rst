@@ -328,7 +328,7 @@ with the fix that this revision carries, or states that it is still open, and th
    * - 39
      - The delay-line bench has no wire on its chain, taps or SAE.
      - minor
-     - The delay line carries 0.6 fF a stage, 1.6 fF a tap and 2.4 fF on the tap node, the lead copies them, and
+     - The delay line carries 0.6 fF a stage, 1.6 fF a tap and 2.4 fF on the tap node, the WL_EN lag copy carries the same, and
        the bench loads SAE with 1.81 fF a column across 16 columns, from the column's extraction.
      - The ``delay_step`` row.
    * - 40

@@ -88,7 +88,7 @@ Xlead_off1 VSS      lead_tap  VSS VDD VDD VSS tgate
 Xlead_off2 VSS      lead_tap  VSS VDD VDD VSS tgate
 Xlead_off3 VSS      lead_tap  VSS VDD VDD VSS tgate
 * On a read WL_EN falls as soon as the selected tap fires, a gate ahead of
-* SAE, because FIRE turns the lead's head NAND round. On a write it falls as
+* SAE, because FIRE turns the lag copy's head NAND round. On a write it falls as
 * soon as the access latch resets, through the driver's enable.
 Xfire_b    FIRE     fire_b    VDD VSS inv_1
 Xlead_fire lead_tap lead_fire VDD VSS inv_1

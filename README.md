@@ -135,7 +135,7 @@ are listed below.
 | Replica cells on DWL (k) | 16, every cell | DWL then carries the 32 access gates of a wordline |
 | Detect threshold | about 0.7 V (4/0.3 um) | a replica swing of about 0.5 V |
 | DWL lead over WL_EN | SAE driver, transmission gate, head NAND and one delay stage, with the delay line's wire loads | W0 is the replica time less two gates |
-| Read wordline end | FIRE, the selected tap inverted, turns the lead's head NAND | WL_EN falls a gate ahead of SAE, which gives precharge its time at ss |
+| Read wordline end | FIRE, the selected tap inverted, turns the head NAND of the WL_EN lag copy | WL_EN falls a gate ahead of SAE, which gives precharge its time at ss |
 | Wire loads of DWL and the far-end copy | 34.5 fF and 8.6 fF | 2.09 fF of WL15 a drawn column in the extraction |
 | Delay-line head | NAND with READ | the chain holds still on writes, which never fire SAE |
 | Cell pull-up | 0.15/1.0 um | a longer pull-up slowed every write (design note "Longer pull-up slows the write") |
