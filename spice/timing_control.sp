@@ -1,4 +1,4 @@
-* timing_control.sp    access latch, wordline lead, precharge and write timer
+* timing_control.sp    access latch, wordline lead, precharge and write end
 * ------------------------------------------------------------------------------
 
 .include build/xschem/inv_1.spice
@@ -13,6 +13,7 @@
 .include build/xschem/wl_driver.spice
 .include build/xschem/wl_copy_driver.spice
 .include build/xschem/dwl_load.spice
+.include spice/write_replica.sp
 
 .subckt timing_control CLK RST EN_L WE_L RDET FIRE SAE PCH_B WL_EN DWL RPCH_B WE_EN
 + LAT_OPEN SAE_EN READ VDD VSS
@@ -25,7 +26,7 @@ Xclk_b     CLK      clk_b     VDD VSS inv_4
 Xclk       clk_b    clk_int   VDD VSS inv_4
 
 * The set pulse lasts five inverter delays after the rising edge, far shorter
-* than the earliest reset, which comes from SAE or the write timer.
+* than the earliest reset, which comes from SAE or the write replica.
 Xpulse1    clk_int  pulse1    VDD VSS inv_1
 Xpulse2    pulse1   pulse2    VDD VSS inv_1
 Xpulse3    pulse2   pulse3    VDD VSS inv_1
@@ -36,7 +37,7 @@ Xset_b     clk_int  pulse5 EN_L set_b VDD VSS nand3_1
 * ------------------------------------------------------------------------------
 * Access latch
 * ------------------------------------------------------------------------------
-* Set only on an enabled cycle, reset by SAE, by the write timer or by RST.
+* Set only on an enabled cycle, reset by SAE, by the write replica or by RST.
 * Its reset never waits for the falling clock, so a late read still ends.
 * The latch nodes drive one inverter each, so the short set pulse flips them.
 
@@ -57,11 +58,15 @@ Xact_buf   act_n    ACTB      VDD VSS inv_4
 * access gates would otherwise push it 0.3 V above the supply and 0.5 V below
 * ground.
 
+* DWL rises on reads only. READ holds still through an access, so the read
+* edge of DWL is unchanged, and a write leaves the replica column idle and lets
+* the input latches open as soon as the write wordline is down.
+
 Xrdet_n    RDET     rdet_n    VDD VSS inv_1
 * Two gates in parallel drive the DWL driver.
 Xdwl_in1   act_n rdet_n dwl_in VDD VSS nand2_1
 Xdwl_in2   act_n rdet_n dwl_in VDD VSS nand2_1
-Xdwl       dwl_in VDD VDD DWL VDD VSS wl_driver
+Xdwl       dwl_in READ VDD DWL VDD VSS wl_driver
 * DWL wire as an extracted wordline, 2.09 fF a drawn column and 1 fF to the
 * first column
 XCdwl      DWL VSS cparasitic c=34.5f
@@ -88,11 +93,15 @@ Xlead_off1 VSS      lead_tap  VSS VDD VDD VSS tgate
 Xlead_off2 VSS      lead_tap  VSS VDD VDD VSS tgate
 Xlead_off3 VSS      lead_tap  VSS VDD VDD VSS tgate
 * On a read WL_EN falls as soon as the selected tap fires, a gate ahead of
-* SAE, because FIRE turns the lag copy's head NAND round. On a write it falls as
-* soon as the access latch resets, through the driver's enable.
+* SAE, because FIRE turns the lag copy's head NAND round. On a write it falls
+* as soon as the write replica has flipped, through the driver's enable.
 Xfire_b    FIRE     fire_b    VDD VSS inv_1
 Xlead_fire lead_tap lead_fire VDD VSS inv_1
-Xlead_drv  lead_tap ACTB WL_EN VDD VSS sae_driver
+Xlead_drv  lead_tap wdone_b WL_EN VDD VSS sae_driver
+* Dummy gates on ACTB, 5 um and 6 um like the SAE driver's enable input, so
+* the lag of WL_EN behind DWL keeps the load it was tuned with.
+XMactb_p   VDD ACTB VDD VDD sg13_lv_pmos w=5.0u l=0.13u
+XMactb_n   VSS ACTB VSS VSS sg13_lv_nmos w=6.0u l=0.13u
 * the delay line's chain and tap wires
 XClead1    lead1    VSS cparasitic c=0.6f
 XClead_b   lead_b   VSS cparasitic c=2.2f
@@ -114,34 +123,14 @@ XCwl_far   wl_far VSS cparasitic c=8.6f
 Xfar_load  wl_far VDD VSS dwl_load
 
 * ------------------------------------------------------------------------------
-* Write timer
+* Write replica
 * ------------------------------------------------------------------------------
-* RDET plus a fixed delay that no code changes, started on writes only so that
-* reads do not toggle the chain. RDET is also an input of the NAND, so wdone
-* drops as soon as the replica is precharged. The detector drives only the
-* delay line's head and one inverter, and everything else hangs on that
-* inverter, so RDET moves quickly both ways.
-* Twelve stages: on the extracted column the far cell's flip at ff, 1.08 V and
-* 100 C takes 1078 ps mean and 34 ps sigma, and twelve stages leave 219 ps past
-* mean plus 4.5 sigma there. Eight stages, sized on the schematic, left -56 ps.
-* At ff, 1.32 V and 100 C twelve stages are short. Sixteen cover it, but a
-* write at ss then ends too late for the bitlines to precharge before the
-* next access.
+* The write wordline ends when the replica cells, written on every write, have
+* flipped. WDONE_B ends WL_EN directly and wdone resets the access latch. The
+* replica is reset while precharge is on, so both are released before the
+* next edge.
 
-Xrdet_w    rdet_n   READ      rdet_w    VDD VSS nor2_1
-Xtimer1    rdet_w   timer1    VDD VSS delay_stage
-Xtimer2    timer1   timer2    VDD VSS delay_stage
-Xtimer3    timer2   timer3    VDD VSS delay_stage
-Xtimer4    timer3   timer4    VDD VSS delay_stage
-Xtimer5    timer4   timer5    VDD VSS delay_stage
-Xtimer6    timer5   timer6    VDD VSS delay_stage
-Xtimer7    timer6   timer7    VDD VSS delay_stage
-Xtimer8    timer7   timer8    VDD VSS delay_stage
-Xtimer9    timer8   timer9    VDD VSS delay_stage
-Xtimer10   timer9   timer10   VDD VSS delay_stage
-Xtimer11   timer10  timer11   VDD VSS delay_stage
-Xtimer12   timer11  timer12   VDD VSS delay_stage
-Xwdone_b   rdet_w   timer12   wdone_b   VDD VSS nand2_1
+Xwrite_replica WL_EN WE_L WE_EN PCH_B pch pch_n wdone_b VDD VSS write_replica
 Xwdone     wdone_b  wdone     VDD VSS inv_1
 
 * ------------------------------------------------------------------------------
