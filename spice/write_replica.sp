@@ -90,8 +90,8 @@ Xcell3     RBL_W RBLB_W rwl rq rqb VDD VSS write_replica_cell
 Xcell4     RBL_W RBLB_W rwl rq rqb VDD VSS write_replica_cell
 
 * 1.5 fF on each storage node slows the replica just enough for the wordline
-* to outlast the far cell's flip at mean plus 4.5 sigma at ff and 100 C,
-* without ending later at ss than the twelve-stage timer did.
+* to outlast the far cell's flip at mean plus 4.5 sigma at ff and 100 C. More
+* would end a write at ss too late for precharge before the next access.
 XCrq       rq  VSS cparasitic c=1.5f
 XCrqb      rqb VSS cparasitic c=1.5f
 
