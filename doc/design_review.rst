@@ -253,8 +253,9 @@ drawn column's asymmetries holds the figures.
 4. Review of the drawn column, model and logic
 ==============================================
 
-Findings 30 to 45 come from runs of revision cf3f47f and from the power-by-block bench. The table gives each case
-with the fix that this revision carries, or states that it is still open, and the run that covers it.
+Findings 30 to 45 come from runs of revision cf3f47f and from the power-by-block bench, and finding 46 from runs
+of the write and ladder benches on the write replica. The table gives each case with the fix that this revision
+carries, or states that it is still open, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -368,3 +369,12 @@ with the fix that this revision carries, or states that it is still open, and th
      - The ladder's code-0 differential is held at 15 mV or more and the column's offset mean within 5 mV at
        every corner.
      - The project's ``code0_nominal`` row and the column's ``sa_offset_mean_corners`` row.
+   * - 46
+     - The write wordline ends on a count of delay stages, which scales with the logic and not with the cell, so
+       finding 33 stays open at ff, 1.32 V and 100 C whatever the count.
+     - major
+     - A write replica (four bit cells sharing their nodes, written on every write through a column's own write
+       driver and bitline load) ends WL_EN through the driver's enable. DWL rises on reads only. The write bench
+       gives 222.8 ps at ff, 1.32 V and 100 C, and the wordline at ss falls within 5 ps of where the twelve-stage
+       timer ended it.
+     - The ``write_margin`` row at all five corners, and the ladder bench at ss and tt.
