@@ -36,9 +36,12 @@ therefore covers the sense-amplifier offset of the die in hand.
      +---------------------------------------------------------------------------+
 
 A rising clock edge on an enabled cycle sets an access latch in the core. On a read the selected tap ends WL_EN a
-gate ahead of SAE, SAE resets the latch, and SAE falls one delay stage later. A write timer (RDET plus a fixed
-delay that does not depend on the code) resets the latch on a write. Every access therefore ends by itself. The
-falling edge only lets precharge and the input latches back on, once a quarter-size copy of a wordline is down.
+gate ahead of SAE, SAE resets the latch, and SAE falls one delay stage later. On a write, a write replica ends
+WL_EN and resets the latch. Its four bit cells are written on every write through a column's own write driver
+and bitline load, and WL_EN falls once they have flipped, so the write wordline follows the cell over process,
+supply and temperature. DWL and the replica bitline stay idle on writes. Every access therefore ends by itself.
+The falling edge only lets precharge and the input latches back on, once a quarter-size copy of a wordline is
+down.
 
 2. Pins
 =======
@@ -208,9 +211,11 @@ found no unknown output bit in 18 runs with 23 releases.
 4. Electrical figures
 =====================
 
-The table below gives the figures of the CI run (``make test``) on a clean clone of revision b9ead32, whose
-design is that of this revision, at the five corners. Its delay-line bench ran too short at ss, so that corner's
-delay step comes from a single run of the mended bench. Figures elsewhere that name run 08ca0d7 come from the CI
+The table below gives the figures of the CI run (``make test``) on a clean clone of revision b9ead32 at the five
+corners. Its delay-line bench ran too short at ss, so that corner's delay step comes from a single run of the
+mended bench. This revision ends writes through a write replica in place of that revision's write timer, so its
+write margins come from ``signoff sim`` runs of the write bench on this revision, and the other figures are
+those of b9ead32 until the next CI run. Figures elsewhere that name run 08ca0d7 come from the CI
 run of that earlier revision.
 Corners are named by process, supply and temperature, and the slow and fast corners carry worst-case and
 best-case passives. "Extracted" means the drawn column from its extraction (capacitance only) with the other
@@ -319,11 +324,11 @@ blocks as schematics with estimated wire loads, and every macro figure is on tra
      - 2746
      - extracted
    * - Write margin at mean plus 4.5 sigma, ps (0 or more)
-     - 189
-     - 670
-     - open at 100 C
-     - 210
-     - 151
+     - 368.9
+     - 646.8
+     - 222.8
+     - 401.0
+     - 357.0
      - extracted
 
 The bitline differential is taken at SAE at code 3 on the far row (row 15), as the smallest of the 16 columns
@@ -660,7 +665,7 @@ cross-coupling of one latch row swapped) failed LVS. Figure 5 shows the column.
 8. Figures not met
 ==================
 
-Three figures of this revision are not met. They stand in the project's pending list with their attempts.
+Two figures of this revision are not met. They stand in the project's pending list with their attempts.
 
 .. list-table::
    :header-rows: 1
@@ -676,12 +681,6 @@ Three figures of this revision are not met. They stand in the project's pending 
      - Six attempts, recorded in the design note on average power. The best, a gated wordline path with a
        replica latch, drew 0.5685 mW in the core but failed the code-3 read at ss, and isolating the amplifiers
        through writes saved nothing. Section 4.1 gives the split.
-   * - Write margin at ff, 1.32 V and 100 C
-     - no figure at 100 C in run b9ead32 (ngspice stopped, timestep too small), 7 of 32 writes unflipped in a run
-       of the revision before it, 207 ps at -20 C (extracted)
-     - 0 ps
-     - Twelve timer stages fail there, and sixteen pass at 65 ps but end a write at ss too late for the bitlines
-       to precharge before the next read. The timer does not track the cell over temperature.
    * - Setup and hold at the pins
      - no whole run yet
      - 0.5 ns and 0.3 ns

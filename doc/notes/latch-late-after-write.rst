@@ -19,3 +19,13 @@ That core carried the gated wordline path, which was taken out again (design not
 at ss'). On the core of this revision, a private deck with the alternating accesses at code 1 (run outside the
 project, ss_1v08_100c, nominal devices) started precharge 0.77 ns ahead of the next edge after every write and
 read every word right. No run at -20 C has been made on this revision.
+
+With the write replica, DWL no longer rises on writes, and the input latches open once the far-end copy of the
+write wordline is down (design note 'Input latches shut after a replica-ended write at ss'). Two private decks
+on nominal devices at ss, 1.08 V and -20 C, code 3, column extracted, wrote row 14, read row 15, wrote row 14
+and read row 0 on successive edges. On the twelve-stage revision DWL fell 0.15 ns before the edge that followed
+the read of row 15, LAT_OPEN rose 0.10 ns after it, and the last two accesses ran with the inputs of that read,
+so the last word came out wrong. On the write-replica revision both reads were right, but the write after the
+first read went to row 15 with the read's address. The late opening after a code-3 read at -20 C is therefore
+still there, and it comes from the read's DWL fall, not from the write end. The same decks at 100 C read every
+word right on both revisions.

@@ -53,8 +53,44 @@ The runs gave the figures below (write bench, ``signoff sim``, extracted column,
      - Margin at -20 C (ps)
      - Flip at 100 C, mean and sigma (ps)
      - Margin at 100 C (ps)
+   * - tt_1v20_25c
+     - 753.6, 19.2
+     - 444.1
+     - 1108.4, 35.8
+     - 368.9
+   * - ss_1v08_100c
+     - 1038.5, 27.3
+     - 722.3
+     - 1371.8, 39.1
+     - 646.8
    * - ff_1v32_m20c
      - 622.5, 17.2
      - 288.4
      - 999.2, 39.1
      - 222.8
+   * - sf_1v08_m20c
+     - 955.5, 27.1
+     - 535.7
+     - 1340.7, 46.6
+     - 401.0
+   * - fs_1v32_100c
+     - 642.9, 15.7
+     - 390.3
+     - 974.5, 30.8
+     - 357.0
+
+On the bench's deck at ss_1v08_100c and 100 C the row-15 wordline fell at 8.927 ns and 13.920 ns, against
+8.922 ns and 13.922 ns with the twelve-stage timer on the same seed, so a write at ss ends where it did. At
+tt_1v20_25c and 100 C it fell 184 ps later than with the timer. A private deck on nominal devices at ss, 1.08 V
+and 100 C, code 3 (write row 14, read row 15, write row 14, read row 0) started precharge 0.71 ns ahead of the
+edge after each write, against 0.75 ns with the timer, and read every word right on both. The ladder bench
+gave the same rows within 5 ps and 0.2 mV of the CI run of b9ead32 at ss_1v08_100c and tt_1v20_25c (read
+margin 814.9 ps and 2463.1 ps, SAE margin 862.6 ps and 2471.2 ps, W0 347.2 ps and 190.5 ps, code-0
+differential 28.4 mV and 24.9 mV, code-3 access 3.58 ns and 2.16 ns).
+
+No run of this revision stopped with 'timestep too small'. The stop at ff, 1.32 V and 100 C in the CI run of
+b9ead32 was not traced, since the timer that ran there is gone. A rerun of that revision's write bench at
+ff_1v32_m20c went to true gmin stepping for its operating point at -20 C and was stopped unfinished.
+
+The replica adds devices that switch on writes only. DWL and the replica bitline no longer switch on writes,
+which takes their charge off the write energy (section 4.1 of the datasheet gives the energy by block).

@@ -24,9 +24,11 @@ A rising clock edge on an enabled cycle sets an access latch in the core. The la
 DWL at once, and WL_EN a fixed lag later through a copy of the delay line's own cells. All 16 replica cells pull
 the replica bitline down about 16 times faster than a data bitline, the detect inverter raises RDET, and the delay
 line adds the coded delay before SAE. The selected tap also ends WL_EN one gate ahead of SAE, and SAE resets the
-access latch, so every read ends by itself. SAE falls one delay stage after the latch resets. A write ends by a
-write timer that starts at RDET and does not depend on the code. The falling clock edge only lets precharge and
-the input latches back on, once a quarter-size copy of a wordline has fallen.
+access latch, so every read ends by itself. SAE falls one delay stage after the latch resets. A write ends when a
+write replica has flipped: four bit cells written on every write through a column's own write driver and bitline
+load, whose detector turns off the WL_EN driver and resets the latch. DWL and the replica bitline stay idle on
+writes. The falling clock edge only lets precharge and the input latches back on, once a quarter-size copy of a
+wordline has fallen.
 
 ## 1 Results
 
@@ -53,8 +55,8 @@ figures are in doc/crossings.rst, and the datasheet (doc/datasheet.rst) gives ev
 | Read access at code 3, last of 16 DOUT bits, both edges | 1.44 ns (ff) to 3.58 ns (ss) | 4.0 ns (project row) | extracted | the same run |
 | Read margin at code 3, output latch set to latest precharge start | 819 ps (ss) to 3320 ps (ff) | 0 ps or more | extracted | the same run |
 | SAE low ahead of the next rising edge at code 3 | 865 ps (ss) to 3305 ps (ff) | 0 ps or more | extracted | the same run |
-| Write margin, far-cell flip to wordline fall, mean minus 4.5 sigma of 32 flips with mismatch, lower of -20 C and 100 C | 151 ps (fs), 189 ps (tt), 210 ps (sf), 670 ps (ss); ff 207 ps at -20 C and no figure at 100 C (open: ngspice stopped in this run, and 7 of 32 writes did not flip in a run of the revision before) | 0 ps or more | extracted | CI run, write, each corner |
-| Flip time of the far cell at 100 C, mean and sigma | 975 and 32.4 ps (tt), 1340 and 41.4 ps (ss) | none | extracted | the same run |
+| Write margin, far-cell flip to wordline fall, mean minus 4.5 sigma of 32 flips with mismatch, lower of -20 C and 100 C | 222.8 ps (ff), 368.9 ps (tt), 357.0 ps (fs), 401.0 ps (sf), 646.8 ps (ss), each at 100 C | 0 ps or more | extracted | `signoff sim` of the write bench on the write replica, each corner |
+| Flip time of the far cell at 100 C, mean and sigma | 1108.4 and 35.8 ps (tt), 1371.8 and 39.1 ps (ss), 999.2 and 39.1 ps (ff) | none | extracted | the same runs |
 | Sense-amplifier offset sigma, 40 mismatch samples, macro configuration | 8.36 mV to 9.14 mV over five corners (mean 2.93 mV to 4.20 mV) | 15 mV | extracted | CI run, sa_offset |
 | Sense-amplifier offset sigma and mean, 40 mismatch samples, the column alone | sigma and mean within their rows at every corner (SIGNOFF PASS) | sigma 15 mV, mean within 5 mV | extracted | CI run, column configuration |
 | Column DRC errors, LVS, area | 0, match, 391.87 um2 | 0, match | layout | CI run, column configuration |
@@ -140,7 +142,8 @@ are listed below.
 | Delay-line head | NAND with READ | the chain holds still on writes, which never fire SAE |
 | Cell pull-up | 0.15/1.0 um | a longer pull-up slowed every write (design note "Longer pull-up slows the write") |
 | Isolation devices of the amplifier | 0.8 um | SO follows the bitline past the wordline kick at code 0 |
-| Write timer | RDET on writes only, a NOR and twelve delay stages | covers the flip at mean plus 4.5 sigma at every corner but ff at 1.32 V and 100 C, which is open |
+| Write end | a write replica of four bit cells sharing Q and QB, 1.5 fF on each node, detector on Q into the WL_EN driver's enable | covers the far cell's flip at mean plus 4.5 sigma at every corner and ends a write at ss where the twelve-stage timer did (design note "Write timer short at ff, 1.32 V and 100 C") |
+| DWL on writes | held low through the DWL driver's second input (READ) | the input latches open once the write wordline is down (design note "Input latches shut after a replica-ended write at ss") |
 | Far-end copy of a wordline | a quarter of a row (driver, gates, wire) | a row's RC at a quarter of its energy |
 
 ## 4 Timing at the pins
