@@ -447,6 +447,42 @@ precharge, and their own supply feeds only the inverter of D. The delay line hol
 draw almost nothing from their own supply on a read, because a read cell discharges its bitline, whose charge
 also comes from precharge.
 
+The write replica of this revision changes the energy of a write. The table below compares ``make power`` on this
+revision with the same bench on revision 803e6bc (twelve-stage write timer), at tt_1v20_25c, code 1, with the
+column extracted. Only the blocks whose write energy changed by more than 0.01 pJ are listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Block, write energy
+     - Timer (pJ)
+     - Replica (pJ)
+     - Change (pJ)
+   * - DWL path and replica column
+     - 0.414
+     - 0.010
+     - -0.403
+   * - Write timer, then write replica
+     - 0.125
+     - 0.269
+     - +0.144
+   * - WL_EN lead and driver
+     - 0.327
+     - 0.347
+     - +0.020
+   * - Clock, precharge, latch-open and enable logic
+     - 0.356
+     - 0.375
+     - +0.019
+   * - Sum of the consumers
+     - 2.879
+     - 2.655
+     - -0.223
+
+A write draws 0.223 pJ less (7.8%), because DWL and the replica column no longer switch on writes. The read
+energy is 3.357 pJ against 3.354 pJ. The nine accesses average 0.618 mW on 803e6bc and 0.593 mW on this revision.
+
 5. Sense-enable ladder and code choice
 ======================================
 

@@ -48,7 +48,7 @@ figures are in doc/crossings.rst, and the datasheet (doc/datasheet.rst) gives ev
 | DOUT held through writes and idle cycles, selected tap against CAL_CODE | 0 changes, taps match, at every corner | 0 changes, match | extracted | the same runs |
 | Clock-to-DOUT access at the chosen code | 1.78 ns (tt), 2.96 ns (ss), 1.18 ns (ff), 2.30 ns (sf), 1.60 ns (fs) | 4.0 ns, stretch 2.0 ns at tt | extracted | the same runs |
 | Average power at 200 MHz, alternating writes and reads | 0.637 mW at tt, not met (pending after six attempts) | 0.5 mW | extracted | CI run, macro, tt_1v20_25c |
-| Core energy by block at tt, code 1, nine accesses | 3.340 pJ a read, 2.864 pJ a write, 0.615 mW (datasheet section 4.1) | none | extracted | `make power` at 9e7df95 |
+| Core energy by block at tt, code 1, nine accesses | 3.354 pJ a read, 2.655 pJ a write (2.879 pJ with the write timer), 0.593 mW (datasheet section 4.1) | none | extracted | `make power` on the write replica and on 803e6bc |
 | Bitline differential at code 3, far row 15, smallest of 16 columns, 20 mismatch samples a corner | 135.0 mV (ss) to 196.7 mV (ff) as mean minus 3 sigma (at ss mean 155.5 mV, sigma 6.8 mV) | 90 mV | extracted | CI run, bitline |
 | Code 0 on the nominal far cell | 25.0 mV at tt, 19.2 mV (ff) to 28.2 mV (ss) over five corners | 20 mV to 40 mV at tt, 15 mV or more at every corner (project row) | extracted | CI run, ladder |
 | Code-0 window W0 (far wordline to SAE) | 119.8 ps (ff) to 346.4 ps (ss) | 0 ps or more | extracted | the same run |
