@@ -38,9 +38,9 @@ rerun outside signoff with the same seed (ff_1v32_m20c at 100 C and ss_1v08_100c
 * A copy of the cell's inverter on Q: the wordline at ss fell 0.5 ns later than with the timer, because the long
   pull-up of the copy is slow to drive the next gate.
 
-The replica's own flip gains little on the far cell from ff to ss (its nodes cross 1.08 ns after its wordline
-rises at ff and 1.15 ns at ss, against 1.00 ns and 1.38 ns for the far cells), which is the direction that
-holds both corners once the end path is short.
+The replica's own flip gains little on the far cell from ff to ss. Without the 1.5 fF its nodes cross 1.08 ns
+after its wordline rises at ff and 1.15 ns at ss, against 1.00 ns and 1.38 ns for the far cells, which is the
+direction that holds both corners once the end path is short.
 
 The runs gave the figures below (write bench, ``signoff sim``, extracted column, 32 flips with mismatch).
 
@@ -78,6 +78,9 @@ The runs gave the figures below (write bench, ``signoff sim``, extracted column,
      - 390.3
      - 974.5, 30.8
      - 357.0
+
+At the crossing corner ff_1v08_100c of the crossing configuration the write bench gave 355.7 ps (flip 1102.6 ps
+mean and 38.5 ps sigma at 100 C, 458.0 ps at -20 C).
 
 On the bench's deck at ss_1v08_100c and 100 C the row-15 wordline fell at 8.927 ns and 13.920 ns, against
 8.922 ns and 13.922 ns with the twelve-stage timer on the same seed, so a write at ss ends where it did. At
