@@ -135,8 +135,9 @@ the narrowest write margin (218.7 ps), the smallest code-0 signal (15.4 mV) and 
 nominal cell (130.4 mV). Code 0 is then more aggressive than at typical, which calibration is there to absorb.
 
 With the column extracted and the eight-stage write timer of the schematic design, the write bench gave -56.1 ps
-at ff_1v08_100c (flip 1113.3 ps mean, 37.2 ps sigma), so the write timer now has twelve stages. The design note
-on the extracted column's figures gives the cause.
+at ff_1v08_100c (flip 1113.3 ps mean, 37.2 ps sigma), so the write timer was given twelve stages. The design note
+on the extracted column's figures gives the cause. Writes now end through a write replica, and a ``signoff sim``
+run of the write bench on it gave 355.7 ps at ff_1v08_100c. The other figures of this document were not rerun.
 
 The bitline differential at the crossings was measured on nominal devices only, and the macro bench was not run
 at the crossings.
