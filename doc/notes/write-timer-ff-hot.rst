@@ -91,6 +91,10 @@ gave the same rows within 5 ps and 0.2 mV of the CI run of b9ead32 at ss_1v08_10
 margin 814.9 ps and 2463.1 ps, SAE margin 862.6 ps and 2471.2 ps, W0 347.2 ps and 190.5 ps, code-0
 differential 28.4 mV and 24.9 mV, code-3 access 3.58 ns and 2.16 ns).
 
+The model bench met its four rows at tt_1v20_25c, ff_1v32_m20c and ss_1v08_100c on this revision. Its write
+window, taken from its own path deck, is 1324.3 ps, 947.6 ps and 1989.9 ps there, against far-cell flips of
+913.8 ps, 642.5 ps and 1529.5 ps mean.
+
 No run of this revision stopped with 'timestep too small'. The stop at ff, 1.32 V and 100 C in the CI run of
 b9ead32 was not traced, since the timer that ran there is gone. A rerun of that revision's write bench at
 ff_1v32_m20c went to true gmin stepping for its operating point at -20 C and was stopped unfinished.
