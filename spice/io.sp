@@ -14,11 +14,23 @@
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD VSS
 
 * latch enable
-xgate_n1  LAT_OPEN gate_n   VDD VSS inv_1
-xgate     gate_n   G        VDD VSS inv_4
-xgate_m1  LAT_OPEN gate_m   VDD VSS inv_1
-xgate_m2  gate_m   gate_p   VDD VSS inv_1
-xgate_b   gate_p   GB       VDD VSS inv_4
+* After a code-3 read at ss the latches open close to the next edge, so G is
+* skewed for a fast rise and its fall is left the slower edge.
+* G: equal widths pull gate_n down quickly as LAT_OPEN rises
+xgate_n1p gate_n   LAT_OPEN VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+xgate_n1n gate_n   LAT_OPEN VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+* G: wide pull-up opens 22 latches and 21 fF, the pull-down is twice inv_4
+xgate_p   G        gate_n   VDD VDD sg13_lv_pmos w=7.2u l=0.13u ng=1 m=1
+xgate_n   G        gate_n   VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
+* GB: inv_1 on LAT_OPEN, to keep its load light
+xgate_m1p gate_m   LAT_OPEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xgate_m1n gate_m   LAT_OPEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+* GB: three times inv_1, a fanout of about three into the GB driver
+xgate_m2p gate_p   gate_m   VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
+xgate_m2n gate_p   gate_m   VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+* GB: twice inv_4, for the same load as G
+xgate_bp  GB       gate_p   VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1 m=1
+xgate_bn  GB       gate_p   VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
 
 * latch enable wires, 16 data latches at the 5.32 um column pitch, six more at
 * 2.0 um and 8 um of lead-in, 105 um at 0.2 fF/um
