@@ -92,6 +92,15 @@ def rule_offsets(late):
     return [HOLD + late if probe.kind == "hold" else SETUP - late for probe in PROBES]
 
 
+def check_edges(name, edges, late):
+    """Stops when a CLK edge of the probe deck is off the clock deck's by more than the tolerance."""
+    measured = [edge - edge_time(index) for index, edge in enumerate(edges)]
+    if any(abs(value - late) > EDGE_TOLERANCE for value in measured):
+        raise RunError(f"{name}: CLK in the probe deck lags its source by "
+                       f"{', '.join(f'{value * 1e12:.1f}' for value in measured)} ps, "
+                       f"the clock deck by {late * 1e12:.1f} ps")
+
+
 def run_at_rule(folder, header_text, netlist, pdk_root, vdd, name):
     header = folder / f"{name}_header.spice"
     header.write_text(header_text)
@@ -99,12 +108,7 @@ def run_at_rule(folder, header_text, netlist, pdk_root, vdd, name):
 
     runner = Runner(folder, header_text, netlist, pdk_root, vdd, name)
     verdicts = runner(rule_offsets(late))
-
-    measured = [edge - edge_time(index) for index, edge in enumerate(runner.edges)]
-    if any(abs(value - late) > EDGE_TOLERANCE for value in measured):
-        raise RunError(f"{name}: CLK in the probe deck lags its source by "
-                       f"{', '.join(f'{value * 1e12:.1f}' for value in measured)} ps, "
-                       f"the clock deck by {late * 1e12:.1f} ps")
+    check_edges(name, runner.edges, late)
 
     for probe, good in zip(PROBES, verdicts):
         print(f"{name} {probe.name} ({', '.join(probe.pins)}): {'pass' if good else 'fail'}", file=sys.stderr)

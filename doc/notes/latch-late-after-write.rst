@@ -18,4 +18,5 @@ pin-timing bench cannot judge the read probes apart from it.
 That core carried the gated wordline path, which was taken out again (design note 'Gated wordline path too slow
 at ss'). On the core of this revision, a private deck with the alternating accesses at code 1 (run outside the
 project, ss_1v08_100c, nominal devices) started precharge 0.77 ns ahead of the next edge after every write and
-read every word right. No run at -20 C has been made on this revision.
+read every word right. On this revision, at -20 C, the latches open 0.27 ns ahead of the edge after a write but 0.11 ns after the
+edge that follows a read (design note 'Input latches open after the clock edge at ss and -20 C').
