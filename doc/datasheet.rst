@@ -107,11 +107,11 @@ the macro bench over the five corners (section 4).
    * - Setup of EN, WE, ADDR, DIN before CLK rises
      - 0.5
      - ns
-     - at the pins
+     - at the pins, setup and hold missed at ss and -20 C
    * - Hold of EN, WE, ADDR, DIN after CLK rises
      - 0.3
      - ns
-     - the input latches close 0.09 ns (ff) to 0.20 ns (ss) after CLK
+     - LAT_OPEN falls 0.09 ns (ff) to 0.20 ns (ss) after CLK, and G 0.44 ns at ss
    * - Clock to DOUT at the chosen code
      - 2.96
      - ns
@@ -132,57 +132,79 @@ the macro bench over the five corners (section 4).
 Inputs should change on the falling edge, as the controller does.
 
 Setup and hold at the pins are measured by the pin-timing bench (``make pin``, which runs ``signoff sim
-benches/pin.toml pin --corner ss_1v08_100c``), whose rows pin_setup and pin_hold hold it against the rule above.
-The rows run outside the sign-off run until a whole run of the bench has finished. The bench
-drives the core through the controller's output stage as the macro bench models it (the change reaches a kit
-buffer on the core supply 100 ps after the user pin, with a 50 ps edge) and judges the access on transistors
-with the column extracted. Six probe edges are run in each deck, and all the pins of a probe change together.
-The probes are listed in the table below.
+benches/pin.toml pin --corner ss_1v08_100c``). The bench drives the core through the controller's output stage
+as the macro bench models it (the change reaches a kit buffer on the core supply 100 ps after the user pin, with
+a 50 ps edge) and judges the access on transistors with the column extracted. Six probe edges are run in each
+deck, and all the pins of a probe change together. Each probe's offset is found by bisection between -0.24 ns and
+0.40 ns from the clock source in six steps (10 ps), with one mismatch sample (seed 1) at 100 C and at -20 C of ss
+at 1.08 V and code 3. Hold and setup are taken from the user pin to CLK at 50% at the CLK pin, which lags the
+clock source by 128 ps to 132 ps, so the search reaches 270 ps of hold and 530 ps of setup.
+
+The figures of the ``make pin`` run on this revision (transistors, column extracted, ss_1v08_100c) are given in
+the table below. A negative figure means that the change may come after the edge (setup) or before it (hold).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 40 26
+   :widths: 16 9 33 18 12 12
 
    * - Probe
      - Kind
      - Pins changed
      - Judged by
+     - 100 C (ps)
+     - -20 C (ps)
    * - write_hold
      - hold
      - EN and WE fall, ADDR0 rises, 8 DIN bits rise and 8 fall
      - rows 0 and 1
+     - 141
+     - fail
    * - read_hold
      - hold
      - WE rises, ADDR0 falls
      - rows 2 and 3, DOUT
+     - 141
+     - fail
    * - idle_hold
      - hold
      - EN rises
      - rows 4 and 5
+     - -69
+     - -202
    * - read_setup
      - setup
      - WE falls, ADDR0 falls
      - rows 8 and 9, DOUT
+     - -91
+     - -90
    * - write_setup
      - setup
      - EN and WE rise, ADDR0 rises, 8 DIN bits rise and 8 fall
      - rows 6 and 7
+     - 49
+     - fail
    * - idle_setup
      - setup
      - EN falls
      - rows 10 and 11
+     - 118
+     - 119
 
-Each probe's offset is found by bisection between -0.24 ns and 0.40 ns in six steps (10 ps), with one
-mismatch sample (seed 1) at 100 C and at -20 C of ss at 1.08 V and code 3. Hold and setup are taken from the
-user pin to CLK at 50% at the CLK pin, and the figure is the worst probe. The bench also prints hold at the
-core-side buffer inputs (hold_core_ps), without the 100 ps of the controller model.
+At 100 C the pin rule is met with 159 ps of hold and 382 ps of setup to spare. The input latches close there
+when G falls, 0.44 ns after CLK at the pin. At -20 C three probes fail at every offset that was tried, up to
+260 ps of hold and 520 ps of setup. The cause is not the latch closing. After a read at code 3 the input
+latches open again only 0.16 ns after the next rising CLK edge, so the access on that edge starts with the
+EN_L, WE_L and address of the read and writes the wrong row (design note 'Input latches open after the clock
+edge at ss and -20 C'). The figure of idle_hold at -20 C comes from the same run and is not trustworthy for
+that reason. Sizing the latch-enable drivers did not help (design note 'Latch-enable driver sizing'). The
+``pin_hold`` and ``pin_setup`` rows of the bench therefore give no figure, and the pin rule is not met at
+ss and -20 C.
 
-No whole run of the bench has finished on this revision, so the table above still gives the design rule. In a
-run on a cut of the timing control that was later taken out, the read that followed a write at -20 C started
-before the input latches had opened (design note 'Input latches open late after a write at ss and -20 C'). In the
-first decks of a run made just before SAE was held past the access latch, hold at 80 ps after the edge failed
-for the read and write probes at both temperatures, and the run stopped on a half-written cell, which the bench
-now counts as a failed probe.
+The sign-off run holds the rule through the ``pin_rule`` bench. It runs every probe once exactly at the rule
+(hold probes change 0.3 ns after CLK at the pin, setup probes 0.5 ns before it) in one deck at each of 100 C
+and -20 C, with the same mismatch sample, and counts the probes that fail. The CLK edge is taken from a small
+deck of the clock buffer and the timing control, and the probe deck stops with an error when its own edge is
+more than 2 ps away. The row allows no failed probe.
 
 Calibration is counted in falling CLK edges after the release of RST_N, and edge 1 is the first falling edge
 after the release. The synchronizer takes two edges, and CAL_DONE rises on edge 71 when code 0 passes (CAL_CODE
@@ -208,8 +230,9 @@ found no unknown output bit in 18 runs with 23 releases.
 4. Electrical figures
 =====================
 
-The table below gives the figures of the CI run (``make test``) on a clean clone of revision b9ead32, whose
-design is that of this revision, at the five corners. Its delay-line bench ran too short at ss, so that corner's
+The table below gives the figures of the CI run (``make test``) on a clean clone of revision b9ead32, at the five
+corners. Its design is that of this revision apart from the latch-enable drivers of the input latches, which were
+resized later. After that change the ladder and write benches at ss_1v08_100c gave the same figures as that run. Its delay-line bench ran too short at ss, so that corner's
 delay step comes from a single run of the mended bench. Figures elsewhere that name run 08ca0d7 come from the CI
 run of that earlier revision.
 Corners are named by process, supply and temperature, and the slow and fast corners carry worst-case and

@@ -253,7 +253,8 @@ drawn column's asymmetries holds the figures.
 4. Review of the drawn column, model and logic
 ==============================================
 
-Findings 30 to 45 come from runs of revision cf3f47f and from the power-by-block bench. The table gives each case
+Findings 30 to 45 come from runs of revision cf3f47f and from the power-by-block bench, and finding 46 from the
+pin-timing bench. The table gives each case
 with the fix that this revision carries, or states that it is still open, and the run that covers it.
 
 .. list-table::
@@ -315,8 +316,7 @@ with the fix that this revision carries, or states that it is still open, and th
      - major
      - A pin-timing bench sweeps EN, WE, ADDR0 and DIN against CLK through the controller's output stage at
        ss_1v08_100c, at 100 C and at -20 C with mismatch.
-     - The ``pin_hold`` and ``pin_setup`` rows, held outside the sign-off run (``make pin``) and on the pending list
-       until a whole run of the bench has finished.
+     - The ``pin_hold`` and ``pin_setup`` rows of ``make pin``, and the ``pin_rule`` row in the sign-off run.
    * - 38
      - WL_EN's 54 um wire was in both the row decoder and the timing control, DWL carried an 18 fF estimate and the
        far-end copy 4.5 fF.
@@ -368,3 +368,11 @@ with the fix that this revision carries, or states that it is still open, and th
      - The ladder's code-0 differential is held at 15 mV or more and the column's offset mean within 5 mV at
        every corner.
      - The project's ``code0_nominal`` row and the column's ``sa_offset_mean_corners`` row.
+   * - 46
+     - At ss and -20 C the input latches open 0.16 ns after the rising CLK edge that follows a read at code 3
+       (landed latch-enable drivers), so that access starts with the read's EN_L, WE_L and address. An idle edge after a read becomes a write.
+     - major
+     - Open. The latches wait for DWL, which falls 0.57 ns after RDET there, and the fix is in the timing
+       control. The latch-enable drivers were resized to raise G 49 ps sooner, which leaves one failing probe.
+     - The ``pin_rule`` row, pending, and ``make pin`` (design notes 'Input latches open after the clock edge
+       at ss and -20 C' and 'Latch-enable driver sizing').

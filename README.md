@@ -33,7 +33,9 @@ the input latches back on, once a quarter-size copy of a wordline has fallen.
 The table below gives the figures measured on the present design. The source column says where each comes from:
 "extracted" is the drawn bit column from its extraction (capacitance only) with the other blocks as schematics
 with estimated wire loads, and "schematic" is a bench that holds no column. The CI run is `make test` on a clean
-clone of revision b9ead32, whose design is that of this revision. Its delay-line bench ran too short at ss, which
+clone of revision b9ead32, whose design is that of this revision apart from the latch-enable drivers of the
+input latches. Those were resized later, and the ladder and write benches at ss gave the same figures after
+the change. Its delay-line bench ran too short at ss, which
 the next revision mends (design note 'Delay-line bench too short at ss'), and the figure given for it is from a
 single run of that bench. Figures of the schematic column before it was
 drawn, and the reasons that they moved, are in the design note on the extracted column's figures. Crossing
