@@ -107,11 +107,12 @@ the macro bench over the five corners (section 4).
    * - Setup of EN, WE, ADDR, DIN before CLK rises
      - 0.5
      - ns
-     - at the pins, setup and hold missed at ss and -20 C
+     - at the pins
    * - Hold of EN, WE, ADDR, DIN after CLK rises
      - 0.3
      - ns
-     - LAT_OPEN falls 0.09 ns (ff) to 0.20 ns (ss) after CLK, and G 0.44 ns at ss
+     - at the pins, missed at ss and -20 C after a read. LAT_OPEN falls 0.09 ns (ff) to 0.20 ns (ss)
+       after CLK, and G 0.49 ns at ss
    * - Clock to DOUT at the chosen code
      - 2.96
      - ns
@@ -157,32 +158,32 @@ the table below. A negative figure means that the change may come after the edge
      - hold
      - EN and WE fall, ADDR0 rises, 8 DIN bits rise and 8 fall
      - rows 0 and 1
-     - 141
-     - fail
+     - 191
+     - 190
    * - read_hold
      - hold
      - WE rises, ADDR0 falls
      - rows 2 and 3, DOUT
-     - 141
-     - fail
+     - 191
+     - 180
    * - idle_hold
      - hold
      - EN rises
      - rows 4 and 5
-     - -69
-     - -202
+     - -178
+     - -109
    * - read_setup
      - setup
      - WE falls, ADDR0 falls
      - rows 8 and 9, DOUT
-     - -91
-     - -90
+     - -81
+     - -100
    * - write_setup
      - setup
      - EN and WE rise, ADDR0 rises, 8 DIN bits rise and 8 fall
      - rows 6 and 7
-     - 49
-     - fail
+     - 139
+     - -80
    * - idle_setup
      - setup
      - EN falls
@@ -190,21 +191,24 @@ the table below. A negative figure means that the change may come after the edge
      - 118
      - 119
 
-At 100 C the pin rule is met with 159 ps of hold and 382 ps of setup to spare. The input latches close there
-when G falls, 0.44 ns after CLK at the pin. At -20 C three probes fail at every offset that was tried, up to
-260 ps of hold and 520 ps of setup. The cause is not the latch closing. After a read at code 3 the input
-latches open again only 0.16 ns after the next rising CLK edge, so the access on that edge starts with the
-EN_L, WE_L and address of the read and writes the wrong row (design note 'Input latches open after the clock
-edge at ss and -20 C'). The figure of idle_hold at -20 C comes from the same run and is not trustworthy for
-that reason. Sizing the latch-enable drivers did not help (design note 'Latch-enable driver sizing'). The
-``pin_hold`` and ``pin_setup`` rows of the bench therefore give no figure, and the pin rule is not met at
-ss and -20 C.
+The worst probes give 191 ps of hold and 139 ps of setup, so both rows of the bench are met. Hold at the
+core-side buffer inputs is 291 ps, and the input latches close when G falls, 0.49 ns after CLK at the pin.
+
+The bisection takes for granted that a probe passes at every offset beyond the one it finds. At -20 C that is
+not so for idle_hold. After a read at code 3 the input latches open again only 0.11 ns after the next rising CLK
+edge, so the access on that edge starts with the EN_L, WE_L and address of the read (design note 'Input latches
+open after the clock edge at ss and -20 C'). With EN rising 0.3 ns after the edge, the idle edge that follows
+the read of row 3 becomes a write of row 4, while the offsets near 20 ps that the bisection tried pass. The pin
+rule is therefore not met at ss and -20 C, although the bisection's figures lie inside it. Resizing the
+latch-enable drivers brought the failing probes at the rule from three to one (design note 'Latch-enable driver
+sizing'), and the rest of the fix is in the timing control.
 
 The sign-off run holds the rule through the ``pin_rule`` bench. It runs every probe once exactly at the rule
 (hold probes change 0.3 ns after CLK at the pin, setup probes 0.5 ns before it) in one deck at each of 100 C
 and -20 C, with the same mismatch sample, and counts the probes that fail. The CLK edge is taken from a small
 deck of the clock buffer and the timing control, and the probe deck stops with an error when its own edge is
-more than 2 ps away. The row allows no failed probe.
+more than 2 ps away. The row allows no failed probe. On this revision the bench fails idle_hold at -20 C and
+passes the other eleven probes, in 5.9 CPU minutes for both decks.
 
 Calibration is counted in falling CLK edges after the release of RST_N, and edge 1 is the first falling edge
 after the release. The synchronizer takes two edges, and CAL_DONE rises on edge 71 when code 0 passes (CAL_CODE
@@ -705,10 +709,11 @@ Three figures of this revision are not met. They stand in the project's pending 
      - 0 ps
      - Twelve timer stages fail there, and sixteen pass at 65 ps but end a write at ss too late for the bitlines
        to precharge before the next read. The timer does not track the cell over temperature.
-   * - Setup and hold at the pins
-     - no whole run yet
-     - 0.5 ns and 0.3 ns
-     - The pin-timing bench's rows run outside the sign-off run (section 3).
+   * - Setup and hold at the pins, ss_1v08_100c at 100 C and -20 C
+     - 1 of 12 probes fails at the rule (idle_hold at -20 C, extracted)
+     - 0 failed probes at 0.5 ns and 0.3 ns
+     - The landed latch-enable drivers failed 3 probes, and three sizings left 2, 1 and 1. The latches open
+       after the edge that follows a read at -20 C, which needs a change in the timing control (section 3).
 
 The stretch target of 2.0 ns read access at typical is met (1.78 ns). The specification's aim of 30 minutes for
 a CI run is not met, as the README records. The model's own rows compare it with its path deck only, and rows
