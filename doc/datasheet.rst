@@ -141,8 +141,8 @@ deck, and all the pins of a probe change together. Each probe's offset is found 
 at 1.08 V and code 3. Hold and setup are taken from the user pin to CLK at 50% at the CLK pin, which lags the
 clock source by 128 ps to 132 ps, so the search reaches 270 ps of hold and 530 ps of setup.
 
-The figures of the ``make pin`` run on this revision (transistors, column extracted, ss_1v08_100c) are given in
-the table below. A negative figure means that the change may come after the edge (setup) or before it (hold).
+The figures of a ``make pin`` run on revision 4b1d1b2, whose design is that of this revision (transistors, column
+extracted, ss_1v08_100c), are given in the table below. A negative figure means that the change may come after the edge (setup) or before it (hold).
 
 .. list-table::
    :header-rows: 1

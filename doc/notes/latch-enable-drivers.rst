@@ -38,7 +38,8 @@ G fall after CLK and the probes that failed, all at -20 C.
 The first attempt loaded LAT_OPEN with the GB driver, which slowed LAT_OPEN more than the single GB stage
 saved, so the latches opened later after every access. The second and third moved the G rise 15 ps and 49 ps
 earlier. After a read at 100 C G rose 65 ps ahead of the edge with the third sizing, against 12 ps with the
-landed one. The third sizing is kept because it opens the latches earliest. A small deck of the timing control
+landed one. The third sizing is kept because it opens the latches earliest. Its later G fall raises the worst hold of
+``make pin`` at 100 C from 141 ps with the landed drivers to 191 ps, inside the 300 ps of the rule. A small deck of the timing control
 and the input stage alone, on nominal ss devices, gave G rises 29 ps and 65 ps earlier for the second and third
 sizings and did not show the loss of the first.
 
