@@ -114,7 +114,8 @@ the macro bench over the five corners (section 4).
    * - Hold of EN, WE, ADDR, DIN after CLK rises
      - 0.3
      - ns
-     - the input latches close 0.09 ns (ff) to 0.20 ns (ss) after CLK
+     - at the pins, missed at ss and -20 C after a read. LAT_OPEN falls 0.09 ns (ff) to 0.20 ns (ss)
+       after CLK, and G 0.49 ns at ss
    * - Clock to DOUT at the chosen code
      - 2.96
      - ns
@@ -135,57 +136,82 @@ the macro bench over the five corners (section 4).
 Inputs should change on the falling edge, as the controller does.
 
 Setup and hold at the pins are measured by the pin-timing bench (``make pin``, which runs ``signoff sim
-benches/pin.toml pin --corner ss_1v08_100c``), whose rows pin_setup and pin_hold hold it against the rule above.
-The rows run outside the sign-off run until a whole run of the bench has finished. The bench
-drives the core through the controller's output stage as the macro bench models it (the change reaches a kit
-buffer on the core supply 100 ps after the user pin, with a 50 ps edge) and judges the access on transistors
-with the column extracted. Six probe edges are run in each deck, and all the pins of a probe change together.
-The probes are listed in the table below.
+benches/pin.toml pin --corner ss_1v08_100c``). The bench drives the core through the controller's output stage
+as the macro bench models it (the change reaches a kit buffer on the core supply 100 ps after the user pin, with
+a 50 ps edge) and judges the access on transistors with the column extracted. Six probe edges are run in each
+deck, and all the pins of a probe change together. Each probe's offset is found by bisection between -0.24 ns and
+0.40 ns from the clock source in six steps (10 ps), with one mismatch sample (seed 1) at 100 C and at -20 C of ss
+at 1.08 V and code 3. Hold and setup are taken from the user pin to CLK at 50% at the CLK pin, which lags the
+clock source by 128 ps to 132 ps, so the search reaches 270 ps of hold and 530 ps of setup.
+
+The figures of a ``make pin`` run on revision 4b1d1b2, whose design is that of this revision (transistors, column
+extracted, ss_1v08_100c), are given in the table below. A negative figure means that the change may come after the edge (setup) or before it (hold).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 40 26
+   :widths: 16 9 33 18 12 12
 
    * - Probe
      - Kind
      - Pins changed
      - Judged by
+     - 100 C (ps)
+     - -20 C (ps)
    * - write_hold
      - hold
      - EN and WE fall, ADDR0 rises, 8 DIN bits rise and 8 fall
      - rows 0 and 1
+     - 191
+     - 190
    * - read_hold
      - hold
      - WE rises, ADDR0 falls
      - rows 2 and 3, DOUT
+     - 191
+     - 180
    * - idle_hold
      - hold
      - EN rises
      - rows 4 and 5
+     - -178
+     - -109
    * - read_setup
      - setup
      - WE falls, ADDR0 falls
      - rows 8 and 9, DOUT
+     - -81
+     - -100
    * - write_setup
      - setup
      - EN and WE rise, ADDR0 rises, 8 DIN bits rise and 8 fall
      - rows 6 and 7
+     - 139
+     - -80
    * - idle_setup
      - setup
      - EN falls
      - rows 10 and 11
+     - 118
+     - 119
 
-Each probe's offset is found by bisection between -0.24 ns and 0.40 ns in six steps (10 ps), with one
-mismatch sample (seed 1) at 100 C and at -20 C of ss at 1.08 V and code 3. Hold and setup are taken from the
-user pin to CLK at 50% at the CLK pin, and the figure is the worst probe. The bench also prints hold at the
-core-side buffer inputs (hold_core_ps), without the 100 ps of the controller model.
+The worst probes give 191 ps of hold and 139 ps of setup, so both rows of the bench are met. Hold at the
+core-side buffer inputs is 291 ps, and the input latches close when G falls, 0.49 ns after CLK at the pin.
 
-No whole run of the bench has finished on this revision, so the table above still gives the design rule. In a
-run on a cut of the timing control that was later taken out, the read that followed a write at -20 C started
-before the input latches had opened (design note 'Input latches open late after a write at ss and -20 C'). In the
-first decks of a run made just before SAE was held past the access latch, hold at 80 ps after the edge failed
-for the read and write probes at both temperatures, and the run stopped on a half-written cell, which the bench
-now counts as a failed probe.
+The bisection takes for granted that a probe passes at every offset beyond the one it finds. At -20 C that is
+not so for idle_hold. After a read at code 3 the input latches open again only 0.11 ns after the next rising CLK
+edge, so the access on that edge starts with the EN_L, WE_L and address of the read (design note 'Input latches
+open after the clock edge at ss and -20 C'). With EN rising 0.3 ns after the edge, the idle edge that follows
+the read of row 3 becomes a write of row 4, while the offsets near 20 ps that the bisection tried pass. The pin
+rule is therefore not met at ss and -20 C, although the bisection's figures lie inside it. Resizing the
+latch-enable drivers brought the failing probes at the rule from three to one (design note 'Latch-enable driver
+sizing'), and the rest of the fix is in the timing control.
+
+The sign-off run holds the rule through the ``pin_rule`` bench. It runs every probe once exactly at the rule
+(hold probes change 0.3 ns after CLK at the pin, setup probes 0.5 ns before it) in one deck at each of 100 C
+and -20 C, with the same mismatch sample, and counts the probes that fail. The CLK edge is taken from a small
+deck of the clock buffer and the timing control, and the probe deck stops with an error when its own edge is
+more than 2 ps away. The row allows no failed probe. On this revision the bench fails idle_hold at -20 C and
+passes the other eleven probes, in 5.9 CPU minutes for both decks.
 
 Calibration is counted in falling CLK edges after the release of RST_N, and edge 1 is the first falling edge
 after the release. The synchronizer takes two edges, and CAL_DONE rises on edge 71 when code 0 passes (CAL_CODE
@@ -213,9 +239,9 @@ found no unknown output bit in 18 runs with 23 releases.
 
 The table below gives the figures of the CI run (``make test``) on a clean clone of revision b9ead32 at the five
 corners. Its delay-line bench ran too short at ss, so that corner's delay step comes from a single run of the
-mended bench. This revision ends writes through a write replica in place of that revision's write timer, so its
-write margins come from ``signoff sim`` runs of the write bench on this revision, and the other figures are
-those of b9ead32 until the next CI run. Figures elsewhere that name run 08ca0d7 come from the CI
+mended bench. This revision ends writes through a write replica in place of that revision's write timer, and its
+input latches have resized enable drivers, so its write margins come from ``signoff sim`` runs of the write bench
+on this revision, and the other figures are those of b9ead32 until the next CI run. Figures elsewhere that name run 08ca0d7 come from the CI
 run of that earlier revision.
 Corners are named by process, supply and temperature, and the slow and fast corners carry worst-case and
 best-case passives. "Extracted" means the drawn column from its extraction (capacitance only) with the other
@@ -717,10 +743,11 @@ Two figures of this revision are not met. They stand in the project's pending li
      - Six attempts, recorded in the design note on average power. The best, a gated wordline path with a
        replica latch, drew 0.5685 mW in the core but failed the code-3 read at ss, and isolating the amplifiers
        through writes saved nothing. Section 4.1 gives the split.
-   * - Setup and hold at the pins
-     - no whole run yet
-     - 0.5 ns and 0.3 ns
-     - The pin-timing bench's rows run outside the sign-off run (section 3).
+   * - Setup and hold at the pins, ss_1v08_100c at 100 C and -20 C
+     - 1 of 12 probes fails at the rule (idle_hold at -20 C, extracted)
+     - 0 failed probes at 0.5 ns and 0.3 ns
+     - The landed latch-enable drivers failed 3 probes, and three sizings left 2, 1 and 1. The latches open
+       after the edge that follows a read at -20 C, which needs a change in the timing control (section 3).
 
 The stretch target of 2.0 ns read access at typical is met (1.78 ns). The specification's aim of 30 minutes for
 a CI run is not met, as the README records. The model's own rows compare it with its path deck only, and rows

@@ -18,8 +18,7 @@ pin-timing bench cannot judge the read probes apart from it.
 That core carried the gated wordline path, which was taken out again (design note 'Gated wordline path too slow
 at ss'). On the core of this revision, a private deck with the alternating accesses at code 1 (run outside the
 project, ss_1v08_100c, nominal devices) started precharge 0.77 ns ahead of the next edge after every write and
-read every word right. No run at -20 C has been made on this revision.
-
+read every word right. 
 With the write replica, DWL no longer rises on writes, and the input latches open once the far-end copy of the
 write wordline is down (design note 'Input latches shut after a replica-ended write at ss'). Two private decks
 on nominal devices at ss, 1.08 V and -20 C, code 3, column extracted, wrote row 14, read row 15, wrote row 14
@@ -29,3 +28,7 @@ so the last word came out wrong. On the write-replica revision both reads were r
 first read went to row 15 with the read's address. The late opening after a code-3 read at -20 C is therefore
 still there, and it comes from the read's DWL fall, not from the write end. The same decks at 100 C read every
 word right on both revisions.
+
+The pin-timing bench on the twelve-stage revision with the resized latch-enable drivers found the latches open 0.27 ns ahead of
+the edge after a write but 0.11 ns after the edge that follows a read (design note 'Input latches open after the
+clock edge at ss and -20 C').

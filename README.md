@@ -35,7 +35,9 @@ wordline has fallen.
 The table below gives the figures measured on the present design. The source column says where each comes from:
 "extracted" is the drawn bit column from its extraction (capacitance only) with the other blocks as schematics
 with estimated wire loads, and "schematic" is a bench that holds no column. The CI run is `make test` on a clean
-clone of revision b9ead32, whose design is that of this revision. Its delay-line bench ran too short at ss, which
+clone of revision b9ead32, whose design is that of this revision apart from the latch-enable drivers of the
+input latches. Those were resized later, and the ladder and write benches at ss gave the same figures after
+the change. Its delay-line bench ran too short at ss, which
 the next revision mends (design note 'Delay-line bench too short at ss'), and the figure given for it is from a
 single run of that bench. Figures of the schematic column before it was
 drawn, and the reasons that they moved, are in the design note on the extracted column's figures. Crossing
@@ -151,8 +153,12 @@ are listed below.
 EN, WE, ADDR and DIN need 0.5 ns of setup before the rising CLK edge and 0.3 ns of hold after it, at the pins.
 The input latches close 0.09 ns (ff) to 0.20 ns (ss) after the CLK pin rises, and 0.40 ns (ff) to 0.97 ns (ss)
 ahead of WL_EN, as the ladder bench measures on nominal devices at the five corners (the second figure is its
-`latch_lead_ps`). An input must therefore hold at least 0.20 ns at ss, inside the 0.3 ns of the pin rule. A sweep
-of the hold time itself has not been run. Inputs should change on the falling edge, as the controller does.
+`latch_lead_ps`). The latches themselves close when G falls, 0.49 ns after CLK at ss. The pin-timing bench
+(`make pin`, ss_1v08_100c with one mismatch sample at 100 C and -20 C, extracted column) gives 191 ps of hold
+and 139 ps of setup as its worst probes. The rule is still missed at ss and -20 C, because there the latches
+open again 0.11 ns after the edge that follows a read, and an idle edge after a read becomes a write. The
+`pin_rule` row holds the rule in the sign-off run and is pending (datasheet section 3). Inputs should change on
+the falling edge, as the controller does.
 
 ## 5 Simulator settings and CPU budget
 
