@@ -435,6 +435,9 @@ let t_sae0      = -1
 let t_sae1      = -1
 let t_sae2      = -1
 let t_sae3      = -1
+let t_clk0      = -1
+let t_clk1      = -1
+let t_clk2      = -1
 let t_clk3      = -1
 let t_latch3    = -1
 let t_wl_en3    = -1
@@ -450,6 +453,9 @@ meas tran t_sae0     when v(xcore.sae)=$&half      rise=1 td=2.5n
 meas tran t_sae1     when v(xcore.sae)=$&half      rise=1 td=7.5n
 meas tran t_sae2     when v(xcore.sae)=$&half      rise=1 td=12.5n
 meas tran t_sae3     when v(xcore.sae)=$&half      rise=1 td=22.5n
+meas tran t_clk0     when v(clk)=$&half            rise=1 td=2.5n
+meas tran t_clk1     when v(clk)=$&half            rise=1 td=7.5n
+meas tran t_clk2     when v(clk)=$&half            rise=1 td=12.5n
 meas tran t_clk3     when v(clk)=$&half            rise=1 td=22.5n
 meas tran t_latch3   when v(xcore.lat_open)=$&half fall=1 td=22.5n
 meas tran t_wl_en3   when v(xcore.wl_en)=$&half    rise=1 td=22.5n

@@ -166,6 +166,27 @@ module model_population;
     int macros, seed;
     int uncalibrated = 0;
     int code_count [4];
+    int nominal_cal_code;
+
+    // -1 where the nominal macro does not calibrate
+    task automatic calibrate_nominal;
+        int cycles;
+        core.draw_zero();
+        idle(1);
+        rst_n = 1'b0;
+        repeat (3) @(negedge clk);
+        @(posedge clk);
+        #1.0 rst_n = 1'b1;
+
+        cycles = 0;
+        while (cal_done !== 1'b1 && cycles < CYCLE_LIMIT) begin
+            @(negedge clk);
+            cycles++;
+        end
+        if (cal_done !== 1'b1 || (^{cal_pass, cal_code}) === 1'bx)
+            $fatal(1, "model_population: the nominal macro did not finish calibration in %0d cycles", CYCLE_LIMIT);
+        nominal_cal_code = cal_pass ? int'(cal_code) : -1;
+    endtask
 
     initial begin
         int cycles;
@@ -181,6 +202,7 @@ module model_population;
         #0.1 rst_n = 1'b0;
 
         measure_nominal();
+        calibrate_nominal();
 
         for (int macro = 0; macro < macros; macro++) begin
             core.draw(stream(seed, macro, 3));
@@ -220,6 +242,9 @@ module model_population;
             $display("code_count_%0d = %0d", select, code_count[select]);
         for (int select = 0; select < 4; select++)
             $display("model_sae_ps_%0d = %.3f", select, sae_ps[select]);
+        for (int select = 0; select < 4; select++)
+            $display("model_dv_mv_%0d = %.3f", select, nominal.differential_mv(select[1:0]));
+        $display("nominal_code = %0d", nominal_cal_code);
         $finish(0);
     end
 

@@ -22,8 +22,9 @@ MODEL_SOURCES = [
 BENCH = "benches/model_population.sv"
 
 CODES = 4
-COUNTS = ["macros", "uncalibrated", "read_failures"] + [f"code_count_{code}" for code in range(CODES)]
+COUNTS = ["macros", "uncalibrated", "read_failures", "nominal_code"] + [f"code_count_{code}" for code in range(CODES)]
 DELAYS = [f"model_sae_ps_{code}" for code in range(CODES)]
+DIFFERENTIALS = [f"model_dv_mv_{code}" for code in range(CODES)]
 
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
@@ -44,7 +45,7 @@ def parse_output(text, macros=None):
         if " = " not in line:
             continue
         match = FIGURE.match(line)
-        if not match or match.group(1) not in COUNTS + DELAYS:
+        if not match or match.group(1) not in COUNTS + DELAYS + DIFFERENTIALS:
             raise PopulationError(f"garbled figure line: {line!r}")
         name, text_value = match.groups()
         if name in values:
@@ -54,7 +55,7 @@ def parse_output(text, macros=None):
         except ValueError:
             raise PopulationError(f"garbled value of {name}: {text_value!r}") from None
 
-    missing = [name for name in COUNTS + DELAYS if name not in values]
+    missing = [name for name in COUNTS + DELAYS + DIFFERENTIALS if name not in values]
     if missing:
         raise PopulationError(f"missing figures: {', '.join(missing)}")
 
@@ -66,6 +67,7 @@ def parse_output(text, macros=None):
 
     figures = {name: values[name] for name in COUNTS}
     figures["model_sae_ps"] = [values[name] for name in DELAYS]
+    figures["model_dv_mv"] = [values[name] for name in DIFFERENTIALS]
     return figures
 
 
@@ -121,6 +123,8 @@ def main():
         print(f"{name} = {figures[name]}")
     for code, delay in enumerate(figures["model_sae_ps"]):
         print(f"model_sae_ps_{code} = {delay:.3f}")
+    for code, differential in enumerate(figures["model_dv_mv"]):
+        print(f"model_dv_mv_{code} = {differential:.3f}")
     return 0
 
 

@@ -25,6 +25,11 @@ model_sae_ps_0 = 902.200
 model_sae_ps_1 = 1072.600
 model_sae_ps_2 = 1243.400
 model_sae_ps_3 = 1397.300
+model_dv_mv_0 = 24.100
+model_dv_mv_1 = 76.900
+model_dv_mv_2 = 128.300
+model_dv_mv_3 = 174.600
+nominal_code = 1
 """
 
 
@@ -55,9 +60,12 @@ def test_parse_known_output():
     assert figures["read_failures"] == 3
     assert [figures[f"code_count_{code}"] for code in range(4)] == [0, 2, 1, 2]
     assert figures["model_sae_ps"] == [902.2, 1072.6, 1243.4, 1397.3]
+    assert figures["model_dv_mv"] == [24.1, 76.9, 128.3, 174.6]
+    assert figures["nominal_code"] == 1
 
 
-@pytest.mark.parametrize("name", ["macros", "read_failures", "code_count_2", "model_sae_ps_3"])
+@pytest.mark.parametrize("name", ["macros", "read_failures", "code_count_2", "model_sae_ps_3", "model_dv_mv_0",
+                                  "nominal_code"])
 def test_missing_line_fails(name):
     text = "".join(line + "\n" for line in GOOD.splitlines() if not line.startswith(name + " "))
     with pytest.raises(PopulationError, match="missing"):
@@ -94,6 +102,26 @@ def test_sae_delay_is_the_sum_of_the_stages(tmp_path):
         expected = (values["t_clk_dwl_ps"] + values["t_dwl_rdet_ps"] + values[f"t_rdet_tap_ps_{code}"]
                     + values["t_tap_sae_ps"])
         assert figures["model_sae_ps"][code] == pytest.approx(expected, abs=0.01)
+
+
+def test_differential_is_slew_times_window(tmp_path):
+    values = typical()
+    figures = run_population(TYPICAL, tmp_path, macros=1, seed=1)
+    for code in range(4):
+        window = (values["t_clk_dwl_ps"] + values["t_dwl_rdet_ps"] + values[f"t_rdet_tap_ps_{code}"]
+                  + values["t_tap_sae_ps"] - values["t_clk_wl_ps"] - values["t_dead_ps"])
+        assert figures["model_dv_mv"][code] == pytest.approx(values["slew_mv_ps"] * max(window, 0), abs=0.01)
+
+
+def test_nominal_macro_keeps_code_1(tmp_path):
+    figures = run_population(TYPICAL, tmp_path, macros=1, seed=1)
+    assert figures["nominal_code"] == 1
+
+
+def test_nominal_macro_without_a_passing_code(tmp_path):
+    params = write_params(tmp_path / "params.txt", offset_mean_mv=1000)
+    figures = run_population(params, tmp_path, macros=1, seed=1)
+    assert figures["nominal_code"] == -1
 
 
 def test_nominal_population_keeps_code_1(tmp_path):
