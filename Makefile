@@ -111,9 +111,10 @@ bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(BUILD)/sim/$(BENCH)
 
 # The model at one corner: block simulations, mismatch decks, 1,000 seeded
-# macros through the controller, and the four figures of its rows. The command
+# macros through the controller, and the figures of its rows. The command
 # prints its figures into command.log, and a missing one fails the target.
-MODEL_FIGURES := macros uncalibrated read_failures sae_error_pct
+MODEL_FIGURES := macros uncalibrated read_failures sae_error_pct dv_error_ratio nominal_code \
+                 write_window_error_pct
 MODEL_LOG     := $(BUILD)/sim/model/spec/model/$(CORNER)/command.log
 
 model: all

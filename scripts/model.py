@@ -22,6 +22,8 @@ from write_margin import RunError, check_log, with_mismatch  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 XSCHEM = ROOT / "build" / "xschem"
 SPICE = ROOT / "spice"
+BENCHES = ROOT / "benches"
+BLOCKS = BENCHES / "model"
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 SEED = 1
@@ -30,10 +32,16 @@ BITS = 16
 ROWS = 16
 FAR = 15
 CODES = 4
-PERIOD = 5e-9
-FIRST_EDGE = 1.5e-9
 EDGE = 50e-12
 MACROS = 1000
+
+# rising CLK edges of the ladder deck's reads at codes 0 to 3
+LADDER_EDGES = [2.5e-9, 7.5e-9, 12.5e-9, 22.5e-9]
+LADDER_WINDOW = 5e-9
+
+# differential agreement: 3 mV or 10% of the transistor figure, whichever is larger
+DV_FLOOR_MV = 3.0
+DV_SHARE = 0.1
 
 # copies on one driver, about the 16 columns of the core
 GROUP = 14
@@ -216,46 +224,6 @@ def edge(time, values, level, direction, start, end=math.inf):
     return float(found[0])
 
 
-def path_events(wave, vdd, edges):
-    """CLK, DWL, RDET, tap, SAE and far-wordline times of each read, one dict a clock edge."""
-    time, half = wave["time"], vdd / 2
-    events = []
-    for number, clock_edge in enumerate(edges):
-        end = edges[number + 1] if number + 1 < len(edges) else float(time[-1])
-        clk = edge(time, wave["clk"], half, "rise", clock_edge - PERIOD / 4, clock_edge + PERIOD / 4)
-        dwl = edge(time, wave["dwl"], half, "rise", clk, end)
-        rdet = edge(time, wave["rdet"], half, "rise", dwl, end)
-        tap = edge(time, wave["xdelay.tap_b"], half, "fall", rdet, end)
-        sae = edge(time, wave["sae"], half, "rise", tap, end)
-        wordline = edge(time, wave["wl15"], half, "rise", clk, end)
-        events.append({"clk": clk, "dwl": dwl, "rdet": rdet, "tap": tap, "sae": sae, "wl": wordline})
-    return events
-
-
-def path_figures(events):
-    """Block delays in ps from the reads at codes 0 to 3, in that order."""
-    if len(events) != CODES:
-        raise WaveError(f"{len(events)} reads, not one a code")
-    mean = lambda first, second: statistics.fmean(e[second] - e[first] for e in events) * 1e12  # noqa: E731
-    values = {
-        "t_clk_dwl_ps": mean("clk", "dwl"),
-        "t_dwl_rdet_ps": mean("dwl", "rdet"),
-        "t_tap_sae_ps": mean("tap", "sae"),
-        "t_clk_wl_ps": mean("clk", "wl"),
-    }
-    for code, event in enumerate(events):
-        values[f"t_rdet_tap_ps_{code}"] = (event["tap"] - event["rdet"]) * 1e12
-    steps = [values[f"t_rdet_tap_ps_{code + 1}"] - values[f"t_rdet_tap_ps_{code}"] for code in range(CODES - 1)]
-    if min(steps) <= 0:
-        raise WaveError("the tap delays do not grow with the code")
-    return values
-
-
-def windows(events):
-    """Far wordline to SAE at each code, in seconds."""
-    return [event["sae"] - event["wl"] for event in events]
-
-
 def linear_fit(time, values, start, end, step=1e-12):
     """Slope and zero crossing of a straight line fitted to values from start to end."""
     if not time[0] <= start < end <= time[-1]:
@@ -316,6 +284,20 @@ def sae_error_pct(model, reference):
     if not all(value > 0 for value in reference):
         raise ValueError("a reference delay is not positive")
     return max(abs(m - r) / r * 100 for m, r in zip(model, reference))
+
+
+def dv_error_ratio(model, reference):
+    """Largest error of the model's differential over the codes, in units of 3 mV or 10% of the
+    transistor figure, whichever is larger."""
+    if len(model) != CODES or len(reference) != CODES:
+        raise ValueError(f"{len(model)} model and {len(reference)} transistor differentials, not {CODES} each")
+    return max(abs(m - r) / max(DV_FLOOR_MV, DV_SHARE * abs(r)) for m, r in zip(model, reference))
+
+
+def error_pct(model, reference):
+    if not reference > 0:
+        raise ValueError(f"the transistor figure is {reference}")
+    return abs(model - reference) / reference * 100
 
 
 # ------------------------------------------------------------------------------
@@ -403,147 +385,9 @@ def groups(count=COPIES, size=GROUP):
     return [list(range(start, min(start + size, count))) for start in range(0, count, size)]
 
 
-def clock_source(vdd):
-    return (f"vclk clk_src 0 pulse(0 {vdd:.6g} {FIRST_EDGE * 1e9:g}n {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
-            f"{(PERIOD / 2 - EDGE) * 1e12:.0f}p {PERIOD * 1e12:.0f}p)")
-
-
-def falling(cycle):
-    """The falling clock edge ahead of a cycle's rising edge."""
-    return FIRST_EDGE + cycle * PERIOD - PERIOD / 2
-
-
-def code_sources(vdd, codes):
-    """CODE0 and CODE1 for one code a cycle, changed on the falling edges."""
-    lines = []
-    for bit in range(2):
-        points = [(0.0, codes[0] >> bit & 1)] + [(falling(cycle), code >> bit & 1)
-                                                 for cycle, code in enumerate(codes) if cycle]
-        lines += [f"vcode{bit} code{bit}_src 0 {digital(points, vdd)}",
-                  f"xcode{bit} CODE{bit} code{bit}_src VDRV 0 sg13g2_buf_1"]
-    return lines
-
-
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-
-PATH_SAVED = ["clk", "dwl", "rdet", "xdelay.tap_b", "sae", "wl15", "bl", "blb"]
-
-
-def path_deck(header, netlist, sense, pdk_root, vdd, wave):
-    """Timing control, replica, delay line and row decoder, with the far column and 15 column loads."""
-    # The write comes first, so that the run ends once the code-3 read has fired SAE.
-    codes = [3, 0, 1, 2, 3]
-    end = FIRST_EDGE + CODES * PERIOD + 0.8 * PERIOD
-    lines = ["* model block timing at the corner", *header_lines(
-        header, netlist, sense.latch_sae, SPICE / "timing_control.sp", SPICE / "replica_column.sp",
-        SPICE / "delay_line.sp", SPICE / "row_decoder.sp", XSCHEM / "bitcell.spice", XSCHEM / "precharge.spice",
-        XSCHEM / "sense_amp.spice", XSCHEM / "out_latch.spice", Path(pdk_root) / STDCELL)]
-    lines += [
-        "",
-        "* supplies",
-        f"VSUP VSUP 0 {vdd:.6g}",
-        f"VDRV VDRV 0 {vdd:.6g}",
-        "",
-        "* clock, reset and latched controls through kit drivers",
-        clock_source(vdd),
-        "xclk CLK clk_src VDRV 0 sg13g2_buf_4",
-        f"vrst rst_src 0 {digital([(0, 1), (1e-9, 0)], vdd)}",
-        "xrst RST rst_src VDRV 0 sg13g2_buf_1",
-        f"vhigh high_src 0 {vdd:.6g}",
-        "vlow low_src 0 0",
-        "xen EN_L high_src VDRV 0 sg13g2_buf_1",
-        f"vwe we_src 0 {digital([(0, 1), (falling(1), 0)], vdd)}",
-        "xwe WE_L we_src VDRV 0 sg13g2_buf_1",
-        *code_sources(vdd, codes),
-        *(f"xa{bit} A{bit} high_src VDRV 0 sg13g2_buf_1" for bit in range(4)),
-        *(f"xab{bit} A{bit}B low_src VDRV 0 sg13g2_buf_1" for bit in range(4)),
-        "xdata D low_src VDRV 0 sg13g2_buf_1",
-        "",
-        "* timing path",
-        "xtiming CLK RST EN_L WE_L RDET FIRE SAE PCH_B WL_EN DWL RPCH_B WE_EN LAT_OPEN SAE_EN READ VSUP 0 timing_control",
-        "xreplica DWL RPCH_B RDET VSUP 0 replica_column",
-        "xdelay RDET READ CODE0 CODE1 SAE_EN FIRE SAE VSUP 0 delay_line",
-        "xdecoder A0 A1 A2 A3 A0B A1B A2B A3B WL_EN " + " ".join(f"WL{row}" for row in range(ROWS)) +
-        " VSUP 0 row_decoder",
-        "",
-        "* far column, extracted, with its output latch",
-        "xfar BL BLB " + " ".join(f"WL{row}" for row in range(ROWS)) + " PCH_B WE_EN D SAE SO SOB VSUP 0 column",
-        "xfar_out SO SOB SAE q VSUP 0 out_latch",
-        "cfar_q q 0 2f",
-        "",
-        # The schematic amplifier has the drawn one's gate area on SAE in fewer devices.
-        "* the other 15 columns as their far cell, precharge, amplifier, SAE gates of the output latch and wires",
-    ]
-    for number in range(BITS - 1):
-        lines += [
-            f"xcell{number} bl{number} blb{number} WL15 VSUP 0 bitcell",
-            f"xpre{number} bl{number} blb{number} PCH_B VSUP 0 precharge",
-            f"xsense{number} bl{number} blb{number} SAE so{number} sob{number} VSUP 0 sense_amp",
-            f"xout{number} SAE 0 latch_sae",
-            f"cwl{number} WL15 0 {sense.wordline:.6g}",
-            f"cpch{number} PCH_B 0 {sense.precharge:.6g}",
-        ]
-    lines += ["", "* stored data: row 15 holds 0 and the other rows 1"]
-    for row in range(ROWS):
-        q, qb = (0, vdd) if row == FAR else (vdd, 0)
-        lines.append(f".ic v(xfar.xcell{row}_q)={q:.6g} v(xfar.xcell{row}_qb)={qb:.6g}")
-    for number in range(BITS - 1):
-        q, qb = (0, vdd) if number % 2 else (vdd, 0)
-        lines.append(f".ic v(xcell{number}.q)={q:.6g} v(xcell{number}.qb)={qb:.6g} "
-                     f"v(bl{number})={vdd:.6g} v(blb{number})={vdd:.6g}")
-    lines += [f".ic v(bl)={vdd:.6g} v(blb)={vdd:.6g} v(xreplica.rbl)={vdd:.6g}",
-              f".ic v(xfar_out.s)=0 v(xfar_out.sb)={vdd:.6g}"]
-    # The 20 ps step cap is needed with the trapezoidal rule, as in every deck of the core.
-    lines += control(PATH_SAVED, f"tran 20p {end * 1e9:.4g}n 0 20p uic", wave)
-    return "\n".join(lines) + "\n", [FIRST_EDGE + cycle * PERIOD for cycle in range(len(codes))]
-
-
-def reference_deck(header, netlist, pdk_root, vdd, end, wave):
-    """Reads of row 15 at codes 0 to 3 on the transistor core."""
-    codes = list(range(CODES))
-    lines = ["* model reference: the core from CLK to SAE at each code", *header_lines(
-        header, netlist, SPICE / "sram16x16_core.sp", Path(pdk_root) / STDCELL)]
-    lines += [
-        "",
-        "* supplies",
-        f"VSUP VSUP 0 {vdd:.6g}",
-        f"VDRV VDRV 0 {vdd:.6g}",
-        "",
-        "* pins through kit drivers",
-        clock_source(vdd),
-        "xclk CLK clk_src VDRV 0 sg13g2_buf_4",
-        f"vrst rst_src 0 {digital([(0, 1), (1e-9, 0)], vdd)}",
-        "xrst RST rst_src VDRV 0 sg13g2_buf_1",
-        f"vhigh high_src 0 {vdd:.6g}",
-        "vlow low_src 0 0",
-        "xen EN high_src VDRV 0 sg13g2_buf_1",
-        "xwe WE low_src VDRV 0 sg13g2_buf_1",
-        *(f"xaddr{bit} ADDR{bit} high_src VDRV 0 sg13g2_buf_1" for bit in range(4)),
-        *(f"xdin{bit} DIN{bit} low_src VDRV 0 sg13g2_buf_1" for bit in range(BITS)),
-        *code_sources(vdd, codes),
-        "",
-        "* core and DOUT loads",
-        "xcore CLK RST EN WE ADDR0 ADDR1 ADDR2 ADDR3",
-        "+ " + " ".join(f"DIN{bit}" for bit in range(BITS)),
-        "+ CODE0 CODE1",
-        "+ " + " ".join(f"DOUT{bit}" for bit in range(BITS)) + " VSUP 0 sram16x16_core",
-    ]
-    for bit in range(BITS):
-        lines += [f"xload{bit} sense{bit} DOUT{bit} VDRV 0 sg13g2_buf_1", f"cload{bit} DOUT{bit} 0 20f"]
-    lines += ["", "* row 15 holds 0x5555 and the other rows 0xAAAA"]
-    for column in range(BITS):
-        for row in range(ROWS):
-            one = (column % 2 == 0) == (row == FAR)
-            q, qb = (vdd, 0) if one else (0, vdd)
-            cell = f"xcore.xcolumn{column}.xcell{row}"
-            lines.append(f".ic v({cell}_q)={q:.6g} v({cell}_qb)={qb:.6g}")
-        lines.append(f".ic v(xcore.bl{column})={vdd:.6g} v(xcore.blb{column})={vdd:.6g}")
-    lines.append(f".ic v(xcore.xreplica.rbl)={vdd:.6g}")
-    lines += control(["clk", "xcore.sae"], f"tran 20p {end * 1e9:.4g}n 0 20p uic", wave)
-    return "\n".join(lines) + "\n", [FIRST_EDGE + cycle * PERIOD for cycle in codes]
-
 
 def staircase_starts():
     return [SETTLE + number * PULSE for number in range(len(STAIRCASE))]
@@ -753,6 +597,76 @@ def noise_deck(header, netlist, pdk_root, vdd, low):
 
 
 # ------------------------------------------------------------------------------
+# Filled bench decks
+# ------------------------------------------------------------------------------
+
+INCLUDE = re.compile(r'(?i)^\.include\s+"?([^"\s]+)"?\s*$')
+FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+
+
+def expand(lines, pdk_root, seen):
+    """Project includes written out in place, each file once, and kit includes with absolute paths."""
+    out = []
+    for line in lines:
+        match = INCLUDE.match(line.strip())
+        if not match:
+            out.append(line)
+            continue
+        path = Path(match[1].replace("$PDK_ROOT", pdk_root))
+        if not path.is_absolute():
+            path = ROOT / path
+        path = path.resolve()
+        if not path.is_file():
+            raise RunError(f"the deck includes {path}, which does not exist")
+        if path in seen:
+            continue
+        seen.add(path)
+        if ROOT in path.parents:
+            out += [f"* {path.relative_to(ROOT)}", *expand(path.read_text().splitlines(), pdk_root, seen)]
+        else:
+            out.append(f'.include "{path}"')
+    return out
+
+
+def fill(deck, header, cells, params, pdk_root):
+    """A bench deck filled as signoff fills one: its title, then the header and the cells, then the deck
+    with its includes written out, and the run's parameters last, where they override the deck's defaults.
+    Each control block runs on one thread, as under signoff's start-up file."""
+    lines = Path(deck).read_text().splitlines()
+    body = expand(lines[1:], pdk_root, set())
+    while body and not body[-1].strip():
+        body.pop()
+    if not body or body[-1].strip().lower() != ".end":
+        raise RunError(f"{deck} does not end with .end")
+    if not any(line.strip().lower() == ".control" for line in body):
+        raise RunError(f"{deck} has no control block")
+    out = [lines[0], f'.include "{header}"', *(f'.include "{path}"' for path in cells)]
+    for line in body[:-1]:
+        out.append(line)
+        if line.strip().lower() == ".control":
+            out.append("set num_threads=1")
+    out.append(".param " + " ".join(f"{name}={value:.6g}" for name, value in params.items()))
+    out.append(".end")
+    return "\n".join(out) + "\n"
+
+
+def figures(output, names):
+    """The named figures a deck printed, each as name = number. A missing one fails the run."""
+    found = {}
+    for name, text in FIGURE.findall(output):
+        found[name.lower()] = float(text)
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise RunError(f"the deck printed no {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
+def inside(name, value, start, end):
+    if not start < value < end:
+        raise WaveError(f"{name} at {value * 1e9:.3f} ns is outside {start * 1e9:.3f} ns to {end * 1e9:.3f} ns")
+
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
@@ -801,35 +715,142 @@ def run_wave(folder, name, text, names):
     return read_wave(wave, names)
 
 
-def run_path(folder, header, netlist, sense, pdk_root, vdd):
-    wave_name = "path_wave.txt"
-    text, edges = path_deck(header, netlist, sense, pdk_root, vdd, wave_name)
-    wave = run_wave(folder, "path", text, PATH_SAVED)
-    events = path_events(wave, vdd, edges[1:])
-    values = path_figures(events)
-    sense_windows = windows(events)
-    read3 = events[-1]
-    values |= slew_figures(wave["time"], wave["blb"] - wave["bl"], read3["wl"], sense_windows)
+class Bench:
+    """Header, cells and supply with which the nominal bench decks are filled."""
 
-    time, half = wave["time"], vdd / 2
-    rise = edge(time, wave["wl15"], half, "rise", edges[0], edges[1])
-    fall = edge(time, wave["wl15"], half, "fall", rise, edges[1])
-    values["write_window_ps"] = (fall - rise) * 1e12
-    return values, sense_windows, [(event["sae"] - event["clk"]) * 1e12 for event in events]
+    def __init__(self, folder, header, cells, pdk_root, vdd):
+        self.folder = folder
+        self.header = header
+        self.cells = cells
+        self.pdk_root = pdk_root
+        self.vdd = vdd
+
+    def run(self, name, deck, names, **params):
+        text = fill(deck, self.header, self.cells, {"vdd": self.vdd, **params}, self.pdk_root)
+        return figures(simulate(self.folder, name, text), names)
 
 
-def run_reference(folder, header, netlist, pdk_root, vdd, longest):
-    end = FIRST_EDGE + (CODES - 1) * PERIOD + longest + 0.2e-9
-    text, edges = reference_deck(header, netlist, pdk_root, vdd, end, "reference_wave.txt")
-    wave = run_wave(folder, "reference", text, ["clk", "xcore.sae"])
-    time, half = wave["time"], vdd / 2
+def run_timing(bench, sense):
+    names = ["clk_w", "dwl_w", "wl_w", "rdet_w", "wl_off_w", "clk_r", "dwl_r", "wl_r"]
+    found = bench.run("timing", BLOCKS / "timing.sp", names, cwl=sense.wordline, cpch=sense.precharge)
+    inside("CLK of the write", found["clk_w"], 1.4e-9, 2.0e-9)
+    inside("DWL of the write", found["dwl_w"], found["clk_w"], 2.9e-9)
+    inside("WL15 of the write", found["wl_w"], found["clk_w"], 2.9e-9)
+    inside("RDET of the write", found["rdet_w"], 2.9e-9, 3.5e-9)
+    inside("WL15 fall of the write", found["wl_off_w"], found["rdet_w"], 11.4e-9)
+    inside("CLK of the read", found["clk_r"], 11.4e-9, 12.0e-9)
+    inside("DWL of the read", found["dwl_r"], found["clk_r"], 14e-9)
+    inside("WL15 of the read", found["wl_r"], found["clk_r"], 14e-9)
+    return {
+        "t_clk_dwl_ps": (found["dwl_r"] - found["clk_r"]) * 1e12,
+        "t_clk_wl_ps": (found["wl_r"] - found["clk_r"]) * 1e12,
+        "t_clk_dwl_write_ps": (found["dwl_w"] - found["clk_w"]) * 1e12,
+        "t_clk_wl_write_ps": (found["wl_w"] - found["clk_w"]) * 1e12,
+        "t_rdet_wl_off_ps": (found["wl_off_w"] - found["rdet_w"]) * 1e12,
+    }
+
+
+def run_replica(bench):
+    found = bench.run("replica", BLOCKS / "replica.sp", ["t_dwl", "t_rdet"])
+    inside("DWL", found["t_dwl"], 0.5e-9, 1.5e-9)
+    inside("RDET", found["t_rdet"], found["t_dwl"], 3e-9)
+    return {"t_dwl_rdet_ps": (found["t_rdet"] - found["t_dwl"]) * 1e12}
+
+
+DELAY_STARTS = [0.0, 2.8e-9, 5.4e-9, 8.0e-9, 10.9e-9]
+
+
+def run_delay(bench):
+    names = [f"{event}{code}" for code in range(CODES) for event in ("rdet", "tap", "sae")]
+    found = bench.run("delay", BLOCKS / "delay.sp", names)
     values = {}
-    for code, clock_edge in enumerate(edges):
-        stop = edges[code + 1] if code + 1 < len(edges) else float(time[-1])
-        clk = edge(time, wave["clk"], half, "rise", clock_edge - PERIOD / 4, clock_edge + PERIOD / 4)
-        sae = edge(time, wave["xcore.sae"], half, "rise", clk, stop)
-        values[f"t_sae_ref_ps_{code}"] = (sae - clk) * 1e12
+    for code in range(CODES):
+        start, end = DELAY_STARTS[code], DELAY_STARTS[code + 1]
+        rdet, tap, sae = found[f"rdet{code}"], found[f"tap{code}"], found[f"sae{code}"]
+        inside(f"RDET at code {code}", rdet, start, start + 1.0e-9)
+        inside(f"the tap at code {code}", tap, rdet, end)
+        inside(f"SAE at code {code}", sae, tap, end)
+        values[f"t_rdet_tap_ps_{code}"] = (tap - rdet) * 1e12
+        values[f"t_tap_sae_ps_{code}"] = (sae - tap) * 1e12
+    steps = [values[f"t_rdet_tap_ps_{code + 1}"] - values[f"t_rdet_tap_ps_{code}"] for code in range(CODES - 1)]
+    if min(steps) <= 0:
+        raise WaveError("the tap delays do not grow with the code")
+    values["t_tap_sae_ps"] = statistics.fmean(values[f"t_tap_sae_ps_{code}"] for code in range(CODES))
     return values
+
+
+def block_delays(values):
+    """CLK to SAE at each code as the sum of the separately measured blocks, in ps."""
+    return [values["t_clk_dwl_ps"] + values["t_dwl_rdet_ps"] + values[f"t_rdet_tap_ps_{code}"]
+            + values["t_tap_sae_ps"] for code in range(CODES)]
+
+
+def write_window(values):
+    """Far WL15 high time in a write, from the write's own CLK edge, in ps."""
+    return (values["t_clk_dwl_write_ps"] + values["t_dwl_rdet_ps"] + values["t_rdet_wl_off_ps"]
+            - values["t_clk_wl_write_ps"])
+
+
+FAR_SAVED = ["wl15", "bl0", "blb0", "bl3", "blb3", "sae0", "sae3"]
+# SAE edges of the first far-read run, which only finds WL15 and the SAE drivers' delay
+FAR_PROBE = (2.5e-9, 3.5e-9)
+
+
+def far_read(bench, sense, name, early, late):
+    params = {"vdd": bench.vdd, "cwl": sense.wordline, "t_sae_early": early, "t_sae_late": late}
+    text = fill(BLOCKS / "far_read.sp", bench.header, bench.cells, params, bench.pdk_root)
+    wave = bench.folder / "far_read_wave.txt"
+    wave.unlink(missing_ok=True)
+    simulate(bench.folder, name, text)
+    wave = read_wave(wave, FAR_SAVED)
+    time, half = wave["time"], bench.vdd / 2
+    wordline = edge(time, wave["wl15"], half, "rise", 1.0e-9)
+    senses = [edge(time, wave[f"sae{column}"], half, "rise", start) for column, start in zip((0, 3), (early, late))]
+    differentials = [float(np.interp(sense_time, time, wave[f"blb{column}"] - wave[f"bl{column}"]))
+                     for column, sense_time in zip((0, 3), senses)]
+    return wordline, senses, differentials
+
+
+def run_far_read(bench, sense, sense_windows):
+    """slew_mv_ps and t_dead_ps as the line through the far-cell differential at SAE 50% at the code-0 and
+    the code-3 sense times. A first run finds WL15 and the delay of each SAE driver, and a second places
+    the SAE edges."""
+    wordline, senses, _ = far_read(bench, sense, "far_probe", *FAR_PROBE)
+    starts = [wordline + window - (sense_time - probe)
+              for window, sense_time, probe in zip((sense_windows[0], sense_windows[-1]), senses, FAR_PROBE)]
+    if not 0 < starts[0] < starts[1]:
+        raise WaveError(f"the SAE edges of the far read would start at {starts[0] * 1e9:.3f} ns and "
+                        f"{starts[1] * 1e9:.3f} ns")
+    wordline, senses, differentials = far_read(bench, sense, "far_read", *starts)
+    early, late = (sense_time - wordline for sense_time in senses)
+    slope = (differentials[1] - differentials[0]) / (late - early)
+    if not slope > 0:
+        raise WaveError(f"the far-cell differential does not grow: {slope:.3g} V/s")
+    return {"slew_mv_ps": slope * 1e-9, "t_dead_ps": (early - differentials[0] / slope) * 1e12,
+            "far_window_ps_0": early * 1e12, "far_window_ps_3": late * 1e12,
+            "far_dv_mv_0": differentials[0] * 1e3, "far_dv_mv_3": differentials[1] * 1e3}
+
+
+def run_ladder(bench):
+    names = [f"{name}{code}" for code in range(CODES) for name in ("t_clk", "t_sae")]
+    names += [f"dv{code}_mv" for code in range(CODES)]
+    found = bench.run("ladder", BENCHES / "ladder.sp", names)
+    values = {}
+    for code, clock_edge in enumerate(LADDER_EDGES):
+        clk, sae = found[f"t_clk{code}"], found[f"t_sae{code}"]
+        inside(f"CLK of the code-{code} read", clk, clock_edge, clock_edge + 1e-9)
+        inside(f"SAE of the code-{code} read", sae, clk, clock_edge + LADDER_WINDOW)
+        values[f"t_sae_ref_ps_{code}"] = (sae - clk) * 1e12
+        values[f"ladder_dv_mv_{code}"] = found[f"dv{code}_mv"]
+    return values
+
+
+def run_core_write(bench):
+    found = bench.run("core_write", BLOCKS / "core_write.sp", ["t_clk", "t_wl_on", "t_wl_off"])
+    inside("CLK of the write", found["t_clk"], 2.5e-9, 3.5e-9)
+    inside("WL15 of the write", found["t_wl_on"], found["t_clk"], 5e-9)
+    inside("WL15 fall of the write", found["t_wl_off"], found["t_wl_on"], 7.5e-9)
+    return {"core_write_window_ps": (found["t_wl_off"] - found["t_wl_on"]) * 1e12}
 
 
 def run_sense(folder, header, sense, pdk_root, vdd):
@@ -927,7 +948,7 @@ def run_noise(folder, header, netlist, pdk_root, vdd):
 # Population
 # ------------------------------------------------------------------------------
 
-def population(params, folder, seed, reference):
+def population(params, folder, seed):
     try:
         from model_population import run_population
     except ImportError as error:
@@ -936,19 +957,27 @@ def population(params, folder, seed, reference):
         result = run_population(str(params), str(folder), macros=MACROS, seed=seed)
     except (RuntimeError, OSError, ValueError) as error:
         raise RunError(f"the population run failed: {type(error).__name__}: {error}") from None
-    missing = [key for key in ("macros", "uncalibrated", "read_failures", "model_sae_ps") if key not in result]
+    keys = ("macros", "uncalibrated", "read_failures", "nominal_code", "model_sae_ps", "model_dv_mv")
+    missing = [key for key in keys if key not in result]
     if missing:
         raise RunError(f"the population result has no {', '.join(missing)}")
-    model = [float(value) for value in result["model_sae_ps"]]
-    values = {
-        "macros": int(result["macros"]),
-        "uncalibrated": int(result["uncalibrated"]),
-        "read_failures": int(result["read_failures"]),
-        "sae_error_pct": sae_error_pct(model, [reference[f"t_sae_ref_ps_{code}"] for code in range(CODES)]),
-    }
-    values |= {f"model_sae_ps_{code}": delay for code, delay in enumerate(model)}
+    values = {name: int(result[name]) for name in ("macros", "uncalibrated", "read_failures", "nominal_code")}
+    values |= {f"model_sae_ps_{code}": float(delay) for code, delay in enumerate(result["model_sae_ps"])}
+    values |= {f"model_dv_mv_{code}": float(value) for code, value in enumerate(result["model_dv_mv"])}
     values |= {name: int(count) for name, count in result.items() if name.startswith("code_count_")}
     return values
+
+
+def comparisons(model, transistors):
+    """The model against the transistor decks: SAE delay, differential and write window."""
+    codes = range(CODES)
+    return {
+        "sae_error_pct": sae_error_pct([model[f"model_sae_ps_{code}"] for code in codes],
+                                       [transistors[f"t_sae_ref_ps_{code}"] for code in codes]),
+        "dv_error_ratio": dv_error_ratio([model[f"model_dv_mv_{code}"] for code in codes],
+                                         [transistors[f"ladder_dv_mv_{code}"] for code in codes]),
+        "write_window_error_pct": error_pct(transistors["write_window_ps"], transistors["core_write_window_ps"]),
+    }
 
 
 # ------------------------------------------------------------------------------
@@ -987,26 +1016,47 @@ def main():
             path.write_text(with_seed(mismatch, seed + number))
             headers.append(path)
         sense = Sense(folder, Column(netlist.read_text()))
+        bench = Bench(folder, nominal, [netlist, sense.path, sense.latch, sense.latch_sae, sense.slice],
+                      pdk_root, vdd)
 
-        values, sense_windows, block_sae = run_path(folder, nominal, netlist, sense, pdk_root, vdd)
+        # blocks on nominal devices
+        values = run_timing(bench, sense)
+        values |= run_replica(bench)
+        values |= run_delay(bench)
+        block_sae = block_delays(values)
+        sense_windows = [(delay - values["t_clk_wl_ps"]) * 1e-12 for delay in block_sae]
+        values |= run_far_read(bench, sense, sense_windows)
+        values["write_window_ps"] = write_window(values)
+
+        # mismatch and noise
         values |= run_sense(folder, headers[0], sense, pdk_root, vdd)[0]
         values |= run_cells(folder, headers[1], sense, pdk_root, vdd, sense_windows)
         values |= run_writes(folder, headers[2], sense, pdk_root, vdd, values["write_window_ps"] * 1e-12)
         values |= run_replicas(folder, headers[3], pdk_root, vdd, values["t_dwl_rdet_ps"])
         values |= run_noise(folder, nominal, netlist, pdk_root, vdd)
-        values |= run_reference(folder, nominal, netlist, pdk_root, vdd, block_sae[-1] * 1e-12)
+
+        # transistor core, column extracted
+        values |= run_ladder(bench)
+        values |= run_core_write(bench)
 
         params = folder / "model" / "params.txt"
         params.parent.mkdir(exist_ok=True)
         write_parameters(params, values, corner)
         read_parameters(params)
-        figures = {name: values[name] for name in PARAMETERS if name != "cell_sigma_rel"}
-        figures["cell_sigma_pct"] = values["cell_sigma_rel"] * 100
-        figures |= {f"block_sae_ps_{code}": delay for code, delay in enumerate(block_sae)}
-        figures |= {f"cpu_{name}_s": seconds for name, seconds in CPU.items()}
-        figures["cpu_decks_s"] = cpu_seconds()
-        show(figures)
-        show(population(params, folder / "model", seed, values))
+        shown = {name: values[name] for name in PARAMETERS if name != "cell_sigma_rel"}
+        shown["cell_sigma_pct"] = values["cell_sigma_rel"] * 100
+        shown |= {name: values[name] for name in ("t_clk_dwl_write_ps", "t_clk_wl_write_ps", "t_rdet_wl_off_ps",
+                                                  "core_write_window_ps")}
+        shown |= {f"t_tap_sae_ps_{code}": values[f"t_tap_sae_ps_{code}"] for code in range(CODES)}
+        shown |= {name: values[name] for name in ("far_window_ps_0", "far_window_ps_3", "far_dv_mv_0", "far_dv_mv_3")}
+        shown |= {f"block_sae_ps_{code}": delay for code, delay in enumerate(block_sae)}
+        shown |= {f"ladder_dv_mv_{code}": values[f"ladder_dv_mv_{code}"] for code in range(CODES)}
+        shown |= {f"cpu_{name}_s": seconds for name, seconds in CPU.items()}
+        shown["cpu_decks_s"] = cpu_seconds()
+        show(shown)
+        model = population(params, folder / "model", seed)
+        show(model)
+        show(comparisons(model, values))
         show({"cpu_s": cpu_seconds()})
     except (KeyError, OSError, ValueError, RunError) as error:
         print(f"error: model: {type(error).__name__}: {error}", file=sys.stderr)

@@ -18,12 +18,15 @@ vdrv  VDRV 0 {vdd}
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* One RDET pulse a code, 2.6 ns apart, from a kit driver in place of the
-* detector. CODE changes once the falling edge has left the whole chain, so no
-* tap glitches SAE.
+* One RDET pulse a code, 2.6 ns apart. CODE changes once the falling edge has
+* left the whole chain, so no tap glitches SAE.
+*
+* The kit's slowest delay gate stands in for the detector. Its edge, 42 ps from
+* 20% to 80% at tt, is close to the detector's 49 ps in the core. A buf_1, at
+* 26 ps, made RDET to the tap 6 ps shorter than in the core at every code.
 
 vrdet  rdet_src  0 pulse(0 {vdd} 0.3n 50p 50p 1.0n 2.6n)
-xrdet  RDET      rdet_src  VDRV 0 sg13g2_buf_1
+xrdet  RDET      rdet_src  VDRV 0 sg13g2_dlygate4sd3_1
 
 vcode0 code0_src 0 pwl(0 0 2.6n 0 2.65n {vdd} 5.2n {vdd} 5.25n 0 7.8n 0 7.85n {vdd})
 xcode0 CODE0     code0_src VDRV 0 sg13g2_buf_1
@@ -113,7 +116,8 @@ xgate15  SAE 0 latch_sae
 
 .control
 save rdet xdut.tap_b sae vsup
-tran 10p 10.9n 0 10p
+* the 20 ps step cap of every core deck
+tran 20p 10.9n 0 20p
 
 let half = v(vsup)[0] / 2
 

@@ -65,14 +65,14 @@ xload3   rdet_n HIGH load3 VSUP 0 nor2_1
 save dwl rdet vsup
 tran 10p 3n 0 10p uic
 
-let half = v(vsup)[0] / 2
-let dwl  = -1
-let rdet = -1
-meas tran dwl  when v(dwl)=$&half  rise=1 td=0.4n
-meas tran rdet when v(rdet)=$&half rise=1 td=0.4n
+let half   = v(vsup)[0] / 2
+let t_dwl  = -1
+let t_rdet = -1
+meas tran t_dwl  when v(dwl)=$&half  rise=1 td=0.4n
+meas tran t_rdet when v(rdet)=$&half rise=1 td=0.4n
 
-let t_dwl_rdet_ps = 1e12 * (rdet - dwl)
-print dwl rdet t_dwl_rdet_ps
+let t_dwl_rdet_ps = 1e12 * (t_rdet - t_dwl)
+print t_dwl t_rdet t_dwl_rdet_ps
 .endc
 
 .end
