@@ -237,13 +237,6 @@ def linear_fit(time, values, start, end, step=1e-12):
     return float(slope), float(-intercept / slope)
 
 
-def slew_figures(time, differential, wordline, sense_windows):
-    """slew_mv_ps and t_dead_ps from a fit between the code-0 and the code-3 sense times."""
-    start = wordline + max(sense_windows[0], 0.0)
-    slope, zero = linear_fit(time, differential, start, wordline + sense_windows[-1])
-    return {"slew_mv_ps": slope * 1e-9, "t_dead_ps": (zero - wordline) * 1e12}
-
-
 def decisions(time, so, sob, samples):
     """True where SO lies above SOB at each sample time, a read of 1."""
     return [bool(np.interp(sample, time, so) > np.interp(sample, time, sob)) for sample in samples]

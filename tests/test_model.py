@@ -15,10 +15,10 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import model  # noqa: E402
 from measure import WaveError  # noqa: E402
-from model import (PARAMETERS, Column, RunError, base_seed, decisions, edge, gates_on, input_stage,  # noqa: E402
-                   linear_fit, noise_total, path_events, path_figures, read_parameters, sae_error_pct,
-                   sample_times, sense_subcircuit, slew_figures, slice_subcircuit, spice_number, spread,
-                   threshold, with_seed, write_parameters)
+from model import (PARAMETERS, Column, RunError, base_seed, block_delays, decisions, dv_error_ratio,  # noqa: E402
+                   edge, error_pct, figures, fill, gates_on, input_stage, inside, linear_fit, noise_total,
+                   read_parameters, sae_error_pct, sample_times, sense_subcircuit, slice_subcircuit, spice_number,
+                   spread, threshold, with_seed, write_parameters, write_window)
 
 VDD = 1.2
 STEP = 1e-12
@@ -171,70 +171,71 @@ def test_edge_after_a_start():
         edge(time, values, VDD / 2, "fall", 0.9e-9)
 
 
-def path_wave(delays, taps):
-    """Reads at four clock edges with known CLK-DWL, DWL-RDET, RDET-tap, tap-SAE and CLK-WL delays."""
-    time = np.arange(0, 20e-9, STEP)
-    edges = [1e-9 + 5e-9 * cycle for cycle in range(4)]
-    wave = {name: np.zeros_like(time) for name in ("clk", "dwl", "rdet", "sae", "wl15")}
-    wave["xdelay.tap_b"] = np.full_like(time, VDD)
-    clk_dwl, dwl_rdet, tap_sae, clk_wl = delays
-    for clock_edge, tap in zip(edges, taps):
-        # each signal is 25 ps into its 50 ps edge at 50%
-        for name, at in (("clk", clock_edge), ("dwl", clock_edge + clk_dwl),
-                         ("rdet", clock_edge + clk_dwl + dwl_rdet),
-                         ("sae", clock_edge + clk_dwl + dwl_rdet + tap + tap_sae), ("wl15", clock_edge + clk_wl)):
-            wave[name] += ramp(time, at - 25e-12, 0, VDD) - ramp(time, at + 2e-9, 0, VDD)
-        at = clock_edge + clk_dwl + dwl_rdet + tap
-        wave["xdelay.tap_b"] -= ramp(time, at - 25e-12, 0, VDD) - ramp(time, at + 2e-9, 0, VDD)
-    wave["time"] = time
-    return wave, edges
+def test_block_delays_add_up():
+    values = {"t_clk_dwl_ps": 480, "t_dwl_rdet_ps": 250, "t_tap_sae_ps": 190}
+    values |= {f"t_rdet_tap_ps_{code}": tap for code, tap in enumerate([140, 310, 480, 650])}
+    assert block_delays(values) == pytest.approx([1060, 1230, 1400, 1570])
 
 
-def test_block_delays_of_known_reads():
-    taps = [140e-12, 310e-12, 480e-12, 650e-12]
-    wave, edges = path_wave((480e-12, 250e-12, 190e-12, 870e-12), taps)
-    values = path_figures(path_events(wave, VDD, edges))
-    assert values["t_clk_dwl_ps"] == pytest.approx(480, abs=0.01)
-    assert values["t_dwl_rdet_ps"] == pytest.approx(250, abs=0.01)
-    assert values["t_tap_sae_ps"] == pytest.approx(190, abs=0.01)
-    assert values["t_clk_wl_ps"] == pytest.approx(870, abs=0.01)
-    for code, tap in enumerate(taps):
-        assert values[f"t_rdet_tap_ps_{code}"] == pytest.approx(tap * 1e12, abs=0.01)
+def test_write_window_from_its_own_edge():
+    values = {"t_clk_dwl_write_ps": 500, "t_dwl_rdet_ps": 250, "t_rdet_wl_off_ps": 1500,
+              "t_clk_wl_write_ps": 950}
+    assert write_window(values) == pytest.approx(1300)
 
 
-def test_taps_out_of_order_are_refused():
-    wave, edges = path_wave((480e-12, 250e-12, 190e-12, 870e-12), [140e-12, 480e-12, 310e-12, 650e-12])
+def test_event_outside_its_window_is_refused():
+    inside("SAE", 1.5e-9, 1e-9, 2e-9)
     with pytest.raises(WaveError):
-        path_figures(path_events(wave, VDD, edges))
-
-
-def test_a_tap_that_rises_is_not_taken_for_its_fall():
-    wave, edges = path_wave((480e-12, 250e-12, 190e-12, 870e-12), [140e-12, 310e-12, 480e-12, 650e-12])
-    wave["xdelay.tap_b"] = VDD - wave["xdelay.tap_b"]
+        inside("SAE", -1.0, 1e-9, 2e-9)
     with pytest.raises(WaveError):
-        path_events(wave, VDD, edges)
+        inside("SAE", 2.5e-9, 1e-9, 2e-9)
 
 
-def test_missing_sae_is_an_error():
-    wave, edges = path_wave((480e-12, 250e-12, 190e-12, 870e-12), [140e-12, 310e-12, 480e-12, 650e-12])
-    wave["sae"][:] = 0
-    with pytest.raises(WaveError):
-        path_events(wave, VDD, edges)
+# ------------------------------------------------------------------------------
+# Filled decks
+# ------------------------------------------------------------------------------
+
+def test_fill_writes_out_project_includes_and_sets_parameters_last(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench.sp    test deck\n.include spice/delay_line.sp\n"
+                    ".include $PDK_ROOT/kit/cells.spice\n.param vdd=1.2\n.control\ntran 1p 1n\n.endc\n.end\n")
+    kit = tmp_path / "pdk" / "kit"
+    kit.mkdir(parents=True)
+    (kit / "cells.spice").write_text("")
+    text = fill(deck, tmp_path / "header.spice", [tmp_path / "cells.spice"], {"vdd": 1.08, "cwl": 2e-15},
+                str(tmp_path / "pdk"))
+    lines = text.splitlines()
+    assert lines[0] == "* bench.sp    test deck"
+    assert lines[1] == f'.include "{tmp_path / "header.spice"}"'
+    assert lines[2] == f'.include "{tmp_path / "cells.spice"}"'
+    assert ".subckt delay_line RDET READ CODE0 CODE1 SAE_EN FIRE SAE VDD VSS" in lines
+    assert f'.include "{kit / "cells.spice"}"' in lines
+    assert not any("spice/delay_line.sp" in line and line.startswith(".include") for line in lines)
+    assert lines[lines.index(".control") + 1] == "set num_threads=1"
+    assert lines[-2] == ".param vdd=1.08 cwl=2e-15"
+    assert lines[-1] == ".end"
+
+
+def test_fill_refuses_a_missing_include_or_end(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench\n.include spice/none.sp\n.control\n.endc\n.end\n")
+    with pytest.raises(RunError):
+        fill(deck, tmp_path / "h", [], {}, str(tmp_path))
+    deck.write_text("* bench\n.control\n.endc\n")
+    with pytest.raises(RunError):
+        fill(deck, tmp_path / "h", [], {}, str(tmp_path))
+
+
+def test_figures_are_read_by_name():
+    log = "t_sae0              =  3.754611e-09 targ= 1\ndv0_mv = 2.500616e+01\nTEMP = 25\n"
+    assert figures(log, ["t_sae0", "dv0_mv"]) == {"t_sae0": pytest.approx(3.754611e-9), "dv0_mv": 25.00616}
+    with pytest.raises(RunError):
+        figures(log, ["dv1_mv"])
 
 
 # ------------------------------------------------------------------------------
 # Bitline slew
 # ------------------------------------------------------------------------------
-
-def test_slew_and_dead_time_of_a_known_differential():
-    time = np.arange(0, 2e-9, STEP)
-    wordline = 0.3e-9
-    # 0.3 mV/ps after a 100 ps dead time
-    differential = np.clip(0.3e9 * (time - wordline - 100e-12), 0, None)
-    values = slew_figures(time, differential, wordline, [190e-12, 360e-12, 530e-12, 700e-12])
-    assert values["slew_mv_ps"] == pytest.approx(0.3, rel=1e-6)
-    assert values["t_dead_ps"] == pytest.approx(100, abs=0.01)
-
 
 def test_a_falling_differential_is_refused():
     time = np.arange(0, 2e-9, STEP)
@@ -335,6 +336,21 @@ def test_zero_sigma_fails():
         spread([5.0, math.nan], "test")
 
 
+def test_differential_error_over_3_mv_or_10_percent():
+    ladder = [25.0, 91.3, 154.2, 212.9]
+    assert dv_error_ratio([22.0, 91.3, 154.2, 212.9], ladder) == pytest.approx(1.0)
+    assert dv_error_ratio([25.0, 91.3, 154.2, 191.61], ladder) == pytest.approx(1.0)
+    assert dv_error_ratio([26.5, 92.2, 150.0, 215.0], ladder) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        dv_error_ratio([25.0], ladder)
+
+
+def test_write_window_error():
+    assert error_pct(1361.0, 1381.0) == pytest.approx(100 * 20 / 1381)
+    with pytest.raises(ValueError):
+        error_pct(1361.0, 0.0)
+
+
 def test_sae_error_picks_the_worst_code_in_either_order():
     reference = [1000.0, 1200.0, 1400.0, 1600.0]
     assert sae_error_pct([1010.0, 1200.0, 1400.0, 1440.0], reference) == pytest.approx(10.0)
@@ -388,4 +404,4 @@ def test_noise_total_is_read_once():
 def test_missing_population_runner_fails(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "model_population", None)
     with pytest.raises(RunError):
-        model.population(tmp_path / "params.txt", tmp_path, 1, {})
+        model.population(tmp_path / "params.txt", tmp_path, 1)
