@@ -727,9 +727,9 @@ def run_timing(bench, sense):
     names = ["clk_w", "dwl_w", "wl_w", "rdet_w", "wl_off_w", "clk_r", "dwl_r", "wl_r"]
     found = bench.run("timing", BLOCKS / "timing.sp", names, cwl=sense.wordline, cpch=sense.precharge)
     inside("CLK of the write", found["clk_w"], 1.4e-9, 2.0e-9)
-    inside("DWL of the write", found["dwl_w"], found["clk_w"], 2.9e-9)
-    inside("WL15 of the write", found["wl_w"], found["clk_w"], 2.9e-9)
-    inside("RDET of the write", found["rdet_w"], 2.9e-9, 3.5e-9)
+    inside("DWL of the write", found["dwl_w"], found["clk_w"], 4.4e-9)
+    inside("WL15 of the write", found["wl_w"], found["clk_w"], 4.4e-9)
+    inside("RDET of the write", found["rdet_w"], 4.4e-9, 5.0e-9)
     inside("WL15 fall of the write", found["wl_off_w"], found["rdet_w"], 11.4e-9)
     inside("CLK of the read", found["clk_r"], 11.4e-9, 12.0e-9)
     inside("DWL of the read", found["dwl_r"], found["clk_r"], 14e-9)

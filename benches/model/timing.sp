@@ -24,8 +24,9 @@ vdrv  VDRV 0 {vdd}
 * Stimulus
 * ------------------------------------------------------------------------------
 * A write of row 15 at 1.5 ns, then a read of row 15 at 11.5 ns. RDET comes from
-* a kit driver at 3.0 ns, after WL15 is up at every corner, and stays high until
-* the write has ended. The read leaves RDET low and SAE low, so the access stays
+* a kit driver at 4.5 ns, after WL15 is up at every corner (1.6 ns after CLK at
+* ss), and stays high until the write has ended. The write timer runs from RDET
+* alone, so its arrival time does not bear on RDET to the fall of WL15. The read leaves RDET low and SAE low, so the access stays
 * open and the run ends once WL15 is up.
 
 vclk   clk_src   0 pulse(0 {vdd} 1.5n 50p 50p 4.95n 10n)
@@ -34,10 +35,10 @@ xclk   CLK       clk_src   VDRV 0 sg13g2_buf_4
 vrst   rst_src   0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 xrst   RST       rst_src   VDRV 0 sg13g2_buf_1
 
-vwe    we_src    0 pwl(0 {vdd} 8.5n {vdd} 8.55n 0)
+vwe    we_src    0 pwl(0 {vdd} 9.5n {vdd} 9.55n 0)
 xwe    WE_L      we_src    VDRV 0 sg13g2_buf_1
 
-vrdet  rdet_src  0 pwl(0 0 3n 0 3.05n {vdd} 8n {vdd} 8.05n 0)
+vrdet  rdet_src  0 pwl(0 0 4.5n 0 4.55n {vdd} 9n {vdd} 9.05n 0)
 xrdet  RDET      rdet_src  VDRV 0 sg13g2_buf_1
 
 vhigh  high_src  0 {vdd}
@@ -139,8 +140,8 @@ let wl_r          = -1
 meas tran clk_w    when v(clk)=$&half  rise=1 td=1.4n
 meas tran dwl_w    when v(dwl)=$&half  rise=1 td=1.4n
 meas tran wl_w     when v(wl15)=$&half rise=1 td=1.4n
-meas tran rdet_w   when v(rdet)=$&half rise=1 td=2.9n
-meas tran wl_off_w when v(wl15)=$&half fall=1 td=2.9n
+meas tran rdet_w   when v(rdet)=$&half rise=1 td=4.4n
+meas tran wl_off_w when v(wl15)=$&half fall=1 td=4.4n
 
 * read
 meas tran clk_r    when v(clk)=$&half  rise=1 td=11.4n
