@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import model  # noqa: E402
 from measure import WaveError  # noqa: E402
-from model import (PARAMETERS, Column, RunError, base_seed, block_delays, decisions, dv_error_ratio,  # noqa: E402
-                   edge, error_pct, figures, fill, gates_on, input_stage, inside, linear_fit, noise_total,
+from model import (PARAMETERS, Column, RunError, base_seed, block_delays, deck_checks, decisions,  # noqa: E402
+                   dv_error_ratio, edge, error_pct, figures, fill, gates_on, input_stage, inside, linear_fit, noise_total,
                    read_parameters, sae_error_pct, sample_times, sense_subcircuit, slice_subcircuit, spice_number,
                    spread, threshold, with_seed, write_parameters, write_window)
 
@@ -224,6 +224,23 @@ def test_fill_refuses_a_missing_include_or_end(tmp_path):
     deck.write_text("* bench\n.control\n.endc\n")
     with pytest.raises(RunError):
         fill(deck, tmp_path / "h", [], {}, str(tmp_path))
+
+
+def test_deck_checks_after_the_run_are_set_apart():
+    log = ("Warning: redefinition of .subckt inv_1, ignored\nNo. of Data Rows : 1475\nt_sae0 = 3.7e-09\n"
+           "Error: measure  t_q3  when(WHEN) : out of interval\nError: t_q3 at -1 s is outside the code-3 read\n")
+    rest, failed = deck_checks(log)
+    assert failed == ["Error: measure  t_q3  when(WHEN) : out of interval",
+                      "Error: t_q3 at -1 s is outside the code-3 read"]
+    assert "Error" not in rest and "t_sae0 = 3.7e-09" in rest
+
+
+def test_a_stopped_run_is_not_a_deck_check():
+    log = "Error: no such model\n"
+    assert deck_checks(log) == (log, [])
+    log = "No. of Data Rows : 10\nError: timestep too small\n"
+    rest, failed = deck_checks(log)
+    assert failed == [] and "timestep too small" in rest
 
 
 def test_figures_are_read_by_name():

@@ -21,7 +21,7 @@ vdrv  VDRV 0 {vdd}
 * One RDET pulse a code, 2.6 ns apart. CODE changes once the falling edge has
 * left the whole chain, so no tap glitches SAE.
 *
-* The kit's slowest delay gate stands in for the detector. Its edge, 42 ps from
+* The slowest of the kit's delay gates stands in for the detector. Its edge, 42 ps from
 * 20% to 80% at tt, is close to the detector's 49 ps in the core. A buf_1, at
 * 26 ps, made RDET to the tap 6 ps shorter than in the core at every code.
 

@@ -25,11 +25,11 @@ vdrv  VDRV 0 {vdd}
 * ------------------------------------------------------------------------------
 * Precharge ends at 1.3 ns and WL_EN rises at 1.5 ns, both from kit drivers.
 * The row-15 driver then lifts WL15 as in the decoder. The first nanosecond
-* lets the amplifiers and the SAE drivers settle from the start with uic
-* while precharge holds the bitlines. Each far column gets its
-* own SAE edge, because SAE kicks charge back into the bitlines as it rises and
-* the differential is taken at SAE 50%, as in the ladder bench. The kit's
-* slowest delay gate drives SAE, whose edge is then close to the SAE driver's.
+* lets the amplifiers and the SAE drivers settle from the start with uic while
+* precharge holds the bitlines. Each far column gets its own SAE edge, because
+* SAE kicks charge back into the bitlines as it rises and the differential is
+* taken at SAE 50%, as in the ladder bench. The slowest of the kit's delay
+* gates drives SAE, whose edge is then close to the SAE driver's.
 
 vpch   pch_src   0 pwl(0 0 1.3n 0 1.35n {vdd})
 xpch   PCH_B     pch_src   VDRV 0 sg13g2_buf_4
