@@ -543,89 +543,78 @@ the dummy wordline delay, the replica discharge to RDET with the die's replica d
 selected tap and the SAE driver. A read of a cell gives the bitline slew times the time from the far wordline to
 SAE less a dead time, scaled by the cell's current draw, less the column's offset, plus a fresh read-noise draw.
 A write flips a cell only if its flip time lies inside the write window, so a die whose slowest cell cannot be
-written fails its march at every code. The model command (scripts/model.py) takes every parameter from its own
-decks at the corner: a timing-path deck with the drawn far column, decks of 40 mismatch copies for the sense
-amplifier, the cell read current, the replica path and the write flip time, a .noise deck for the read noise
-(an estimate), and the transistor core as the reference of the sense-enable delay. It then runs 1,000 seeded
-macros through the real controller in Icarus and a march at the chosen code on each. The table below gives its
-figures in run 08ca0d7.
+written fails its march at every code.
+
+The model command (scripts/model.py) takes every parameter from decks at the corner. Each block of the timing
+path is measured in its own deck, driven by a kit driver and loaded as in the core: the timing control from CLK
+to DWL and to the far WL15 through the decoder, the replica column with its detector from DWL to RDET, and the
+delay line from RDET to SAE at each code. A far-read deck gives the slew and dead time from the differential at
+SAE 50% at the code-0 and code-3 sense times. Decks of 40 mismatch copies give the spreads, and a .noise deck
+the read noise (an estimate). The transistor references are the ladder bench's own deck and one write of row
+15 on the core, both on nominal devices with the column extracted. The command then runs 1,000 seeded macros
+and the nominal macro through the real controller in Icarus.
+
+The table below gives the figures of one `signoff sim` run of the model bench on this revision at each of two
+corners (model and transistors, column extracted). The other corners were not run with these decks.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 15 15 15 15 15
+   :widths: 40 30 30
 
    * - Figure
      - tt_1v20_25c
      - ss_1v08_100c
-     - ff_1v32_m20c
-     - sf_1v08_m20c
-     - fs_1v32_100c
-   * - CLK to SAE, transistor core, codes 0 to 3 (ps)
-     - 1056.6, 1237.6, 1412.1, 1570.5
-     - 1729.9, 2025.4, 2306.1, 2559.4
-     - 712.1, 834.1, 953.4, 1061.7
-     - 1342.4, 1574.4, 1796.2, 1993.3
-     - 964.5, 1123.8, 1277.6, 1419.0
+   * - CLK to SAE, ladder deck, codes 0 to 3 (ps)
+     - 1161.0, 1377.6, 1583.1, 1773.3
+     - 1919.4, 2281.2, 2623.6, 2938.4
    * - CLK to SAE, model, codes 0 to 3 (ps)
-     - 1056.6, 1235.7, 1410.5, 1570.3
-     - 1731.0, 2020.8, 2301.7, 2556.8
-     - 712.4, 834.0, 953.4, 1062.1
-     - 1343.5, 1571.4, 1793.4, 1991.2
-     - 965.6, 1123.2, 1277.5, 1420.2
+     - 1160.7, 1373.2, 1579.8, 1771.3
+     - 1917.4, 2272.3, 2614.6, 2930.7
    * - Worst difference (``model_agreement``, limit 10%)
-     - 0.15%
-     - 0.23%
-     - 0.04%
-     - 0.19%
-     - 0.11%
+     - 0.31%
+     - 0.39%
+   * - Far-row differential at SAE, ladder deck, codes 0 to 3 (mV)
+     - 25.0, 91.3, 154.2, 212.9
+     - 28.2, 85.3, 139.7, 169.9
+   * - Far-row differential at SAE, nominal model, codes 0 to 3 (mV)
+     - 22.7, 88.3, 152.1, 211.2
+     - 26.9, 83.5, 138.1, 188.5
+   * - Worst error over 3 mV or 10% (``model_differential``, limit 1)
+     - 0.78
+     - 1.09, not met
+   * - CAL_CODE of the nominal model (``model_nominal_code``, must be 1)
+     - 1
+     - 1
+   * - Write window, core and model (ps), and difference (``model_write_window``, limit 10%)
+     - 1381.8, 1361.3, 1.5%
+     - 2209.5, 2172.4, 1.7%
    * - Bitline slew (mV/ps) and dead time (ps), far cell
-     - 0.301, 115
-     - 0.155, 173
-     - 0.495, 85
-     - 0.242, 123
-     - 0.311, 127
+     - 0.309, 109
+     - 0.160, 163
    * - Offset mean and sigma (mV), 40 copies
      - 3.1, 10.4
      - 3.1, 9.2
-     - 4.0, 11.2
-     - 1.8, 10.4
-     - 4.0, 10.8
-   * - Cell-current sigma (%), 40 copies
-     - 2.88
-     - 2.96
-     - 2.82
-     - 3.01
-     - 2.74
-   * - Replica sigma (ps), 40 copies
-     - 2.0
-     - 3.8
-     - 1.2
-     - 3.6
-     - 1.7
-   * - Flip time mean and sigma, write window (ps)
-     - 914, 21.5, 1415
-     - 1529, 35.3, 2836
-     - 642, 17.1, 973
-     - 977, 22.6, 1745
-     - 1058, 31.9, 1291
+   * - Cell-current sigma (%), replica sigma (ps), 40 copies
+     - 2.88, 2.0
+     - 2.96, 3.8
+   * - Flip time mean and sigma (ps)
+     - 914, 21.5
+     - 1529, 35.3
    * - Read noise (mV), estimate from .noise
      - 0.94
      - 1.06
-     - 0.86
-     - 0.87
-     - 1.06
-   * - Macros, uncalibrated, reads wrong at the chosen code
-     - 1000, 0, 0
-     - 1000, 0, 0
-     - 1000, 0, 0
-     - 1000, 0, 0
-     - 1000, 0, 0
-   * - CPU time of the model command (s)
-     - 211
-     - 229
-     - 209
-     - 221
-     - 218
+   * - Macros, uncalibrated, reads wrong at the chosen code, chosen code 1 and 2
+     - 1000, 0, 0, 399 and 601
+     - 1000, 0, 0, 826 and 174
+   * - CPU time of the ladder deck and of the whole command (s)
+     - 100, 219
+     - 108, 230
+
+At ss the model's code-3 differential is 10% above the ladder's. The ladder's code-3 read follows a read of the
+opposite data, after which precharge leaves the pair 24.5 mV apart the wrong way at the far wordline's rise,
+while the model starts every read from a full precharge. The row is open at ss. The model's code-3 sigma is not
+compared with the bitline bench, because two runs of that bench in the model command would take it past its CPU
+budget.
 
 The model's offset sigma (9.2 mV to 11.2 mV) lies above that of the offset bench (8.4 mV to 9.1 mV, section 4).
 Its staircase resolves each copy to half of a 4 mV step, and its amplifiers see a precharge cell and a bitline
@@ -643,6 +632,8 @@ The planted fault of an unequal sense-amplifier load (the output latch's input i
 too wide) moved the offset mean to 343 mV (tt), 243 mV (ss) and 417 mV (ff) in model runs outside CI, past the
 code-3 differential (the coarse steps of the staircase resolve such offsets only to 100 mV to 300 mV). In run
 08ca0d7 it left all 1,000 model macros uncalibrated at every corner, so the ``model_calibration`` row caught it.
+On this revision a `signoff sim` run of the model bench at tt on a patched copy gave 1,000 uncalibrated macros,
+and the ladder deck's own checks found its code-3 read wrong, so ``model_differential`` got no figure.
 
 7. Column layout
 ================
@@ -686,7 +677,13 @@ Three figures of this revision are not met. They stand in the project's pending 
      - no whole run yet
      - 0.5 ns and 0.3 ns
      - The pin-timing bench's rows run outside the sign-off run (section 3).
+   * - Model far-row differential against the ladder deck, ss_1v08_100c
+     - 1.09 of the allowed error, code 3 at 188.5 mV against 169.9 mV (`signoff sim` of the model bench on this
+       revision, model and transistors, column extracted)
+     - 1
+     - One attempt. The model starts every read from a full precharge, and the ladder's code-3 read follows a
+       read of the opposite data (section 6).
 
 The stretch target of 2.0 ns read access at typical is met (1.78 ns). The specification's aim of 30 minutes for
-a CI run is not met, as the README records. The model's own rows compare it with its path deck only, and rows
-against the ladder, bitline, macro and write benches are not yet written.
+a CI run is not met, as the README records. The model's code-3 sigma is not compared with the bitline
+bench.

@@ -368,3 +368,14 @@ with the fix that this revision carries, or states that it is still open, and th
      - The ladder's code-0 differential is held at 15 mV or more and the column's offset mean within 5 mV at
        every corner.
      - The project's ``code0_nominal`` row and the column's ``sa_offset_mean_corners`` row.
+   * - 46
+     - The model's CLK to SAE telescopes to its own path deck, and its differential, nominal code and write window
+       are compared with no transistor bench.
+     - major
+     - The SAE delay is the sum of blocks measured each in its own deck, and the ladder deck on the core is the
+       reference. Rows hold dv0 to dv3 against the ladder deck, the nominal code of the model and of the macro at
+       1, and the write window against one write on the core. Open at ss, where the model's code-3 differential
+       is 10% high because it starts every read from a full precharge. The code-3 sigma is not compared.
+     - ``signoff sim`` of the model bench at tt and ss (``model_agreement``, ``model_differential``,
+       ``model_nominal_code``, ``model_write_window``) and the ``macro_cal_code`` row, with
+       ``model_differential`` pending at ss.

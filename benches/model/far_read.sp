@@ -44,6 +44,7 @@ vsae3  sae3_src  0 pwl(0 0 {t_sae_late} 0 {t_sae_late+50p} {vdd})
 xsae3  SAE3      sae3_src  VDRV 0 sg13g2_dlygate4sd3_1
 
 xrow   WL_EN VSUP VSUP WL15 VSUP 0 wl_driver
+* wire from the driver to the first column, 1 fF as in the decoder
 xcwl0  WL15 0 cparasitic c=1f
 
 * ------------------------------------------------------------------------------

@@ -35,6 +35,7 @@ xhigh  HIGH      high_src  VDRV 0 sg13g2_buf_1
 xdwl_in1 act_n HIGH dwl_in VSUP 0 nand2_1
 xdwl_in2 act_n HIGH dwl_in VSUP 0 nand2_1
 xdwl     dwl_in VSUP VSUP DWL VSUP 0 wl_driver
+* DWL wire, 34.5 fF as in the timing control
 xcdwl    DWL 0 cparasitic c=34.5f
 
 * replica precharge lets go once DWL is high

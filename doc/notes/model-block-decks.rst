@@ -8,11 +8,14 @@ Block decks of the model
 1. Decks
 --------
 
-The model bench (scripts/model.py) writes its own decks in the run folder at each corner, reads the extracted
-column from the netlist that signoff gives it, and writes the parameter file model/params.txt. Nominal decks use
-the corner's header as it is. Mismatch decks switch the kit's sg13_lv sections to their mismatch variants and
-place 40 copies side by side, each deck with its own seed (1 to 4, or SIGNOFF_SEED and the three after it).
-The table below lists the decks in the order in which they run.
+The model bench (scripts/model.py) runs its decks in the run folder at each corner, reads the extracted column
+from the netlist that signoff gives it, and writes the parameter file model/params.txt. The nominal decks are
+plain decks under benches/model, and the ladder bench's own deck, which the command fills as signoff fills a
+deck: the title line, the corner's header, the netlist and the subcircuits carved from the extracted column,
+then the deck with its project includes written out, and the corner's parameters last. The mismatch decks are
+written by the command. They switch the kit's sg13_lv sections to their mismatch variants and place 40 copies
+side by side, each deck with its own seed (1 to 4, or SIGNOFF_SEED and the three after it). The table below
+lists the decks in the order in which they run.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +24,24 @@ The table below lists the decks in the order in which they run.
    * - Deck
      - Circuit
      - Figures
-   * - path
-     - timing_control, replica_column, delay_line and row_decoder with the extracted far column and its output
-       latch. The other 15 columns are their row-15 cell, precharge, amplifier, the SAE gates of the output latch
-       and the extracted WL15 and PCH_B wiring. One write, then reads of row 15 at codes 0 to 3, 5 ns apart.
-     - t_clk_dwl_ps, t_dwl_rdet_ps, t_rdet_tap_ps_0 to 3, t_tap_sae_ps, t_clk_wl_ps, slew_mv_ps, t_dead_ps,
-       write_window_ps
+   * - timing
+     - timing_control from a kit-driven CLK, with the replica column on DWL, the row decoder on WL_EN, and on
+       WL15 the extracted far column with its row-15 cell and 15 row-15 cells with the extracted WL15 wiring.
+       A write of row 15 with RDET from a kit driver, then a read.
+     - t_clk_dwl_ps, t_clk_wl_ps, and for the write t_clk_dwl_write_ps, t_clk_wl_write_ps, t_rdet_wl_off_ps
+   * - replica
+     - replica_column with its DWL driver and wire as in the timing control, the replica precharge control
+       and the RDET load.
+     - t_dwl_rdet_ps
+   * - delay
+     - delay_line with RDET from a kit delay gate, one read a code, SAE loaded by 16 drawn amplifiers with
+       their extracted wiring and their output latches' inputs and SAE gates.
+     - t_rdet_tap_ps_0 to 3, t_tap_sae_ps (mean of the four codes)
+   * - far_read
+     - Two extracted far columns on a WL15 driven as in the decoder, with 14 row-15 cells and their wiring,
+       each column with its own SAE edge at the code-0 or the code-3 sense time of the blocks. Run twice,
+       first to find WL15 and the SAE drivers' delay.
+     - slew_mv_ps, t_dead_ps
    * - sense
      - 40 drawn amplifiers taken from the extracted column with the wiring of their nets, each with a
        precharge cell and the input stage of its output latch, SAE from the delay line's SAE driver.
@@ -43,13 +58,21 @@ The table below lists the decks in the order in which they run.
    * - noise
      - The extracted column with WL15 high and precharge on, .noise from 1 MHz to 100 GHz at SO and SOB.
      - noise_mv
-   * - reference
-     - The transistor core with the extracted columns, reads of row 15 at codes 0 to 3.
-     - t_sae_ref_ps_0 to 3
+   * - ladder
+     - benches/ladder.sp, the transistor core with the extracted columns, reads of row 15 at codes 0 to 3.
+     - t_sae_ref_ps_0 to 3, and the core's dv0 to dv3
+   * - core_write
+     - The transistor core with the extracted columns, one write of row 15.
+     - core_write_window_ps
 
-Slew and dead time come from a straight line fitted to the far column's differential between the code-0 and the
-code-3 sense times of the same deck. The cell-current sigma is the sigma of that slope over the 40 cells divided
-by its mean. The noise figure is an estimate, because ngspice has no periodic noise analysis.
+The model's CLK to SAE is t_clk_dwl_ps + t_dwl_rdet_ps + t_rdet_tap_ps + t_tap_sae_ps, and its write window is
+t_clk_dwl_write_ps + t_dwl_rdet_ps + t_rdet_wl_off_ps - t_clk_wl_write_ps. The sense windows are the sums less
+t_clk_wl_ps. Slew and dead time are the line through the far-cell differential at SAE 50% at the code-0 and the
+code-3 sense times. The cell-current sigma is the sigma of the read slope over the 40 cells divided by its mean.
+The noise figure is an estimate, because ngspice has no periodic noise analysis.
+
+When the ladder deck's own checks find a wrong read, the command gives no core differential and no
+dv_error_ratio, so the model_differential row gets no figure, while the model's own figures are still given.
 
 2. Offset staircase
 -------------------
@@ -69,80 +92,17 @@ checks that every SAE pulse starts after its precharge and ends 0.2 ns before th
 3. Results
 ----------
 
-The table below gives the figures of `signoff sim` on the model bench at two corners, with the population
-runner of the controller model on the Python path.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Figure
-     - tt_1v20_25c
-     - ss_1v08_100c
-   * - CLK to SAE, code 0 to 3, core (ps)
-     - 1056.6, 1237.6, 1412.1, 1570.5
-     - 1729.9, 2025.4, 2306.1, 2559.4
-   * - Sum of block delays, code 0 to 3 (ps)
-     - 1057.0, 1237.0, 1410.9, 1568.3
-     - 1729.2, 2023.1, 2303.1, 2555.0
-   * - sae_error_pct
-     - 0.15
-     - 0.23
-   * - Slew (mV/ps) and dead time (ps)
-     - 0.301, 115.4
-     - 0.155, 173.1
-   * - Offset mean and sigma (mV)
-     - 3.1, 10.4
-     - 3.1, 9.2
-   * - Cell-current sigma (%)
-     - 2.88
-     - 2.96
-   * - Replica sigma (ps)
-     - 2.01
-     - 3.79
-   * - Flip time mean and sigma, write window (ps)
-     - 913.8, 21.5, 1415.3
-     - 1529.5, 35.3, 2835.6
-   * - Read noise (mV)
-     - 0.94
-     - 1.06
-   * - Uncalibrated macros, failed reads, chosen code 1 and 2
-     - 0, 0, 269 and 731
-     - 0, 0, 719 and 281
-   * - CPU time of the decks and of the whole command (s)
-     - 204, 226
-     - 253, 271
-
-The reference run takes 99 s of CPU at tt_1v20_25c and 115 s at ss_1v08_100c, because the core needs the 20 ps
-step cap. With a 40 ps cap the code-3 SAE time moved by 68 ps at tt_1v20_25c, so the cap stays. The whole
-command took 271 s at ss_1v08_100c, over the budget of 240 s a corner. The flip time is taken to the rising
-node at 50%, which the long pull-up reaches later than the crossing of the two nodes that the write bench
-uses, so it reads longer than that bench's figure.
+The datasheet gives the figures of one `signoff sim` run of the model bench at tt_1v20_25c and at ss_1v08_100c
+(section 6, 'Real-number model'). The block sum lies within 0.4% of the ladder deck's CLK to SAE at every code
+at both corners. Of the 219 s of CPU at tt, the ladder deck takes 100 s, the write on the core 29 s, the four
+nominal block decks 20 s and the 1,000 seeded macros 13 s.
 
 4. Unequal amplifier load
 -------------------------
 
 tests/faults/sa_load_unequal.patch draws the output latch's input inverter on SOB at 12/6 um in place of
-0.3/0.15 um. With the patch applied to a copy, the model bench gave the figures below, against code-3
-differentials of 181.4 mV (tt), 150.4 mV (ss) and 195.1 mV (ff) on the ladder bench. Every model macro then fails at every
-code, so model.uncalibrated is 1,000.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Corner
-     - Offset mean and sigma (mV)
-     - Uncalibrated macros
-   * - tt_1v20_25c
-     - 343, 61
-     - 1000
-   * - ss_1v08_100c
-     - 243, 42
-     - 1000
-   * - ff_1v32_m20c
-     - 417, 66
-     - 1000
-
-The faulted offsets lie in the coarse part of the staircase, so they are resolved only to 100 mV to 300 mV, which is
-enough to place them beyond the code-3 differential.
+0.3/0.15 um. With the patch applied to a copy of this revision, the model bench at tt_1v20_25c gave an offset
+mean of 343 mV and sigma of 61 mV, 1,000 uncalibrated macros, a nominal code of -1 (no passing code) and 16,000
+wrong reads. The ladder deck's own checks found the code-3 read wrong, so the command gave no core differential
+and the model_differential row got no figure. The faulted offsets lie in the coarse part of the staircase, so
+they are resolved only to 100 mV to 300 mV, which is enough to place them beyond the code-3 differential.

@@ -61,10 +61,13 @@ figures are in doc/crossings.rst, and the datasheet (doc/datasheet.rst) gives ev
 | Smallest delay step, with chain, tap and SAE wire loads | 119.9 ps (ff) to 312.7 ps (ss) | 80 ps | schematic | CI run, delay_line; ss from the single run after the mend |
 | Planted fault, delay taps out of order | caught by delay_step | must fail | schematic | CI run, faults |
 | Planted fault, latch cross-coupling swapped in the layout script | caught by LVS | must fail | layout | CI run, column faults |
-| Model sense-enable delay against its own path deck, worst code | 0.05% (ff) to 0.23% (ss) | 10% | model and transistors | CI run, model, each corner |
+| Model sense-enable delay against the ladder deck's core, worst code | 0.31% (tt), 0.39% (ss) | 10% | model and transistors, column extracted | `signoff sim` of the model bench on this revision, tt and ss |
+| Model far-row differential against the ladder deck, codes 0 to 3, worst error over 3 mV or 10% | 0.78 (tt); 1.09 at ss, not met (code 3 188.5 mV against 169.9 mV) | 1 | model and transistors, column extracted | the same runs |
+| CAL_CODE of the nominal model macro | 1 at tt and ss | 1, as the transistor macro | model | the same runs |
+| Model write window against one write of row 15 on the core | 1.5% (tt), 1.7% (ss) | 10% | model and transistors, column extracted | the same runs |
 | Seeded model macros a corner, uncalibrated, reads wrong at the chosen code | 1,000, 0, 0 at every corner | 1,000 or more, 0, 0 | model | the same runs |
 | Model parameters: offset mean and sigma, cell-current sigma, replica sigma, flip time | offset mean 1.8 mV to 4.0 mV and sigma 9.2 mV to 11.2 mV, cell current 2.7% to 3.0%, replica 1.2 ps to 3.8 ps, flip time 642 ps (ff) to 1529 ps (ss) with sigma 17 ps to 35 ps | every sigma above 0 | extracted (40 mismatch copies a deck) | CI run of 08ca0d7, model (not read off the b9ead32 run) |
-| Planted fault, unequal sense-amplifier load | caught by model_calibration (1,000 macros uncalibrated at every corner) | must fail | model | CI run, faults |
+| Planted fault, unequal sense-amplifier load | caught by model_calibration (1,000 macros uncalibrated at every corner in the CI run, and 1,000 at tt on this revision) | must fail | model | CI run, faults; `signoff sim` at tt on a patched copy of this revision |
 | Controller Icarus testbench | 12 passed, 0 failed | all pass | logic | `make rtl-test` in the CI run |
 | Controller bench around the model, cases and failures | 10 cases, 0 failures | at least 4 cases, 0 failures | model (typical case file) | CI run, controller |
 | Planted fault, controller code wraps past code 3 | caught by controller_bench (2 failed cases) | must fail | model | CI run, faults |
@@ -81,13 +84,17 @@ Two commands do all the set-up on a fresh machine:
 - `make test` builds every netlist, the drawn column and the controller from source, runs the unit tests, the
   controller's Icarus testbench and `signoff run` on signoff/sram16x16.toml and signoff/column.toml, then prints
   signoff/pending. CI runs it.
-- `make model` runs the real-number model at typical (block simulations, mismatch decks and 1,000 seeded macros
-  through the controller) and prints its four figures: macros, uncalibrated, read_failures and sae_error_pct.
-  `make model CORNER=ss_1v08_100c` runs it at another corner. sae_error_pct compares, at the worst code, the
-  model's clock-to-SAE delay, which is the sum of the stage delays read off one path deck (DWL, RDET, the tap and
-  SAE), with the clock-to-SAE delay of the same deck. It telescopes to that deck's own figure, so it checks the
-  model's bookkeeping and not its agreement with the core, and the model's read decision is compared with no
-  transistor bench. Both are open items on the pending list.
+- `make model` runs the real-number model at typical (block decks, mismatch decks, the ladder deck and one write on
+  the core, and 1,000 seeded macros through the controller) and prints the figures of its rows.
+  `make model CORNER=ss_1v08_100c` runs it at another corner. The model's clock-to-SAE delay is the sum of
+  blocks measured each in its own deck under benches/model (timing control to DWL, replica and detector to RDET,
+  delay line to SAE at each code), and sae_error_pct compares it at the worst code with the ladder deck's
+  clock-to-SAE on the transistor core. dv_error_ratio compares the nominal model's far-row differential at codes 0
+  to 3 with the ladder deck's (3 mV or 10%, whichever is larger, row model_differential), nominal_code is the
+  CAL_CODE that the controller picks on the nominal model (row model_nominal_code, which macro_cal_code holds
+  at 1 on the transistor macro too), and write_window_error_pct compares the model's write window with one
+  write of row 15 on the core (row model_write_window). The model's code-3 sigma is not compared with the
+  bitline bench, because two runs of that bench would take the command past its CPU budget.
 - `make layout` draws the column into build/gds/column.gds. `make plots` writes doc/column_layout.png from it and
   the datasheet's plots under doc/plots from the last `make test` (it needs matplotlib).
 - `make bench BENCH=ladder CORNER=ss_1v08_100c` runs one bench at one corner.
@@ -170,8 +177,9 @@ corner whose code 0 fails adds a march of 69 cycles.
 The ff macro run takes about 20% more steps a cycle than the ss run, and it sets the wall time, since the five
 macro runs start first. The bitline bench runs two reads and ends 0.8 ns after SAE (100 samples, about 59 s
 each), and the ladder bench one run a corner (about 2 minutes). The column's configuration runs beside the
-macro's on one core at a lower priority. In the model command the reference run on the transistor core takes
-85 s to 115 s and the 1,000 seeded macros about 20 s. The flow takes about 3 minutes on one core, and the reset
+macro's on one core at a lower priority. In the model command of this revision the ladder deck takes about 110 s
+of CPU, the write on the core about 30 s, the block decks about 20 s and the 1,000 seeded macros about 10 s, and
+the whole command 219 s at tt and 230 s at ss (`signoff sim` of the model bench, not the CI run). The flow takes about 3 minutes on one core, and the reset
 test and the controller bench a few seconds each.
 
 That CI run took 81.1 minutes of wall time on 8 cores, about 649 core-minutes at most, with SIGNOFF FAIL for the macro, because its delay-line bench ran too short at ss (mended in the next revision and rerun at ss alone, 312.7 ps), which also left the tap fault unable to fail, with the power and ff write rows open, and SIGNOFF PASS for the column.
