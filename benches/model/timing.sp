@@ -24,7 +24,7 @@ vdrv  VDRV 0 {vdd}
 * Stimulus
 * ------------------------------------------------------------------------------
 * A write of row 15 at 1.5 ns, then a read of row 15 at 11.5 ns. RDET comes
-* from a kit driver at 4.5 ns, after WL15 is up at every corner (1.6 ns after
+* from a kit driver at 4.5 ns, after WL15 is up at tt and ss (1.6 ns after
 * CLK at ss), and stays high until the write has ended. The write timer runs
 * from RDET alone, so its arrival time does not bear on RDET to the fall of
 * WL15. The read leaves RDET low and SAE low, so the access stays open and the
