@@ -866,6 +866,24 @@ def run_ladder(bench):
     return values
 
 
+def run_bitline(benches):
+    """Sigma of the code-3 differential of the far cells on the core with mismatch, 16 a run, one run a seed."""
+    cells = []
+    for number, bench in enumerate(benches):
+        found = bench.run(f"bitline{number}", BENCHES / "bitline.sp", [f"dv{column}" for column in range(BITS)])
+        cells += [found[f"dv{column}"] * 1e3 for column in range(BITS)]
+    _, sigma = spread(cells, "far-cell differential")
+    return {"bitline_dv3_sigma_mv": sigma}
+
+
+def model_sigma(model, values):
+    """The model's sigma of the code-3 differential: the cell-current draw on the nominal differential, and the
+    replica draw on the slew, in mV."""
+    cell = model[f"model_dv_mv_{CODES - 1}"] * values["cell_sigma_rel"]
+    replica = values["slew_mv_ps"] * values["replica_sigma_ps"]
+    return math.hypot(cell, replica)
+
+
 def run_core_write(bench):
     found = bench.run("core_write", BLOCKS / "core_write.sp", ["t_clk", "t_wl_on", "t_wl_off"])
     inside("CLK of the write", found["t_clk"], 2.5e-9, 3.5e-9)
@@ -997,6 +1015,8 @@ def comparisons(model, transistors):
                                        [transistors[f"t_sae_ref_ps_{code}"] for code in codes]),
         "write_window_error_pct": error_pct(transistors["write_window_ps"], transistors["core_write_window_ps"]),
     }
+    values["model_dv3_sigma_mv"] = model_sigma(model, transistors)
+    values["dv3_sigma_ratio"] = values["model_dv3_sigma_mv"] / transistors["bitline_dv3_sigma_mv"]
     if all(f"ladder_dv_mv_{code}" in transistors for code in codes):
         values["dv_error_ratio"] = dv_error_ratio([model[f"model_dv_mv_{code}"] for code in codes],
                                                   [transistors[f"ladder_dv_mv_{code}"] for code in codes])
@@ -1034,7 +1054,7 @@ def main():
         header_text = nominal.read_text()
         mismatch = with_mismatch(header_text)
         headers = []
-        for number, name in enumerate(("sense", "cells", "writes", "replicas")):
+        for number, name in enumerate(("sense", "cells", "writes", "replicas", "bitline0", "bitline1")):
             path = folder / f"{name}_header.spice"
             path.write_text(with_seed(mismatch, seed + number))
             headers.append(path)
@@ -1061,6 +1081,7 @@ def main():
         # transistor core, column extracted
         values |= run_ladder(bench)
         values |= run_core_write(bench)
+        values |= run_bitline([Bench(folder, header, bench.cells, pdk_root, vdd) for header in headers[4:]])
 
         params = folder / "model" / "params.txt"
         params.parent.mkdir(exist_ok=True)
@@ -1069,7 +1090,7 @@ def main():
         shown = {name: values[name] for name in PARAMETERS if name != "cell_sigma_rel"}
         shown["cell_sigma_pct"] = values["cell_sigma_rel"] * 100
         shown |= {name: values[name] for name in ("t_clk_dwl_write_ps", "t_clk_wl_write_ps", "t_rdet_wl_off_ps",
-                                                  "core_write_window_ps")}
+                                                  "core_write_window_ps", "bitline_dv3_sigma_mv")}
         shown |= {f"t_tap_sae_ps_{code}": values[f"t_tap_sae_ps_{code}"] for code in range(CODES)}
         shown |= {name: values[name] for name in ("far_window_ps_0", "far_window_ps_3", "far_dv_mv_0", "far_dv_mv_3")}
         shown |= {f"block_sae_ps_{code}": delay for code, delay in enumerate(block_sae)}

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import model  # noqa: E402
 from measure import WaveError  # noqa: E402
 from model import (PARAMETERS, Column, RunError, base_seed, block_delays, deck_checks, decisions,  # noqa: E402
-                   dv_error_ratio, edge, error_pct, figures, fill, gates_on, input_stage, inside, linear_fit, noise_total,
+                   dv_error_ratio, edge, error_pct, model_sigma, figures, fill, gates_on, input_stage, inside, linear_fit, noise_total,
                    read_parameters, sae_error_pct, sample_times, sense_subcircuit, slice_subcircuit, spice_number,
                    spread, threshold, with_seed, write_parameters, write_window)
 
@@ -360,6 +360,12 @@ def test_differential_error_over_3_mv_or_10_percent():
     assert dv_error_ratio([26.5, 92.2, 150.0, 215.0], ladder) == pytest.approx(0.5)
     with pytest.raises(ValueError):
         dv_error_ratio([25.0], ladder)
+
+
+def test_model_sigma_adds_cell_and_replica_draws():
+    model = {f"model_dv_mv_{code}": 100.0 for code in range(4)} | {"model_dv_mv_3": 200.0}
+    values = {"cell_sigma_rel": 0.03, "slew_mv_ps": 0.2, "replica_sigma_ps": 40.0}
+    assert model_sigma(model, values) == pytest.approx(10.0)
 
 
 def test_write_window_error():
