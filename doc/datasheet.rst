@@ -551,8 +551,9 @@ to DWL and to the far WL15 through the decoder, the replica column with its dete
 delay line from RDET to SAE at each code. A far-read deck gives the slew and dead time from the differential at
 SAE 50% at the code-0 and code-3 sense times. Decks of 40 mismatch copies give the spreads, and a .noise deck
 the read noise (an estimate). The transistor references are the ladder bench's own deck and one write of row
-15 on the core, both on nominal devices with the column extracted. The command then runs 1,000 seeded macros
-and the nominal macro through the real controller in Icarus.
+15 on the core, both on nominal devices with the column extracted, and two runs of the bitline bench's deck with
+mismatch at fixed seeds. The command then runs 1,000 seeded macros and the nominal macro through the real
+controller in Icarus.
 
 The table below gives the figures of one `signoff sim` run of the model bench on this revision at each of two
 corners (model and transistors, column extracted). The other corners were not run with these decks.
@@ -588,6 +589,10 @@ corners (model and transistors, column extracted). The other corners were not ru
    * - Write window, core and model (ps), and difference (``model_write_window``, limit 10%)
      - 1381.8, 1361.3, 1.5%
      - 2209.5, 2172.4, 1.7%
+   * - Code-3 differential sigma, model and 32 far cells of two bitline runs (mV), and ratio (``model_sigma``,
+       0.75 to 1.33)
+     - 6.11, 5.99, 1.02
+     - 5.61, 5.14, 1.09
    * - Bitline slew (mV/ps) and dead time (ps), far cell
      - 0.309, 109
      - 0.160, 163
@@ -606,15 +611,14 @@ corners (model and transistors, column extracted). The other corners were not ru
    * - Macros, uncalibrated, reads wrong at the chosen code, chosen code 1 and 2
      - 1000, 0, 0, 399 and 601
      - 1000, 0, 0, 826 and 174
-   * - CPU time of the ladder deck and of the whole command (s)
-     - 100, 219
-     - 108, 230
+   * - CPU time of the ladder deck, the two bitline runs and the whole command (s)
+     - 107, 106, 344
+     - 113, 108, 358
 
 At ss the model's code-3 differential is 10% above the ladder's. The ladder's code-3 read follows a read of the
 opposite data, after which precharge leaves the pair 24.5 mV apart the wrong way at the far wordline's rise,
-while the model starts every read from a full precharge. The row is open at ss. The model's code-3 sigma is not
-compared with the bitline bench, because two runs of that bench in the model command would take it past its CPU
-budget.
+while the model starts every read from a full precharge. The row is open at ss. The model's code-3 sigma is the
+cell-current draw on the nominal differential with the replica draw on the slew.
 
 The model's offset sigma (9.2 mV to 11.2 mV) lies above that of the offset bench (8.4 mV to 9.1 mV, section 4).
 Its staircase resolves each copy to half of a 4 mV step, and its amplifiers see a precharge cell and a bitline
@@ -685,5 +689,5 @@ Three figures of this revision are not met. They stand in the project's pending 
        read of the opposite data (section 6).
 
 The stretch target of 2.0 ns read access at typical is met (1.78 ns). The specification's aim of 30 minutes for
-a CI run is not met, as the README records. The model's code-3 sigma is not compared with the bitline
-bench.
+a CI run is not met, as the README records. The model command takes 344 s to 358 s of CPU a corner, over
+the 5 minutes set for it.

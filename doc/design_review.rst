@@ -375,7 +375,8 @@ with the fix that this revision carries, or states that it is still open, and th
      - The SAE delay is the sum of blocks measured each in its own deck, and the ladder deck on the core is the
        reference. Rows hold dv0 to dv3 against the ladder deck, the nominal code of the model and of the macro at
        1, and the write window against one write on the core. Open at ss, where the model's code-3 differential
-       is 10% high because it starts every read from a full precharge. The code-3 sigma is not compared.
+       is 10% high because it starts every read from a full precharge. The code-3 sigma is compared with two
+       seeded runs of the bitline deck.
      - ``signoff sim`` of the model bench at tt and ss (``model_agreement``, ``model_differential``,
-       ``model_nominal_code``, ``model_write_window``) and the ``macro_cal_code`` row, with
+       ``model_nominal_code``, ``model_sigma``, ``model_write_window``) and the ``macro_cal_code`` row, with
        ``model_differential`` pending at ss.

@@ -14,7 +14,8 @@ plain decks under benches/model, and the ladder bench's own deck, which the comm
 deck: the title line, the corner's header, the netlist and the subcircuits carved from the extracted column,
 then the deck with its project includes written out, and the corner's parameters last. The mismatch decks are
 written by the command. They switch the kit's sg13_lv sections to their mismatch variants and place 40 copies
-side by side, each deck with its own seed (1 to 4, or SIGNOFF_SEED and the three after it). The table below
+side by side, each deck with its own seed (1 to 4, or SIGNOFF_SEED and the three after it). The two runs of the
+bitline bench's deck take the same mismatch header with seeds 5 and 6 (SIGNOFF_SEED plus 4 and 5). The table below
 lists the decks in the order in which they run.
 
 .. list-table::
@@ -64,12 +65,18 @@ lists the decks in the order in which they run.
    * - core_write
      - The transistor core with the extracted columns, one write of row 15.
      - core_write_window_ps
+   * - bitline0, bitline1
+     - benches/bitline.sp with mismatch, the transistor core with the extracted columns, a read of row 0 and then
+       of row 15 at code 3.
+     - the code-3 differential of the 16 far cells in each run, and their sigma over both runs
 
-The model's CLK to SAE is t_clk_dwl_ps + t_dwl_rdet_ps + t_rdet_tap_ps + t_tap_sae_ps, and its write window is
-t_clk_dwl_write_ps + t_dwl_rdet_ps + t_rdet_wl_off_ps - t_clk_wl_write_ps. The sense windows are the sums less
-t_clk_wl_ps. Slew and dead time are the line through the far-cell differential at SAE 50% at the code-0 and the
-code-3 sense times. The cell-current sigma is the sigma of the read slope over the 40 cells divided by its mean.
-The noise figure is an estimate, because ngspice has no periodic noise analysis.
+The model's code-3 sigma is the hypotenuse of the cell-current draw on the nominal code-3 differential and the
+replica draw on the slew, and dv3_sigma_ratio divides it by the bitline runs' sigma. The model's CLK to SAE is
+t_clk_dwl_ps + t_dwl_rdet_ps + t_rdet_tap_ps + t_tap_sae_ps, and its write window is t_clk_dwl_write_ps +
+t_dwl_rdet_ps + t_rdet_wl_off_ps - t_clk_wl_write_ps. The sense windows are the sums less t_clk_wl_ps. Slew and
+dead time are the line through the far-cell differential at SAE 50% at the code-0 and the code-3 sense times. The
+cell-current sigma is the sigma of the read slope over the 40 cells divided by its mean. The noise figure is an
+estimate, because ngspice has no periodic noise analysis.
 
 When the ladder deck's own checks find a wrong read, the command gives no core differential and no
 dv_error_ratio, so the model_differential row gets no figure, while the model's own figures are still given.
@@ -94,8 +101,9 @@ checks that every SAE pulse starts after its precharge and ends 0.2 ns before th
 
 The datasheet gives the figures of one `signoff sim` run of the model bench at tt_1v20_25c and at ss_1v08_100c
 (section 6, 'Real-number model'). The block sum lies within 0.4% of the ladder deck's CLK to SAE at every code
-at both corners. Of the 219 s of CPU at tt, the ladder deck takes 100 s, the write on the core 29 s, the four
-nominal block decks 20 s and the 1,000 seeded macros 13 s.
+at both corners. Of the 344 s of CPU at tt, the ladder deck takes 107 s, the two bitline runs 106 s, the write on
+the core 34 s, the four nominal block decks 20 s and the 1,000 seeded macros 12 s. A standalone run of one
+bitline deck at ss took 44 s, against 53 s to 56 s inside the command with a second command running beside it.
 
 4. Unequal amplifier load
 -------------------------

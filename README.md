@@ -65,6 +65,7 @@ figures are in doc/crossings.rst, and the datasheet (doc/datasheet.rst) gives ev
 | Model far-row differential against the ladder deck, codes 0 to 3, worst error over 3 mV or 10% | 0.78 (tt); 1.09 at ss, not met (code 3 188.5 mV against 169.9 mV) | 1 | model and transistors, column extracted | the same runs |
 | CAL_CODE of the nominal model macro | 1 at tt and ss | 1, as the transistor macro | model | the same runs |
 | Model write window against one write of row 15 on the core | 1.5% (tt), 1.7% (ss) | 10% | model and transistors, column extracted | the same runs |
+| Model code-3 differential sigma over that of 32 far cells in two seeded bitline runs | 1.02 (tt, 6.11 mV against 5.99 mV), 1.09 (ss, 5.61 mV against 5.14 mV) | 0.75 to 1.33 | model and transistors, column extracted | the same runs |
 | Seeded model macros a corner, uncalibrated, reads wrong at the chosen code | 1,000, 0, 0 at every corner | 1,000 or more, 0, 0 | model | the same runs |
 | Model parameters: offset mean and sigma, cell-current sigma, replica sigma, flip time | offset mean 1.8 mV to 4.0 mV and sigma 9.2 mV to 11.2 mV, cell current 2.7% to 3.0%, replica 1.2 ps to 3.8 ps, flip time 642 ps (ff) to 1529 ps (ss) with sigma 17 ps to 35 ps | every sigma above 0 | extracted (40 mismatch copies a deck) | CI run of 08ca0d7, model (not read off the b9ead32 run) |
 | Planted fault, unequal sense-amplifier load | caught by model_calibration (1,000 macros uncalibrated at every corner in the CI run, and 1,000 at tt on this revision) | must fail | model | CI run, faults; `signoff sim` at tt on a patched copy of this revision |
@@ -93,8 +94,8 @@ Two commands do all the set-up on a fresh machine:
   to 3 with the ladder deck's (3 mV or 10%, whichever is larger, row model_differential), nominal_code is the
   CAL_CODE that the controller picks on the nominal model (row model_nominal_code, which macro_cal_code holds
   at 1 on the transistor macro too), and write_window_error_pct compares the model's write window with one
-  write of row 15 on the core (row model_write_window). The model's code-3 sigma is not compared with the
-  bitline bench, because two runs of that bench would take the command past its CPU budget.
+  write of row 15 on the core (row model_write_window). dv3_sigma_ratio divides the model's code-3 sigma (cell
+  and replica draws) by that of the 32 far cells of two runs of the bitline deck at fixed seeds (row model_sigma).
 - `make layout` draws the column into build/gds/column.gds. `make plots` writes doc/column_layout.png from it and
   the datasheet's plots under doc/plots from the last `make test` (it needs matplotlib).
 - `make bench BENCH=ladder CORNER=ss_1v08_100c` runs one bench at one corner.
@@ -178,8 +179,10 @@ The ff macro run takes about 20% more steps a cycle than the ss run, and it sets
 macro runs start first. The bitline bench runs two reads and ends 0.8 ns after SAE (100 samples, about 59 s
 each), and the ladder bench one run a corner (about 2 minutes). The column's configuration runs beside the
 macro's on one core at a lower priority. In the model command of this revision the ladder deck takes about 110 s
-of CPU, the write on the core about 30 s, the block decks about 20 s and the 1,000 seeded macros about 10 s, and
-the whole command 219 s at tt and 230 s at ss (`signoff sim` of the model bench, not the CI run). The flow takes about 3 minutes on one core, and the reset
+of CPU, the two bitline runs about 107 s, the write on the core about 34 s, the block decks about 20 s and the
+1,000 seeded macros about 12 s, and the whole command 344 s at tt and 358 s at ss (`signoff sim` of the model
+bench, two corners at once, not the CI run). This is over the 5 CPU-minutes set for the command, and without the
+bitline runs it took 219 s and 230 s. The flow takes about 3 minutes on one core, and the reset
 test and the controller bench a few seconds each.
 
 That CI run took 81.1 minutes of wall time on 8 cores, about 649 core-minutes at most, with SIGNOFF FAIL for the macro, because its delay-line bench ran too short at ss (mended in the next revision and rerun at ss alone, 312.7 ps), which also left the tap fault unable to fail, with the power and ff write rows open, and SIGNOFF PASS for the column.
