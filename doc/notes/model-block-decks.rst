@@ -70,9 +70,9 @@ lists the decks in the order in which they run.
        of row 15 at code 3.
      - the code-3 differential of the 16 far cells in each run, and their sigma over both runs
 
-The model's code-3 sigma is the hypotenuse of the cell-current draw on the nominal code-3 differential and the
-replica draw on the slew, and dv3_sigma_ratio divides it by the bitline runs' sigma. The model's CLK to SAE is
-t_clk_dwl_ps + t_dwl_rdet_ps + t_rdet_tap_ps + t_tap_sae_ps, and its write window is t_clk_dwl_write_ps +
+The model's code-3 sigma is the root sum of squares of the cell-current draw on the nominal code-3 differential and
+of the replica draw on the slew, and dv3_sigma_ratio divides it by the bitline runs' sigma. The model's CLK to SAE
+is t_clk_dwl_ps + t_dwl_rdet_ps + t_rdet_tap_ps + t_tap_sae_ps, and its write window is t_clk_dwl_write_ps +
 t_dwl_rdet_ps + t_rdet_wl_off_ps - t_clk_wl_write_ps. The sense windows are the sums less t_clk_wl_ps. Slew and
 dead time are the line through the far-cell differential at SAE 50% at the code-0 and the code-3 sense times. The
 cell-current sigma is the sigma of the read slope over the 40 cells divided by its mean. The noise figure is an
