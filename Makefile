@@ -113,7 +113,7 @@ bench: all
 # The model at one corner: block simulations, mismatch decks, 1,000 seeded
 # macros through the controller, and the figures of its rows. The command
 # prints its figures into command.log, and a missing one fails the target.
-MODEL_FIGURES := macros uncalibrated read_failures sae_error_pct dv_error_ratio nominal_code \
+MODEL_FIGURES := macros uncalibrated read_failures sae_error_pct dv_error_ratio nominal_code dv3_sigma_ratio \
                  write_window_error_pct
 MODEL_LOG     := $(BUILD)/sim/model/spec/model/$(CORNER)/command.log
 
