@@ -66,7 +66,7 @@ figures are in doc/crossings.rst, and the datasheet (doc/datasheet.rst) gives ev
 | CAL_CODE of the nominal model macro | 1 at tt and ss | 1, as the transistor macro | model | the same runs |
 | Model write window against one write of row 15 on the core | 1.5% (tt), 1.7% (ss) | 10% | model and transistors, column extracted | the same runs |
 | Model code-3 differential sigma over that of 32 far cells in two seeded bitline runs | 1.02 (tt, 6.11 mV against 5.99 mV), 1.09 (ss, 5.61 mV against 5.14 mV) | 0.75 to 1.33 | model and transistors, column extracted | the same runs |
-| Seeded model macros a corner, uncalibrated, reads wrong at the chosen code | 1,000, 0, 0 at every corner | 1,000 or more, 0, 0 | model | the same runs |
+| Seeded model macros a corner, uncalibrated, reads wrong at the chosen code | 1,000, 0, 0 at every corner | 1,000 or more, 0, 0 | model | CI run, model, each corner, and the two runs above |
 | Model parameters: offset mean and sigma, cell-current sigma, replica sigma, flip time | offset mean 1.8 mV to 4.0 mV and sigma 9.2 mV to 11.2 mV, cell current 2.7% to 3.0%, replica 1.2 ps to 3.8 ps, flip time 642 ps (ff) to 1529 ps (ss) with sigma 17 ps to 35 ps | every sigma above 0 | extracted (40 mismatch copies a deck) | CI run of 08ca0d7, model (not read off the b9ead32 run) |
 | Planted fault, unequal sense-amplifier load | caught by model_calibration (1,000 macros uncalibrated at every corner in the CI run, and 1,000 at tt on this revision) | must fail | model | CI run, faults; `signoff sim` at tt on a patched copy of this revision |
 | Controller Icarus testbench | 12 passed, 0 failed | all pass | logic | `make rtl-test` in the CI run |
@@ -85,8 +85,8 @@ Two commands do all the set-up on a fresh machine:
 - `make test` builds every netlist, the drawn column and the controller from source, runs the unit tests, the
   controller's Icarus testbench and `signoff run` on signoff/sram16x16.toml and signoff/column.toml, then prints
   signoff/pending. CI runs it.
-- `make model` runs the real-number model at typical (block decks, mismatch decks, the ladder deck and one write on
-  the core, and 1,000 seeded macros through the controller) and prints the figures of its rows.
+- `make model` runs the real-number model at typical (block decks, mismatch decks, the ladder deck, one write on the
+  core and two bitline runs, and 1,000 seeded macros through the controller) and prints the figures of its rows.
   `make model CORNER=ss_1v08_100c` runs it at another corner. The model's clock-to-SAE delay is the sum of
   blocks measured each in its own deck under benches/model (timing control to DWL, replica and detector to RDET,
   delay line to SAE at each code), and sae_error_pct compares it at the worst code with the ladder deck's
