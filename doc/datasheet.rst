@@ -636,8 +636,9 @@ The planted fault of an unequal sense-amplifier load (the output latch's input i
 too wide) moved the offset mean to 343 mV (tt), 243 mV (ss) and 417 mV (ff) in model runs outside CI, past the
 code-3 differential (the coarse steps of the staircase resolve such offsets only to 100 mV to 300 mV). In run
 08ca0d7 it left all 1,000 model macros uncalibrated at every corner, so the ``model_calibration`` row caught it.
-On this revision a `signoff sim` run of the model bench at tt on a patched copy gave 1,000 uncalibrated macros,
-and the ladder deck's own checks found its code-3 read wrong, so ``model_differential`` got no figure.
+On this revision a `signoff sim` run of the model bench at tt on a patched copy gave 1,000 uncalibrated macros.
+The ladder deck's own checks found its code-3 read wrong, so ``model_differential`` got no figure, and
+``model_sigma`` fell to 0.24.
 
 7. Column layout
 ================

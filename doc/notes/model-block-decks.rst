@@ -112,5 +112,6 @@ tests/faults/sa_load_unequal.patch draws the output latch's input inverter on SO
 0.3/0.15 um. With the patch applied to a copy of this revision, the model bench at tt_1v20_25c gave an offset
 mean of 343 mV and sigma of 61 mV, 1,000 uncalibrated macros, a nominal code of -1 (no passing code) and 16,000
 wrong reads. The ladder deck's own checks found the code-3 read wrong, so the command gave no core differential
-and the model_differential row got no figure. The faulted offsets lie in the coarse part of the staircase, so
+and the model_differential row got no figure. The bitline runs gave a sigma of 22.1 mV, so model_sigma fell to
+0.24. The faulted offsets lie in the coarse part of the staircase, so
 they are resolved only to 100 mV to 300 mV, which is enough to place them beyond the code-3 differential.
