@@ -385,3 +385,15 @@ each case with the fix that this revision carries, or states that it is still op
        control. The latch-enable drivers were resized to raise G 49 ps sooner, which leaves one failing probe.
      - The ``pin_rule`` row, pending, and ``make pin`` (design notes 'Input latches open after the clock edge
        at ss and -20 C' and 'Latch-enable driver sizing').
+   * - 48
+     - The model's CLK to SAE telescopes to its own path deck, and its differential, nominal code and write window
+       are compared with no transistor bench.
+     - major
+     - The SAE delay is the sum of blocks measured each in its own deck, and the ladder deck on the core is the
+       reference. Rows hold dv0 to dv3 against the ladder deck, the nominal code of the model and of the macro at
+       1, and the write window against one write on the core. Open at ss, where the model's code-3 differential
+       is 10% high because it starts every read from a full precharge. The code-3 sigma is compared with two
+       seeded runs of the bitline deck.
+     - ``signoff sim`` of the model bench at tt and ss (``model_agreement``, ``model_differential``,
+       ``model_nominal_code``, ``model_sigma``, ``model_write_window``) and the ``macro_cal_code`` row, with
+       ``model_differential`` pending at ss.
