@@ -167,11 +167,12 @@ Xpch_b     pch   PCH_B      VDD VSS inv_4
 * columns comes from their extraction.
 XCpch_b    PCH_B VSS cparasitic c=2f
 
-* The latches open two gates after precharge, and only once DWL is low too,
-* but close at once. RST holds them open so that the core starts idle whatever
-* its power-up state. SAE may still be high, because the output latches have
-* long been set by then and a new WE_L only ends SAE sooner.
-Xquiet     wl_far DWL quiet   VDD VSS nor2_1
+* The latches open two gates after precharge, but close at once. They do not
+* wait for DWL, which falls 0.6 ns after RDET at ss and -20 C and would hold
+* them shut past the next edge after a code-3 read. Every wordline is down
+* once the far-end copy is, and a new WE_L only ends DWL and SAE sooner. RST
+* holds them open so that the core starts idle whatever its power-up state.
+Xquiet     wl_far quiet       VDD VSS inv_1
 Xlate1     clk_b  late1     VDD VSS inv_1
 Xlate2     late1  clk_late  VDD VSS inv_1
 Xlat_n     clk_b quiet clk_late lat_n VDD VSS nand3_1
