@@ -41,8 +41,8 @@ Xdut      rdet vdd code0 code1 sae_en fire sae vdd 0 delay_line
 Xstop1    fire stop1_b vdd 0 inv_1
 Xstop2    fire stop2_b vdd 0 inv_1
 
-* write timer input on RDET
-Xtimer    rdet timer_b vdd 0 inv_1
+* the DWL hold inverter of the timing control on RDET
+Xrdet_n   rdet rdet_n vdd 0 inv_1
 
 * SAE rail across 16 drawn columns, 1.81 fF a column from the column's
 * extraction, which gives no resistance on it

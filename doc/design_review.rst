@@ -289,9 +289,8 @@ each case with the fix that this revision carries, or states that it is still op
        write timer leaves -74.3 ps.
      - major
      - The write bench runs every corner at -20 C and at 100 C and keeps the lower margin. ff_1v08_100c stays a
-       crossing corner with its own figure. At ff, 1.32 V and 100 C the fault is open: sixteen stages pass there
-       but end a write at ss too late for precharge, so the timer keeps twelve.
-     - The ``write_margin`` row at tt, ss, sf and fs, and ``write_margin_ff``, pending.
+       crossing corner with its own figure. At ff, 1.32 V and 100 C a write replica ends the write (finding 46).
+     - The ``write_margin`` row at all five corners.
    * - 34
      - Access at code 3 is held by no row, though dies choose codes 2 and 3.
      - major
@@ -302,9 +301,9 @@ each case with the fix that this revision carries, or states that it is still op
      - The model agrees with the transistors by construction. Its SAE delay is the sum of stage delays read off
        one path deck, and its read decision is compared with nothing.
      - major
-     - Open. The model is not yet rebuilt from separately measured blocks, and the rows that would hold its dv0
-       to dv3, its code-3 sigma, its nominal code and its write window against the benches are not written.
-     - Listed on the pending list as ``model_from_blocks``.
+     - The model is rebuilt from separately measured blocks, with rows against the transistor benches (finding
+       48).
+     - The rows of finding 48.
    * - 36
      - The bitline bench reads column 15 only.
      - minor
@@ -381,10 +380,10 @@ each case with the fix that this revision carries, or states that it is still op
      - At ss and -20 C the input latches open 0.16 ns after the rising CLK edge that follows a read at code 3
        (landed latch-enable drivers), so that access starts with the read's EN_L, WE_L and address. An idle edge after a read becomes a write.
      - major
-     - Open. The latches wait for DWL, which falls 0.57 ns after RDET there, and the fix is in the timing
-       control. The latch-enable drivers were resized to raise G 49 ps sooner, which leaves one failing probe.
-     - The ``pin_rule`` row, pending, and ``make pin`` (design notes 'Input latches open after the clock edge
-       at ss and -20 C' and 'Latch-enable driver sizing').
+     - The latches waited for DWL, which falls 0.57 ns after RDET there. They now open once the far-end
+       wordline copy is down. The latch-enable drivers were also resized to raise G 49 ps sooner.
+     - The ``pin_rule`` row and ``make pin`` (design notes 'Input latches open after the clock edge at ss and
+       -20 C' and 'Latch-enable driver sizing').
    * - 48
      - The model's CLK to SAE telescopes to its own path deck, and its differential, nominal code and write window
        are compared with no transistor bench.

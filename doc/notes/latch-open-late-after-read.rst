@@ -42,7 +42,8 @@ The latches open only once the far-end copy and DWL are low. DWL falls 0.57 ns a
 LAT_OPEN takes a further 0.25 ns, while a code-3 read at ss resets the access latch 3.3 ns after the edge. The
 recovery after a read therefore runs past the next edge.
 
-The fix is in the timing control (the condition that opens the latches, or the fall of DWL) and has not been
-made. The latch-enable drivers of this revision raise G 49 ps sooner, still 0.11 ns after the edge (design
-note 'Latch-enable driver sizing'). Until the fix is made, an idle edge after a read at ss and -20 C can become
-a write, and any access after a read there starts with the read's inputs.
+The latches now open once the far-end copy is down, without waiting for DWL. Every wordline is low by then,
+so new addresses cannot reach a row, and a new WE_L only ends DWL and SAE sooner, because DWL rises on reads
+only and SAE_EN follows READ. With this change the ``pin_rule`` bench at ss_1v08_100c (``signoff sim`` on the
+revision that carries it, one mismatch sample, seed 1, transistors, column extracted) failed none of its 12
+probes, against one with the same latch-enable drivers and the latches waiting for DWL.
