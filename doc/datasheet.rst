@@ -114,8 +114,7 @@ the macro bench over the five corners (section 4).
    * - Hold of EN, WE, ADDR, DIN after CLK rises
      - 0.3
      - ns
-     - at the pins, missed at ss and -20 C after a read. LAT_OPEN falls 0.09 ns (ff) to 0.20 ns (ss)
-       after CLK, and G 0.49 ns at ss
+     - at the pins. LAT_OPEN falls 0.09 ns (ff) to 0.20 ns (ss) after CLK, and G 0.48 ns at ss
    * - Clock to DOUT at the chosen code
      - 2.96
      - ns
@@ -144,8 +143,8 @@ deck, and all the pins of a probe change together. Each probe's offset is found 
 at 1.08 V and code 3. Hold and setup are taken from the user pin to CLK at 50% at the CLK pin, which lags the
 clock source by 128 ps to 132 ps, so the search reaches 270 ps of hold and 530 ps of setup.
 
-The figures of a ``make pin`` run on revision 4b1d1b2, whose design is that of this revision (transistors, column
-extracted, ss_1v08_100c), are given in the table below. A negative figure means that the change may come after the edge (setup) or before it (hold).
+The figures of a ``make pin`` run on the revision whose latches open without waiting for DWL (transistors,
+column extracted, ss_1v08_100c) are given in the table below. A negative figure means that the change may come after the edge (setup) or before it (hold).
 
 .. list-table::
    :header-rows: 1
@@ -161,57 +160,55 @@ extracted, ss_1v08_100c), are given in the table below. A negative figure means 
      - hold
      - EN and WE fall, ADDR0 rises, 8 DIN bits rise and 8 fall
      - rows 0 and 1
-     - 191
-     - 190
+     - 181
+     - 169
    * - read_hold
      - hold
      - WE rises, ADDR0 falls
      - rows 2 and 3, DOUT
-     - 191
-     - 180
+     - 151
+     - 149
    * - idle_hold
      - hold
      - EN rises
      - rows 4 and 5
-     - -178
-     - -109
+     - -179
+     - -192
    * - read_setup
      - setup
      - WE falls, ADDR0 falls
      - rows 8 and 9, DOUT
-     - -81
-     - -100
+     - -101
+     - -99
    * - write_setup
      - setup
      - EN and WE rise, ADDR0 rises, 8 DIN bits rise and 8 fall
      - rows 6 and 7
-     - 139
-     - -80
+     - 189
+     - 201
    * - idle_setup
      - setup
      - EN falls
      - rows 10 and 11
-     - 118
      - 119
+     - 131
 
-The worst probes give 191 ps of hold and 139 ps of setup, so both rows of the bench are met. Hold at the
-core-side buffer inputs is 291 ps, and the input latches close when G falls, 0.49 ns after CLK at the pin.
+The worst probes give 181 ps of hold and 201 ps of setup, so both rows of the bench are met. Hold at the
+core-side buffer inputs is 281 ps, and the input latches close when G falls, 0.48 ns after CLK at the pin. The
+per-probe figures are the bisection's offsets taken from CLK at the pin, whose lag behind the clock source is
+about 129 ps at 100 C and 132 ps at -20 C in this run.
 
-The bisection takes for granted that a probe passes at every offset beyond the one it finds. At -20 C that is
-not so for idle_hold. After a read at code 3 the input latches open again only 0.11 ns after the next rising CLK
-edge, so the access on that edge starts with the EN_L, WE_L and address of the read (design note 'Input latches
-open after the clock edge at ss and -20 C'). With EN rising 0.3 ns after the edge, the idle edge that follows
-the read of row 3 becomes a write of row 4, while the offsets near 20 ps that the bisection tried pass. The pin
-rule is therefore not met at ss and -20 C, although the bisection's figures lie inside it. Resizing the
-latch-enable drivers brought the failing probes at the rule from three to one (design note 'Latch-enable driver
-sizing'), and the rest of the fix is in the timing control.
+The bisection takes for granted that a probe passes at every offset beyond the one it finds, which is not so
+when the latches reopen late. At -20 C they once opened 0.11 ns after the edge that followed a read at code 3,
+because they waited for DWL, so an idle edge after a read became a write (design note 'Input latches open after
+the clock edge at ss and -20 C'). They now open once the far-end wordline copy is down.
 
 The sign-off run holds the rule through the ``pin_rule`` bench. It runs every probe once exactly at the rule
 (hold probes change 0.3 ns after CLK at the pin, setup probes 0.5 ns before it) in one deck at each of 100 C
 and -20 C, with the same mismatch sample, and counts the probes that fail. The CLK edge is taken from a small
 deck of the clock buffer and the timing control, and the probe deck stops with an error when its own edge is
-more than 2 ps away. The row allows no failed probe. On this revision the bench fails idle_hold at -20 C and
-passes the other eleven probes, in 5.9 CPU minutes for both decks.
+more than 2 ps away. The row allows no failed probe. A ``signoff sim`` run of the bench on this revision passed all 12
+probes, in 6.0 CPU minutes for both decks.
 
 Calibration is counted in falling CLK edges after the release of RST_N, and edge 1 is the first falling edge
 after the release. The synchronizer takes two edges, and CAL_DONE rises on edge 71 when code 0 passes (CAL_CODE
@@ -739,11 +736,6 @@ Two figures of this revision are not met. They stand in the project's pending li
      - Six attempts, recorded in the design note on average power. The best, a gated wordline path with a
        replica latch, drew 0.5685 mW in the core but failed the code-3 read at ss, and isolating the amplifiers
        through writes saved nothing. Section 4.1 gives the split.
-   * - Setup and hold at the pins, ss_1v08_100c at 100 C and -20 C
-     - 1 of 12 probes fails at the rule (idle_hold at -20 C, extracted)
-     - 0 failed probes at 0.5 ns and 0.3 ns
-     - The landed latch-enable drivers failed 3 probes, and three sizings left 2, 1 and 1. The latches open
-       after the edge that follows a read at -20 C, which needs a change in the timing control (section 3).
    * - Model far-row differential against the ladder deck, ss_1v08_100c
      - 1.09 of the allowed error, code 3 at 188.5 mV against 169.9 mV (`signoff sim` of the model bench on this
        revision, model and transistors, column extracted)

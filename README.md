@@ -161,11 +161,10 @@ are listed below.
 EN, WE, ADDR and DIN need 0.5 ns of setup before the rising CLK edge and 0.3 ns of hold after it, at the pins.
 The input latches close 0.09 ns (ff) to 0.20 ns (ss) after the CLK pin rises, and 0.40 ns (ff) to 0.97 ns (ss)
 ahead of WL_EN, as the ladder bench measures on nominal devices at the five corners (the second figure is its
-`latch_lead_ps`). The latches themselves close when G falls, 0.49 ns after CLK at ss. The pin-timing bench
-(`make pin`, ss_1v08_100c with one mismatch sample at 100 C and -20 C, extracted column) gives 191 ps of hold
-and 139 ps of setup as its worst probes. The rule is still missed at ss and -20 C, because there the latches
-open again 0.11 ns after the edge that follows a read, and an idle edge after a read becomes a write. The
-`pin_rule` row holds the rule in the sign-off run and is pending (datasheet section 3). Inputs should change on
+`latch_lead_ps`). The latches themselves close when G falls, 0.48 ns after CLK at ss, and open once the far-end
+wordline copy is down. The pin-timing bench (`make pin`, ss_1v08_100c with one mismatch sample at 100 C and -20 C,
+extracted column) gives 181 ps of hold and 201 ps of setup as its worst probes. The `pin_rule` row of the
+sign-off run holds every probe exactly at the rule at both temperatures (datasheet section 3). Inputs should change on
 the falling edge, as the controller does.
 
 ## 5 Simulator settings and CPU budget
