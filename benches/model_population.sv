@@ -64,6 +64,102 @@ module model_population;
     );
 
     // ------------------------------------------------------------------------
+    // Bitline history
+    // ------------------------------------------------------------------------
+
+    real  history_same     [4];
+    real  history_opposite [4];
+    event drawn;
+
+    function automatic int history_index(input string name);
+        for (int select = 0; select < 4; select++) begin
+            if (name == $sformatf("history_same_mv_%0d", select))
+                return select;
+            if (name == $sformatf("history_opposite_mv_%0d", select))
+                return 4 + select;
+        end
+        return -1;
+    endfunction
+
+    task automatic load_history(input string path);
+        int    file, count, index, line_number;
+        string line, name, extra;
+        real   value;
+        bit    seen [8];
+
+        for (index = 0; index < 8; index++)
+            seen[index] = 1'b0;
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "model_population: cannot open the history file '%s'", path);
+
+        line_number = 0;
+        while ($fgets(line, file) != 0) begin
+            line_number++;
+            for (int i = 0; i < line.len(); i++)
+                if (line[i] == "#") begin
+                    line = line.substr(0, i - 1);
+                    break;
+                end
+            name  = "";
+            extra = "";
+            count = $sscanf(line, "%s %f %s", name, value, extra);
+            if (count <= 0 || name == "")
+                continue;
+            if (count != 2)
+                $fatal(1, "model_population: garbled line %0d of '%s': %s", line_number, path, line);
+            index = history_index(name);
+            if (index < 0)
+                $fatal(1, "model_population: unknown name '%s' on line %0d of '%s'", name, line_number, path);
+            if (seen[index])
+                $fatal(1, "model_population: '%s' given twice in '%s'", name, path);
+            if (value != value || value > 1.0e30 || value < -1.0e30)
+                $fatal(1, "model_population: '%s' is not a finite number in '%s'", name, path);
+            if (index < 4)
+                history_same[index] = value;
+            else
+                history_opposite[index - 4] = value;
+            seen[index] = 1'b1;
+        end
+        $fclose(file);
+
+        for (index = 0; index < 8; index++)
+            if (!seen[index])
+                $fatal(1, "model_population: the history file '%s' lacks figure %0d", path, index);
+    endtask
+
+    // A read that follows a read starts from the pair that precharge left, so
+    // the term of the last read's code is set as an offset before SAE. An idle
+    // cycle or a write clears it, because the history deck measured reads only.
+    for (genvar j = 0; j < 16; j++) begin : history
+        real        base_mv   = 0.0;
+        logic       last_read = 1'b0;
+        logic       last_bit  = 1'b0;
+        logic [1:0] last_code = 2'd0;
+
+        always @(drawn)
+            base_mv = core.column[j].bit_column.offset_mv;
+
+        always @(posedge clk) begin : track
+            logic now_bit;
+            real  term;
+            if (core_rst === 1'b0 && core_en === 1'b1 && core_we === 1'b0) begin
+                now_bit = core.column[j].bit_column.stored[core_addr];
+                term    = 0.0;
+                if (last_read && (^{now_bit, last_bit}) !== 1'bx)
+                    term = (now_bit == last_bit) ? history_same[last_code] : history_opposite[last_code];
+                // the offset is taken from a margin whose sign follows the stored bit
+                core.column[j].bit_column.set_offset((now_bit === 1'b1) ? base_mv - term : base_mv + term);
+                last_read = (now_bit !== 1'bx);
+                last_bit  = now_bit;
+                last_code = core_code;
+            end else begin
+                last_read = 1'b0;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // Nominal macro, driven directly
     // ------------------------------------------------------------------------
 
@@ -172,6 +268,8 @@ module model_population;
     task automatic calibrate_nominal;
         int cycles;
         core.draw_zero();
+        -> drawn;
+        #0;
         idle(1);
         rst_n = 1'b0;
         repeat (3) @(negedge clk);
@@ -189,8 +287,12 @@ module model_population;
     endtask
 
     initial begin
-        int cycles;
+        int    cycles;
+        string history_path;
 
+        if (!$value$plusargs("history=%s", history_path))
+            $fatal(1, "model_population: +history=PATH not given");
+        load_history(history_path);
         if (!$value$plusargs("macros=%d", macros) || macros < 1)
             $fatal(1, "model_population: +macros=N (N at least 1) not given");
         if (!$value$plusargs("seed=%d", seed))
@@ -206,6 +308,8 @@ module model_population;
 
         for (int macro = 0; macro < macros; macro++) begin
             core.draw(stream(seed, macro, 3));
+            -> drawn;
+            #0;
 
             // reset, released mid high phase
             idle(1);

@@ -39,6 +39,10 @@ MACROS = 1000
 LADDER_EDGES = [2.5e-9, 7.5e-9, 12.5e-9, 22.5e-9]
 LADDER_WINDOW = 5e-9
 
+# The ladder read ahead of each of its four reads: the relation of its data to the
+# next read's and its code, or None for the first read, which starts precharged.
+LADDER_BEFORE = [None, ("same", 0), ("same", 1), ("opposite", 3)]
+
 # differential agreement: 3 mV or 10% of the transistor figure, whichever is larger
 DV_FLOOR_MV = 3.0
 DV_SHARE = 0.1
@@ -66,6 +70,9 @@ PARAMETERS = (
     "flip_mean_ps", "flip_sigma_ps", "write_window_ps", "noise_mv",
     *(f"t_sae_ref_ps_{code}" for code in range(CODES)),
 )
+
+RELATIONS = ("same", "opposite")
+HISTORY = tuple(f"history_{relation}_mv_{code}" for relation in RELATIONS for code in range(CODES))
 
 
 # ------------------------------------------------------------------------------
@@ -310,7 +317,33 @@ def write_parameters(path, values, corner):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_parameters(path):
+def write_history(path, values, corner):
+    bad = [name for name in HISTORY if not math.isfinite(values[name])]
+    if bad:
+        raise RunError(f"a history figure is not finite: {', '.join(bad)}")
+    lines = [f"# bitline history at {corner}, written by scripts/model.py",
+             "# pair imbalance at the next read's wordline rise against a read from full precharge, in mV,",
+             "# positive where it helps the next read"]
+    width = max(len(name) for name in HISTORY)
+    lines += [f"{name:<{width}}  {values[name]:.6g}" for name in HISTORY]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_history(path):
+    values = read_table(path)
+    unknown = [name for name in values if name not in HISTORY]
+    missing = [name for name in HISTORY if name not in values]
+    if unknown or missing:
+        raise ValueError(f"{path}: unknown {', '.join(unknown) or 'none'}, missing {', '.join(missing) or 'none'}")
+    return values
+
+
+def ladder_history(history):
+    """The history term of each ladder read, from the read ahead of it, in mV."""
+    return [0.0 if before is None else history[f"history_{before[0]}_mv_{before[1]}"] for before in LADDER_BEFORE]
+
+
+def read_table(path):
     values = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         line = line.split("#", 1)[0].strip()
@@ -319,10 +352,19 @@ def read_parameters(path):
         words = line.split()
         if len(words) != 2:
             raise ValueError(f"{path}:{number}: not a name and a value")
+        if words[0] in values:
+            raise ValueError(f"{path}:{number}: {words[0]} is given twice")
         try:
             values[words[0]] = float(words[1])
         except ValueError:
             raise ValueError(f"{path}:{number}: {words[1]!r} is not a number") from None
+        if not math.isfinite(values[words[0]]):
+            raise ValueError(f"{path}:{number}: {words[1]!r} is not finite")
+    return values
+
+
+def read_parameters(path):
+    values = read_table(path)
     missing = [name for name in PARAMETERS if name not in values]
     if missing:
         raise ValueError(f"{path}: no value for {', '.join(missing)}")
@@ -821,27 +863,36 @@ def far_read(bench, sense, name, early, late):
     senses = [edge(time, wave[f"sae{column}"], half, "rise", start) for column, start in zip((0, 3), (early, late))]
     differentials = [float(np.interp(sense_time, time, wave[f"blb{column}"] - wave[f"bl{column}"]))
                      for column, sense_time in zip((0, 3), senses)]
-    return wordline, senses, differentials
+    start = float(np.interp(wordline, time, wave["blb0"] - wave["bl0"]))
+    return wordline, senses, differentials, start
 
 
 def run_far_read(bench, sense, sense_windows):
     """slew_mv_ps and t_dead_ps as the line through the far-cell differential at SAE 50% at the code-0 and
     the code-3 sense times. A first run finds WL15 and the delay of each SAE driver, and a second places
     the SAE edges."""
-    wordline, senses, _ = far_read(bench, sense, "far_probe", *FAR_PROBE)
+    wordline, senses, _, _ = far_read(bench, sense, "far_probe", *FAR_PROBE)
     starts = [wordline + window - (sense_time - probe)
               for window, sense_time, probe in zip((sense_windows[0], sense_windows[-1]), senses, FAR_PROBE)]
     if not 0 < starts[0] < starts[1]:
         raise WaveError(f"the SAE edges of the far read would start at {starts[0] * 1e9:.3f} ns and "
                         f"{starts[1] * 1e9:.3f} ns")
-    wordline, senses, differentials = far_read(bench, sense, "far_read", *starts)
+    wordline, senses, differentials, start = far_read(bench, sense, "far_read", *starts)
     early, late = (sense_time - wordline for sense_time in senses)
     slope = (differentials[1] - differentials[0]) / (late - early)
     if not slope > 0:
         raise WaveError(f"the far-cell differential does not grow: {slope:.3g} V/s")
     return {"slew_mv_ps": slope * 1e-9, "t_dead_ps": (early - differentials[0] / slope) * 1e12,
             "far_window_ps_0": early * 1e12, "far_window_ps_3": late * 1e12,
-            "far_dv_mv_0": differentials[0] * 1e3, "far_dv_mv_3": differentials[1] * 1e3}
+            "far_dv_mv_0": differentials[0] * 1e3, "far_dv_mv_3": differentials[1] * 1e3,
+            "far_start_mv": start * 1e3}
+
+
+def run_history(bench, sense, fresh_mv):
+    """The pair's imbalance at WL15 50% on a read of row 15 after a read of row 0 at each code, with the
+    opposite and the same data in row 0, less that of a read from full precharge."""
+    found = bench.run("history", BLOCKS / "history.sp", HISTORY, cwl=sense.wordline, cpch=sense.precharge)
+    return {name: value - fresh_mv for name, value in found.items()}
 
 
 def run_ladder(bench):
@@ -987,13 +1038,13 @@ def run_noise(folder, header, netlist, pdk_root, vdd):
 # Population
 # ------------------------------------------------------------------------------
 
-def population(params, folder, seed):
+def population(params, history, folder, seed):
     try:
         from model_population import run_population
     except ImportError as error:
         raise RunError(f"the population runner cannot be loaded: {error}") from None
     try:
-        result = run_population(str(params), str(folder), macros=MACROS, seed=seed)
+        result = run_population(str(params), str(history), str(folder), macros=MACROS, seed=seed)
     except (RuntimeError, OSError, ValueError) as error:
         raise RunError(f"the population run failed: {type(error).__name__}: {error}") from None
     keys = ("macros", "uncalibrated", "read_failures", "nominal_code", "model_sae_ps", "model_dv_mv")
@@ -1017,9 +1068,12 @@ def comparisons(model, transistors):
     }
     values["model_dv3_sigma_mv"] = model_sigma(model, transistors)
     values["dv3_sigma_ratio"] = values["model_dv3_sigma_mv"] / transistors["bitline_dv3_sigma_mv"]
+    # each ladder read starts from what the ladder read before it left on the bitlines
+    predicted = [model[f"model_dv_mv_{code}"] + term
+                 for code, term in enumerate(ladder_history(transistors))]
+    values |= {f"model_ladder_dv_mv_{code}": value for code, value in enumerate(predicted)}
     if all(f"ladder_dv_mv_{code}" in transistors for code in codes):
-        values["dv_error_ratio"] = dv_error_ratio([model[f"model_dv_mv_{code}"] for code in codes],
-                                                  [transistors[f"ladder_dv_mv_{code}"] for code in codes])
+        values["dv_error_ratio"] = dv_error_ratio(predicted, [transistors[f"ladder_dv_mv_{code}"] for code in codes])
     return values
 
 
@@ -1069,6 +1123,7 @@ def main():
         block_sae = block_delays(values)
         sense_windows = [(delay - values["t_clk_wl_ps"]) * 1e-12 for delay in block_sae]
         values |= run_far_read(bench, sense, sense_windows)
+        values |= run_history(bench, sense, values["far_start_mv"])
         values["write_window_ps"] = write_window(values)
 
         # mismatch and noise
@@ -1087,18 +1142,22 @@ def main():
         params.parent.mkdir(exist_ok=True)
         write_parameters(params, values, corner)
         read_parameters(params)
+        history = folder / "model" / "history.txt"
+        write_history(history, values, corner)
+        read_history(history)
         shown = {name: values[name] for name in PARAMETERS if name != "cell_sigma_rel"}
         shown["cell_sigma_pct"] = values["cell_sigma_rel"] * 100
         shown |= {name: values[name] for name in ("t_clk_dwl_write_ps", "t_clk_wl_write_ps", "t_rdet_wl_off_ps",
                                                   "core_write_window_ps", "bitline_dv3_sigma_mv")}
         shown |= {f"t_tap_sae_ps_{code}": values[f"t_tap_sae_ps_{code}"] for code in range(CODES)}
-        shown |= {name: values[name] for name in ("far_window_ps_0", "far_window_ps_3", "far_dv_mv_0", "far_dv_mv_3")}
+        shown |= {name: values[name] for name in ("far_window_ps_0", "far_window_ps_3", "far_dv_mv_0", "far_dv_mv_3",
+                                                  "far_start_mv", *HISTORY)}
         shown |= {f"block_sae_ps_{code}": delay for code, delay in enumerate(block_sae)}
         shown |= {name: value for name, value in values.items() if name.startswith("ladder_dv_mv_")}
         shown |= {f"cpu_{name}_s": seconds for name, seconds in CPU.items()}
         shown["cpu_decks_s"] = cpu_seconds()
         show(shown)
-        model = population(params, folder / "model", seed)
+        model = population(params, history, folder / "model", seed)
         show(model)
         show(comparisons(model, values))
         show({"cpu_s": cpu_seconds()})

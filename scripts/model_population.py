@@ -94,13 +94,16 @@ def compile_bench(workdir, bench=BENCH, name="model_population"):
     return binary
 
 
-def run_population(params_path, workdir, macros=1000, seed=1):
+def run_population(params_path, history_path, workdir, macros=1000, seed=1):
     params_path = Path(params_path).resolve()
+    history_path = Path(history_path).resolve()
     if not params_path.is_file():
         raise PopulationError(f"no model parameter file {params_path}")
+    if not history_path.is_file():
+        raise PopulationError(f"no bitline history file {history_path}")
     binary = compile_bench(workdir)
-    output = run(["vvp", "-n", str(binary), f"+params={params_path}", f"+macros={macros}",
-                  f"+seed={seed}"], "vvp")
+    output = run(["vvp", "-n", str(binary), f"+params={params_path}", f"+history={history_path}",
+                  f"+macros={macros}", f"+seed={seed}"], "vvp")
     (Path(workdir) / "model_population.log").write_text(output)
     return parse_output(output, macros)
 
@@ -108,13 +111,15 @@ def run_population(params_path, workdir, macros=1000, seed=1):
 def main():
     parser = argparse.ArgumentParser(description="Run seeded model macros through batt_controller.")
     parser.add_argument("params", help="model parameter file of one corner")
+    parser.add_argument("history", help="bitline history file of the same corner")
     parser.add_argument("--macros", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--workdir", default=str(ROOT / "build" / "model_population"))
     arguments = parser.parse_args()
 
     try:
-        figures = run_population(arguments.params, arguments.workdir, arguments.macros, arguments.seed)
+        figures = run_population(arguments.params, arguments.history, arguments.workdir, arguments.macros,
+                                 arguments.seed)
     except PopulationError as error:
         print(f"model_population: {error}", file=sys.stderr)
         return 1
