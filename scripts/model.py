@@ -786,22 +786,19 @@ class Bench:
 
 
 def run_timing(bench, sense):
-    names = ["clk_w", "dwl_w", "wl_w", "rdet_w", "wl_off_w", "clk_r", "dwl_r", "wl_r"]
+    names = ["clk_w", "wl_w", "wl_off_w", "clk_r", "dwl_r", "wl_r"]
     found = bench.run("timing", BLOCKS / "timing.sp", names, cwl=sense.wordline, cpch=sense.precharge)
     inside("CLK of the write", found["clk_w"], 1.4e-9, 2.0e-9)
-    inside("DWL of the write", found["dwl_w"], found["clk_w"], 4.4e-9)
     inside("WL15 of the write", found["wl_w"], found["clk_w"], 4.4e-9)
-    inside("RDET of the write", found["rdet_w"], 4.4e-9, 5.0e-9)
-    inside("WL15 fall of the write", found["wl_off_w"], found["rdet_w"], 11.4e-9)
+    inside("WL15 fall of the write", found["wl_off_w"], found["wl_w"], 9.5e-9)
     inside("CLK of the read", found["clk_r"], 11.4e-9, 12.0e-9)
     inside("DWL of the read", found["dwl_r"], found["clk_r"], 14e-9)
     inside("WL15 of the read", found["wl_r"], found["clk_r"], 14e-9)
     return {
         "t_clk_dwl_ps": (found["dwl_r"] - found["clk_r"]) * 1e12,
         "t_clk_wl_ps": (found["wl_r"] - found["clk_r"]) * 1e12,
-        "t_clk_dwl_write_ps": (found["dwl_w"] - found["clk_w"]) * 1e12,
         "t_clk_wl_write_ps": (found["wl_w"] - found["clk_w"]) * 1e12,
-        "t_rdet_wl_off_ps": (found["wl_off_w"] - found["rdet_w"]) * 1e12,
+        "write_window_ps": (found["wl_off_w"] - found["wl_w"]) * 1e12,
     }
 
 
@@ -838,12 +835,6 @@ def block_delays(values):
     """CLK to SAE at each code as the sum of the separately measured blocks, in ps."""
     return [values["t_clk_dwl_ps"] + values["t_dwl_rdet_ps"] + values[f"t_rdet_tap_ps_{code}"]
             + values["t_tap_sae_ps"] for code in range(CODES)]
-
-
-def write_window(values):
-    """Far WL15 high time in a write, from the write's own CLK edge, in ps."""
-    return (values["t_clk_dwl_write_ps"] + values["t_dwl_rdet_ps"] + values["t_rdet_wl_off_ps"]
-            - values["t_clk_wl_write_ps"])
 
 
 FAR_SAVED = ["wl15", "bl0", "blb0", "bl3", "blb3", "sae0", "sae3"]
@@ -1124,7 +1115,6 @@ def main():
         sense_windows = [(delay - values["t_clk_wl_ps"]) * 1e-12 for delay in block_sae]
         values |= run_far_read(bench, sense, sense_windows)
         values |= run_history(bench, sense, values["far_start_mv"])
-        values["write_window_ps"] = write_window(values)
 
         # mismatch and noise
         values |= run_sense(folder, headers[0], sense, pdk_root, vdd)[0]
@@ -1147,7 +1137,7 @@ def main():
         read_history(history)
         shown = {name: values[name] for name in PARAMETERS if name != "cell_sigma_rel"}
         shown["cell_sigma_pct"] = values["cell_sigma_rel"] * 100
-        shown |= {name: values[name] for name in ("t_clk_dwl_write_ps", "t_clk_wl_write_ps", "t_rdet_wl_off_ps",
+        shown |= {name: values[name] for name in ("t_clk_wl_write_ps",
                                                   "core_write_window_ps", "bitline_dv3_sigma_mv")}
         shown |= {f"t_tap_sae_ps_{code}": values[f"t_tap_sae_ps_{code}"] for code in range(CODES)}
         shown |= {name: values[name] for name in ("far_window_ps_0", "far_window_ps_3", "far_dv_mv_0", "far_dv_mv_3",

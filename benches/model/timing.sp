@@ -23,12 +23,11 @@ vdrv  VDRV 0 {vdd}
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* A write of row 15 at 1.5 ns, then a read of row 15 at 11.5 ns. RDET comes
-* from a kit driver at 4.5 ns, after WL15 is up at tt and ss (1.6 ns after
-* CLK at ss), and stays high until the write has ended. The write timer runs
-* from RDET alone, so its arrival time does not bear on RDET to the fall of
-* WL15. The read leaves RDET low and SAE low, so the access stays open and the
-* run ends once WL15 is up.
+* A write of row 15 at 1.5 ns, then a read of row 15 at 11.5 ns. The write
+* replica in the timing control ends the write, and DWL stays low on writes.
+* RDET comes from a kit driver at 4.5 ns and stays high until 9 ns, which a
+* write ignores. The read leaves RDET low and SAE low, so the access stays open
+* and the run ends once WL15 is up.
 
 vclk   clk_src   0 pulse(0 {vdd} 1.5n 50p 50p 4.95n 10n)
 xclk   CLK       clk_src   VDRV 0 sg13g2_buf_4
@@ -123,15 +122,13 @@ cpch PCH_B 0 {15 * cpch}
 * model command refuses.
 
 .control
-save clk dwl rdet wl15 vsup
+save clk dwl wl15 vsup
 * the 20 ps step cap of every core deck
 tran 20p 14n 0 20p uic
 
 let half          = v(vsup)[0] / 2
 let clk_w         = -1
-let dwl_w         = -1
 let wl_w          = -1
-let rdet_w        = -1
 let wl_off_w      = -1
 let clk_r         = -1
 let dwl_r         = -1
@@ -139,23 +136,20 @@ let wl_r          = -1
 
 * write
 meas tran clk_w    when v(clk)=$&half  rise=1 td=1.4n
-meas tran dwl_w    when v(dwl)=$&half  rise=1 td=1.4n
 meas tran wl_w     when v(wl15)=$&half rise=1 td=1.4n
-meas tran rdet_w   when v(rdet)=$&half rise=1 td=4.4n
-meas tran wl_off_w when v(wl15)=$&half fall=1 td=4.4n
+meas tran wl_off_w when v(wl15)=$&half fall=1 td=1.4n
 
 * read
 meas tran clk_r    when v(clk)=$&half  rise=1 td=11.4n
 meas tran dwl_r    when v(dwl)=$&half  rise=1 td=11.4n
 meas tran wl_r     when v(wl15)=$&half rise=1 td=11.4n
 
-let t_clk_dwl_write_ps = 1e12 * (dwl_w - clk_w)
 let t_clk_wl_write_ps  = 1e12 * (wl_w - clk_w)
-let t_rdet_wl_off_ps   = 1e12 * (wl_off_w - rdet_w)
+let write_window_ps    = 1e12 * (wl_off_w - wl_w)
 let t_clk_dwl_ps       = 1e12 * (dwl_r - clk_r)
 let t_clk_wl_ps        = 1e12 * (wl_r - clk_r)
-print clk_w dwl_w wl_w rdet_w wl_off_w clk_r dwl_r wl_r
-print t_clk_dwl_write_ps t_clk_wl_write_ps t_rdet_wl_off_ps t_clk_dwl_ps t_clk_wl_ps
+print clk_w wl_w wl_off_w clk_r dwl_r wl_r
+print t_clk_wl_write_ps write_window_ps t_clk_dwl_ps t_clk_wl_ps
 .endc
 
 .end
