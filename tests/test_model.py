@@ -15,10 +15,11 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import model  # noqa: E402
 from measure import WaveError  # noqa: E402
-from model import (PARAMETERS, Column, RunError, base_seed, block_delays, deck_checks, decisions,  # noqa: E402
+from model import (HISTORY, PARAMETERS, Column, RunError, base_seed, block_delays, deck_checks, decisions,  # noqa: E402
                    dv_error_ratio, edge, error_pct, model_sigma, figures, fill, gates_on, input_stage, inside, linear_fit, noise_total,
                    read_parameters, sae_error_pct, sample_times, sense_subcircuit, slice_subcircuit, spice_number,
-                   spread, threshold, with_seed, write_parameters, write_window)
+                   spread, threshold, with_seed, write_parameters, read_history, write_history,
+                   ladder_history)
 
 VDD = 1.2
 STEP = 1e-12
@@ -175,12 +176,6 @@ def test_block_delays_add_up():
     values = {"t_clk_dwl_ps": 480, "t_dwl_rdet_ps": 250, "t_tap_sae_ps": 190}
     values |= {f"t_rdet_tap_ps_{code}": tap for code, tap in enumerate([140, 310, 480, 650])}
     assert block_delays(values) == pytest.approx([1060, 1230, 1400, 1570])
-
-
-def test_write_window_from_its_own_edge():
-    values = {"t_clk_dwl_write_ps": 500, "t_dwl_rdet_ps": 250, "t_rdet_wl_off_ps": 1500,
-              "t_clk_wl_write_ps": 950}
-    assert write_window(values) == pytest.approx(1300)
 
 
 def test_event_outside_its_window_is_refused():
@@ -414,6 +409,28 @@ def test_parameter_file_missing_or_garbled(tmp_path):
         read_parameters(path)
 
 
+def test_history_file_round_trip(tmp_path):
+    values = {name: float(number) - 4.5 for number, name in enumerate(HISTORY)}
+    path = tmp_path / "history.txt"
+    write_history(path, values, "ss_1v08_100c")
+    assert read_history(path) == pytest.approx(values)
+    path.write_text(path.read_text() + "history_same_mv_0 1\n")
+    with pytest.raises(ValueError):
+        read_history(path)
+    write_history(path, values, "ss_1v08_100c")
+    path.write_text(path.read_text() + "noise_mv 1\n")
+    with pytest.raises(ValueError):
+        read_history(path)
+    with pytest.raises(RunError):
+        write_history(path, dict(values, history_same_mv_2=math.nan), "tt")
+
+
+def test_ladder_history_follows_the_read_before():
+    values = {f"history_same_mv_{code}": 1.0 + code for code in range(4)}
+    values |= {f"history_opposite_mv_{code}": -10.0 - code for code in range(4)}
+    assert ladder_history(values) == [0.0, 1.0, 2.0, -13.0]
+
+
 def test_noise_total_is_read_once():
     assert noise_total("x\nonoise_total = 4.066059e-04\n") == pytest.approx(4.066059e-4)
     with pytest.raises(RunError):
@@ -427,4 +444,4 @@ def test_noise_total_is_read_once():
 def test_missing_population_runner_fails(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "model_population", None)
     with pytest.raises(RunError):
-        model.population(tmp_path / "params.txt", tmp_path, 1)
+        model.population(tmp_path / "params.txt", tmp_path / "history.txt", tmp_path, 1)
