@@ -25,20 +25,17 @@ vdrv  VDRV 0 {vdd}
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* Reads at the 5 ns cycle of the core, rows 0 and 15 in turn, as the ladder
-* deck reads row 0 ahead of its code-3 read of row 15. Address and code change
-* 1.5 ns ahead of each edge, once WL_EN is down at every code and corner.
+* Reads at the 5 ns cycle of the core, rows 15 and 0 in turn, so each read
+* starts from the pair that the read before it left. The read of row 15 after
+* the code-3 read of row 0 is the ladder deck's code-3 read. Address and code
+* change 1.5 ns ahead of each edge, once WL_EN is down at every code and corner.
 *
 *   Edge (ns)   Row  Code
 *   2.5         15   0
-*   7.5         0    0
-*   12.5        15   1
-*   17.5        0    1
-*   22.5        15   2
-*   27.5        0    2
-*   32.5        15   3
-*   37.5        0    3
-*   42.5        15   3
+*   7.5         0    1
+*   12.5        15   2
+*   17.5        0    3
+*   22.5        15   3
 
 vclk   clk_src   0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 xclk   CLK       clk_src   VDRV 0 sg13g2_buf_4
@@ -53,10 +50,8 @@ xwe    WE_L      low_src   VDRV 0 sg13g2_buf_1
 xlow   LOW       low_src   VDRV 0 sg13g2_buf_4
 
 * one source for all four address bits, high for row 15
-vaddr  addr_src  0 pwl(0 {vdd} 6n {vdd} 6.05n 0 11n 0 11.05n {vdd} 16n {vdd} 16.05n 0
-+ 21n 0 21.05n {vdd} 26n {vdd} 26.05n 0 31n 0 31.05n {vdd} 36n {vdd} 36.05n 0 41n 0 41.05n {vdd})
-vaddb  addb_src  0 pwl(0 0 6n 0 6.05n {vdd} 11n {vdd} 11.05n 0 16n 0 16.05n {vdd}
-+ 21n {vdd} 21.05n 0 26n 0 26.05n {vdd} 31n {vdd} 31.05n 0 36n 0 36.05n {vdd} 41n {vdd} 41.05n 0)
+vaddr  addr_src  0 pwl(0 {vdd} 6n {vdd} 6.05n 0 11n 0 11.05n {vdd} 16n {vdd} 16.05n 0 21n 0 21.05n {vdd})
+vaddb  addb_src  0 pwl(0 0 6n 0 6.05n {vdd} 11n {vdd} 11.05n 0 16n 0 16.05n {vdd} 21n {vdd} 21.05n 0)
 xaddr0 A0        addr_src  VDRV 0 sg13g2_buf_1
 xaddr1 A1        addr_src  VDRV 0 sg13g2_buf_1
 xaddr2 A2        addr_src  VDRV 0 sg13g2_buf_1
@@ -66,9 +61,9 @@ xaddb1 A1B       addb_src  VDRV 0 sg13g2_buf_1
 xaddb2 A2B       addb_src  VDRV 0 sg13g2_buf_1
 xaddb3 A3B       addb_src  VDRV 0 sg13g2_buf_1
 
-vcode0 code0_src 0 pwl(0 0 11n 0 11.05n {vdd} 21n {vdd} 21.05n 0 31n 0 31.05n {vdd})
+vcode0 code0_src 0 pwl(0 0 6n 0 6.05n {vdd} 11n {vdd} 11.05n 0 16n 0 16.05n {vdd})
 xcode0 CODE0     code0_src VDRV 0 sg13g2_buf_1
-vcode1 code1_src 0 pwl(0 0 21n 0 21.05n {vdd})
+vcode1 code1_src 0 pwl(0 0 11n 0 11.05n {vdd})
 xcode1 CODE1     code1_src VDRV 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
@@ -87,8 +82,8 @@ xdecoder A0 A1 A2 A3 A0B A1B A2B A3B WL_EN
 * Two extracted columns
 * ------------------------------------------------------------------------------
 * Row 15 holds 0 in both and rows 1 to 14 hold 1, as in the ladder deck. Row 0
-* holds 1 in column A and 0 in column B, so a read of row 15 after one of row
-* 0 starts from opposite data in A and from the same data in B.
+* holds 1 in column A and 0 in column B, so every read starts from opposite
+* data in A and from the same data in B.
 
 xcola BLA BLBA WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PCH_B WE_EN LOW SAE SOA SOBA VSUP 0 column
@@ -180,66 +175,70 @@ cpch    PCH_B VSS {cpch}
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* The imbalance BLB - BL of each column is taken where WL15 crosses 50% on the
-* reads of row 15 that follow a read of row 0, so it is positive where it
-* helps the read. A wordline edge outside its own cycle prints an error and no
-* figure.
+* The imbalance of each column is taken where the wordline of each read from
+* the second on crosses 50%, as the difference of the bitline that the read
+* discharges less the other one, so it is positive where it helps the read.
+* An event outside its own cycle prints an error and no figure.
 
 .control
 save wl0 wl15 bla blba blb blbb sae vsup
 * the 20 ps step cap of every core deck
-tran 20p 44n 0 20p uic
+tran 20p 25n 0 20p uic
 
 let half   = v(vsup)[0] / 2
 let broken = 0
-let pair_a = v(blba) - v(bla)
-let pair_b = v(blbb) - v(blb)
+* rows 15 and 0 hold 0 in column B, and row 0 holds 1 in column A
+let row15_a = v(blba) - v(bla)
+let row15_b = v(blbb) - v(blb)
+let row0_a  = v(bla) - v(blba)
+let row0_b  = v(blbb) - v(blb)
 
+* wordline rises after the reads at codes 0 to 3
 let t_wl0 = -1
 let t_wl1 = -1
 let t_wl2 = -1
 let t_wl3 = -1
-meas tran t_wl0 when v(wl15)=$&half rise=1 td=12.5n
-meas tran t_wl1 when v(wl15)=$&half rise=1 td=22.5n
-meas tran t_wl2 when v(wl15)=$&half rise=1 td=32.5n
-meas tran t_wl3 when v(wl15)=$&half rise=1 td=42.5n
+meas tran t_wl0 when v(wl0)=$&half  rise=1 td=7.5n
+meas tran t_wl1 when v(wl15)=$&half rise=1 td=12.5n
+meas tran t_wl2 when v(wl0)=$&half  rise=1 td=17.5n
+meas tran t_wl3 when v(wl15)=$&half rise=1 td=22.5n
 
-* every read of row 0 must fire SAE within its own cycle
+* SAE of the reads at codes 0 to 3
 let t_sae0 = -1
 let t_sae1 = -1
 let t_sae2 = -1
 let t_sae3 = -1
-meas tran t_sae0 when v(sae)=$&half rise=1 td=7.5n
-meas tran t_sae1 when v(sae)=$&half rise=1 td=17.5n
-meas tran t_sae2 when v(sae)=$&half rise=1 td=27.5n
-meas tran t_sae3 when v(sae)=$&half rise=1 td=37.5n
+meas tran t_sae0 when v(sae)=$&half rise=1 td=2.5n
+meas tran t_sae1 when v(sae)=$&half rise=1 td=7.5n
+meas tran t_sae2 when v(sae)=$&half rise=1 td=12.5n
+meas tran t_sae3 when v(sae)=$&half rise=1 td=17.5n
 
-if t_wl0 lt 12.5n | t_wl0 gt 14n | t_wl1 lt 22.5n | t_wl1 gt 24n
-  echo "Error: WL15 did not rise within its cycle after the code-0 or code-1 read"
+if t_wl0 lt 7.5n | t_wl0 gt 10n | t_wl1 lt 12.5n | t_wl1 gt 15n
+  echo "Error: a wordline did not rise within its cycle after the code-0 or code-1 read"
   let broken = 1
 end
-if t_wl2 lt 32.5n | t_wl2 gt 34n | t_wl3 lt 42.5n | t_wl3 gt 44n
-  echo "Error: WL15 did not rise within its cycle after the code-2 or code-3 read"
+if t_wl2 lt 17.5n | t_wl2 gt 20n | t_wl3 lt 22.5n | t_wl3 gt 25n
+  echo "Error: a wordline did not rise within its cycle after the code-2 or code-3 read"
   let broken = 1
 end
-if t_sae0 lt 7.5n | t_sae0 gt 12.5n | t_sae1 lt 17.5n | t_sae1 gt 22.5n
-  echo "Error: SAE did not rise in the code-0 or code-1 read of row 0"
+if t_sae0 lt 2.5n | t_sae0 gt 7.5n | t_sae1 lt 7.5n | t_sae1 gt 12.5n
+  echo "Error: SAE did not rise in the code-0 or code-1 read"
   let broken = 1
 end
-if t_sae2 lt 27.5n | t_sae2 gt 32.5n | t_sae3 lt 37.5n | t_sae3 gt 42.5n
-  echo "Error: SAE did not rise in the code-2 or code-3 read of row 0"
+if t_sae2 lt 12.5n | t_sae2 gt 17.5n | t_sae3 lt 17.5n | t_sae3 gt 22.5n
+  echo "Error: SAE did not rise in the code-2 or code-3 read"
   let broken = 1
 end
 
 if broken eq 0
-  meas tran opposite0 find pair_a at=$&t_wl0
-  meas tran opposite1 find pair_a at=$&t_wl1
-  meas tran opposite2 find pair_a at=$&t_wl2
-  meas tran opposite3 find pair_a at=$&t_wl3
-  meas tran same0 find pair_b at=$&t_wl0
-  meas tran same1 find pair_b at=$&t_wl1
-  meas tran same2 find pair_b at=$&t_wl2
-  meas tran same3 find pair_b at=$&t_wl3
+  meas tran opposite0 find row0_a  at=$&t_wl0
+  meas tran opposite1 find row15_a at=$&t_wl1
+  meas tran opposite2 find row0_a  at=$&t_wl2
+  meas tran opposite3 find row15_a at=$&t_wl3
+  meas tran same0     find row0_b  at=$&t_wl0
+  meas tran same1     find row15_b at=$&t_wl1
+  meas tran same2     find row0_b  at=$&t_wl2
+  meas tran same3     find row15_b at=$&t_wl3
   let history_opposite_mv_0 = 1000 * opposite0
   let history_opposite_mv_1 = 1000 * opposite1
   let history_opposite_mv_2 = 1000 * opposite2
