@@ -880,8 +880,8 @@ def run_far_read(bench, sense, sense_windows):
 
 
 def run_history(bench, sense, fresh_mv):
-    """The pair's imbalance at WL15 50% on a read of row 15 after a read of row 0 at each code, with the
-    opposite and the same data in row 0, less that of a read from full precharge."""
+    """The pair's imbalance at the wordline's 50% on a read after a read at each code, of the opposite and of
+    the same data, less that of a read from full precharge."""
     found = bench.run("history", BLOCKS / "history.sp", HISTORY, cwl=sense.wordline, cpch=sense.precharge)
     return {name: value - fresh_mv for name, value in found.items()}
 

@@ -98,37 +98,30 @@ xgateb SAE 0 latch_sae
 * Loads of the other 14 columns
 * ------------------------------------------------------------------------------
 * Each is its cells on WL0 and WL15, its precharge gates and the extracted
-* wiring of those nets, and its amplifier and latch gates on SAE. Their
-* bitlines sit on the supply, or near it for the amplifiers, because only the
-* gate loads bear on the edges.
+* wiring of those nets. Their bitlines sit on the supply, because only the
+* gate loads bear on the edges. The 14 amplifiers on SAE are left out, which
+* moved no figure by more than 0.08 mV at tt and ss and takes 30% off the
+* run.
 
-vbl    bl_level  0 {vdd}
-vblb   blb_level 0 {vdd-0.05}
-rbl    bl_level  SBL  2k
-rblb   blb_level SBLB 2k
+xload0  VSUP VSUP WL0 WL15 PCH_B VSUP 0 history_load
+xload1  VSUP VSUP WL0 WL15 PCH_B VSUP 0 history_load
+xload2  VSUP VSUP WL0 WL15 PCH_B VSUP 0 history_load
+xload3  VSUP VSUP WL0 WL15 PCH_B VSUP 0 history_load
+xload4  VSUP VSUP WL0 WL15 PCH_B VSUP 0 history_load
+xload5  VSUP VSUP WL0 WL15 PCH_B VSUP 0 history_load
+xload6  VSUP VSUP WL0 WL15 PCH_B VSUP 0 history_load
+xload7  VSUP VSUP WL0 WL15 PCH_B VSUP 0 history_load
+xload8  VSUP VSUP WL0 WL15 PCH_B VSUP 0 history_load
+xload9  VSUP VSUP WL0 WL15 PCH_B VSUP 0 history_load
+xload10 VSUP VSUP WL0 WL15 PCH_B VSUP 0 history_load
+xload11 VSUP VSUP WL0 WL15 PCH_B VSUP 0 history_load
+xload12 VSUP VSUP WL0 WL15 PCH_B VSUP 0 history_load
+xload13 VSUP VSUP WL0 WL15 PCH_B VSUP 0 history_load
 
-xload0  VSUP VSUP WL0 WL15 PCH_B SAE SBL SBLB so0 sob0 VSUP 0 history_load
-xload1  VSUP VSUP WL0 WL15 PCH_B SAE SBL SBLB so1 sob1 VSUP 0 history_load
-xload2  VSUP VSUP WL0 WL15 PCH_B SAE SBL SBLB so2 sob2 VSUP 0 history_load
-xload3  VSUP VSUP WL0 WL15 PCH_B SAE SBL SBLB so3 sob3 VSUP 0 history_load
-xload4  VSUP VSUP WL0 WL15 PCH_B SAE SBL SBLB so4 sob4 VSUP 0 history_load
-xload5  VSUP VSUP WL0 WL15 PCH_B SAE SBL SBLB so5 sob5 VSUP 0 history_load
-xload6  VSUP VSUP WL0 WL15 PCH_B SAE SBL SBLB so6 sob6 VSUP 0 history_load
-xload7  VSUP VSUP WL0 WL15 PCH_B SAE SBL SBLB so7 sob7 VSUP 0 history_load
-xload8  VSUP VSUP WL0 WL15 PCH_B SAE SBL SBLB so8 sob8 VSUP 0 history_load
-xload9  VSUP VSUP WL0 WL15 PCH_B SAE SBL SBLB so9 sob9 VSUP 0 history_load
-xload10 VSUP VSUP WL0 WL15 PCH_B SAE SBL SBLB so10 sob10 VSUP 0 history_load
-xload11 VSUP VSUP WL0 WL15 PCH_B SAE SBL SBLB so11 sob11 VSUP 0 history_load
-xload12 VSUP VSUP WL0 WL15 PCH_B SAE SBL SBLB so12 sob12 VSUP 0 history_load
-xload13 VSUP VSUP WL0 WL15 PCH_B SAE SBL SBLB so13 sob13 VSUP 0 history_load
-
-.subckt history_load BL BLB WL0 WL15 PCH_B SAE SBL SBLB SO SOB VDD VSS
+.subckt history_load BL BLB WL0 WL15 PCH_B VDD VSS
 xcell0  BL BLB WL0  VDD VSS bitcell
 xcell15 BL BLB WL15 VDD VSS bitcell
 xpre    BL BLB PCH_B VDD VSS precharge
-xsense  SBL SBLB SAE SO SOB VDD VSS sense_drawn
-xin     SO SOB VDD VSS latch_input
-xgate   SAE VSS latch_sae
 cwl0    WL0   VSS {cwl}
 cwl15   WL15  VSS {cwl}
 cpch    PCH_B VSS {cpch}
