@@ -20,6 +20,7 @@ MODEL_SOURCES = [
     "rtl/model/sram16x16_model.sv",
 ]
 BENCH = "benches/model_population.sv"
+ZERO_HISTORY = ROOT / "tests" / "cases" / "model_history_zero.txt"
 
 CODES = 4
 COUNTS = ["macros", "uncalibrated", "read_failures", "nominal_code"] + [f"code_count_{code}" for code in range(CODES)]
@@ -111,7 +112,8 @@ def run_population(params_path, history_path, workdir, macros=1000, seed=1):
 def main():
     parser = argparse.ArgumentParser(description="Run seeded model macros through batt_controller.")
     parser.add_argument("params", help="model parameter file of one corner")
-    parser.add_argument("history", help="bitline history file of the same corner")
+    parser.add_argument("--history", default=str(ZERO_HISTORY),
+                        help="bitline history file of the same corner (default: a full precharge after every read)")
     parser.add_argument("--macros", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--workdir", default=str(ROOT / "build" / "model_population"))
