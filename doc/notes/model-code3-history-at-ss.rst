@@ -19,7 +19,7 @@ does not know. The model population applies the figure of the last read's code a
 read that follows a read, and the ladder comparison adds the figure of the read ahead of each ladder read.
 
 The table below gives the history figures (mV, positive where they help the next read) from ``signoff sim`` of
-the model bench at 29f8670, nominal devices, column extracted.
+the model bench at c2607b2 (model and transistors, nominal devices, column extracted).
 
 .. list-table::
    :header-rows: 1
@@ -31,10 +31,10 @@ the model bench at 29f8670, nominal devices, column extracted.
      - 0.3, 0.2, 0.3, 0.2
      - -0.8, 0.2, -0.8, 0.2
    * - ss_1v08_100c
-     - 0.3, 0.2, 1.4, 17.3
+     - 0.3, 0.2, 1.4, 17.4
      - -0.8, 0.1, -2.0, -18.0
 
-The raw imbalance after the code-3 read of opposite data at ss is -24.3 mV, close to the 24.5 mV seen in the
+The raw imbalance after the code-3 read of opposite data at ss is -24.4 mV, close to the 24.5 mV seen in the
 ladder deck. The same runs compare the model with the ladder deck as follows (mV).
 
 .. list-table::
@@ -51,7 +51,11 @@ ladder deck. The same runs compare the model with the ladder deck as follows (mV
    * - ss_1v08_100c
      - 28.2, 85.0, 139.6, 171.8
      - 28.4, 85.0, 139.4, 169.4
-     - 0.15
+     - 0.14
 
 The history deck measures reads only. A read after a write or after an idle cycle starts from a full precharge
 in the model, and the history that a write leaves on the pair was not measured.
+
+The same ss run misses the row model_sigma at 0.74 (5.65 mV in the model against 7.65 mV in the bitline deck).
+The bitline deck reads row 15 after a read of row 0 at code 3, so its spread holds the spread of the history
+as well, while the model draws no mismatch on the history figures. At tt the row is met at 0.83.
