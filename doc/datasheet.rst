@@ -605,7 +605,8 @@ Figure 3 shows the sense-amplifier offsets of the 40 mismatch samples at typical
 The model (rtl/model) is a SystemVerilog model of the core in real numbers. Its sense-enable delay is the sum of
 the dummy wordline delay, the replica discharge to RDET with the die's replica draw, the delay line to the
 selected tap and the SAE driver. A read of a cell gives the bitline slew times the time from the far wordline to
-SAE less a dead time, scaled by the cell's current draw, less the column's offset, plus a fresh read-noise draw.
+SAE less a dead time, scaled by the cell's current draw, less the column's offset, plus a fresh read-noise draw
+and the bitline history left by the read before it.
 A write flips a cell only if its flip time lies inside the write window, so a die whose slowest cell cannot be
 written fails its march at every code.
 
@@ -613,76 +614,138 @@ The model command (scripts/model.py) takes every parameter from decks at the cor
 path is measured in its own deck, driven by a kit driver and loaded as in the core: the timing control from CLK
 to DWL and to the far WL15 through the decoder, the replica column with its detector from DWL to RDET, and the
 delay line from RDET to SAE at each code. A far-read deck gives the slew and dead time from the differential at
-SAE 50% at the code-0 and code-3 sense times. Decks of 40 mismatch copies give the spreads, and a .noise deck
+SAE 50% at the code-0 and code-3 sense times, and a history deck the pair's imbalance at the start of a read
+after a read at each code, of the same and of the opposite data. Decks of 40 mismatch copies give the spreads, and a .noise deck
 the read noise (an estimate). The transistor references are the ladder bench's own deck and one write of row
 15 on the core, both on nominal devices with the column extracted, and two runs of the bitline bench's deck with
 mismatch at fixed seeds. The command then runs 1,000 seeded macros and the nominal macro through the real
 controller in Icarus.
 
-The table below gives the figures of one `signoff sim` run of the model bench on this revision at each of two
-corners (model and transistors, column extracted). The other corners were not run with these decks.
+The table below gives the figures of one `signoff sim` run of the model bench at each corner on revision
+1ae6aec, the revision that went to CI (model and transistors, column extracted).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 30 14 14 14 14 14
 
    * - Figure
      - tt_1v20_25c
      - ss_1v08_100c
+     - ff_1v32_m20c
+     - sf_1v08_m20c
+     - fs_1v32_100c
    * - CLK to SAE, ladder deck, codes 0 to 3 (ps)
-     - 1161.0, 1377.6, 1583.1, 1773.3
-     - 1919.4, 2281.2, 2623.6, 2938.4
-   * - CLK to SAE, model, codes 0 to 3 (ps)
-     - 1160.7, 1373.2, 1579.8, 1771.3
-     - 1917.4, 2272.3, 2614.6, 2930.7
+     - 1159, 1375, 1581, 1771
+     - 1916, 2278, 2620, 2935
+     - 774, 916, 1055, 1184
+     - 1497, 1781, 2055, 2301
+     - 1050, 1238, 1418, 1584
+   * - CLK to SAE, model from blocks, codes 0 to 3 (ps)
+     - 1158, 1371, 1577, 1769
+     - 1915, 2269, 2612, 2928
+     - 774, 916, 1055, 1184
+     - 1496, 1778, 2050, 2298
+     - 1049, 1236, 1417, 1585
    * - Worst difference (``model_agreement``, limit 10%)
-     - 0.31%
-     - 0.39%
+     - 0.33%
+     - 0.36%
+     - 0.04%
+     - 0.24%
+     - 0.15%
    * - Far-row differential at SAE, ladder deck, codes 0 to 3 (mV)
-     - 25.0, 91.3, 154.2, 212.9
-     - 28.2, 85.3, 139.7, 169.9
-   * - Far-row differential at SAE, nominal model, codes 0 to 3 (mV)
-     - 22.7, 88.3, 152.1, 211.2
-     - 26.9, 83.5, 138.1, 188.5
+     - 24.0, 89.9, 153.1, 211.4
+     - 27.5, 84.1, 138.5, 169.5
+     - 18.2, 88.8, 158.7, 224.8
+     - 24.8, 94.8, 162.9, 224.0
+     - 25.2, 83.9, 140.8, 193.2
+   * - Far-row differential at SAE, nominal model with the ladder's history, codes 0 to 3 (mV)
+     - 23.7, 89.7, 153.3, 212.4
+     - 27.9, 84.7, 139.3, 172.4
+     - 17.3, 88.8, 158.4, 223.2
+     - 26.2, 96.9, 164.6, 226.6
+     - 23.3, 82.6, 139.7, 192.8
    * - Worst error over 3 mV or 10% (``model_differential``, limit 1)
-     - 0.78
-     - 1.09, not met
+     - 0.090
+     - 0.169
+     - 0.299
+     - 0.454
+     - 0.626
+   * - Bitline history after a code-3 read, same and opposite data (mV)
+     - 0.2, 0.2
+     - 16.5, -17.1
+     - 0.2, 0.2
+     - 0.0, 0.0
+     - 0.2, 0.1
    * - CAL_CODE of the nominal model (``model_nominal_code``, must be 1)
      - 1
      - 1
+     - 1
+     - 1
+     - 1
    * - Write window, core and model (ps), and difference (``model_write_window``, limit 10%)
-     - 1381.8, 1361.3, 1.5%
-     - 2209.5, 2172.4, 1.7%
-   * - Code-3 differential sigma, model and 32 far cells of two bitline runs (mV), and ratio (``model_sigma``,
-       0.75 to 1.33)
-     - 6.11, 5.99, 1.02
-     - 5.61, 5.14, 1.09
+     - 1401, 1325, 5.4%
+     - 2224, 2096, 5.7%
+     - 997, 949, 4.9%
+     - 1640, 1526, 6.9%
+     - 1485, 1423, 4.2%
+   * - Code-3 differential sigma, model and 32 far cells of two bitline runs (mV), and ratio (``model_sigma``, 0.75 to 1.33)
+     - 6.14, 7.02, 0.875
+     - 5.64, 7.80, 0.723, not met
+     - 6.31, 7.04, 0.896
+     - 6.89, 8.78, 0.785
+     - 5.30, 5.94, 0.891
    * - Bitline slew (mV/ps) and dead time (ps), far cell
-     - 0.309, 109
+     - 0.309, 108
      - 0.160, 163
+     - 0.502, 82
+     - 0.250, 108
+     - 0.317, 127
    * - Offset mean and sigma (mV), 40 copies
      - 3.1, 10.4
      - 3.1, 9.2
+     - 4.0, 11.2
+     - 1.8, 10.4
+     - 4.0, 10.8
    * - Cell-current sigma (%), replica sigma (ps), 40 copies
      - 2.88, 2.0
      - 2.96, 3.8
+     - 2.82, 1.2
+     - 3.02, 3.6
+     - 2.73, 1.7
    * - Flip time mean and sigma (ps)
      - 914, 21.5
      - 1529, 35.3
+     - 642, 17.1
+     - 977, 22.6
+     - 1058, 31.9
    * - Read noise (mV), estimate from .noise
      - 0.94
      - 1.06
+     - 0.86
+     - 0.87
+     - 1.06
    * - Macros, uncalibrated, reads wrong at the chosen code, chosen code 1 and 2
-     - 1000, 0, 0, 399 and 601
-     - 1000, 0, 0, 826 and 174
+     - 1000, 0, 0, 501 and 499
+     - 1000, 0, 0, 865 and 135
+     - 1000, 0, 0, 37 and 963
+     - 1000, 0, 0, 690 and 310
+     - 1000, 0, 0, 355 and 645
    * - CPU time of the ladder deck, the two bitline runs and the whole command (s)
-     - 107, 106, 344
-     - 113, 108, 358
+     - 107, 121, 406
+     - 112, 118, 411
+     - 109, 127, 422
+     - 116, 120, 410
+     - 106, 124, 407
 
-At ss the model's code-3 differential is 10% above the ladder's. The ladder's code-3 read follows a read of the
-opposite data, after which precharge leaves the pair 24.5 mV apart the wrong way at the far wordline's rise,
-while the model starts every read from a full precharge. The row is open at ss. The model's code-3 sigma is the
-cell-current draw on the nominal differential with the replica draw on the slew.
+At ss precharge does not restore the pair before the next edge after a code-3 read, so the next read starts
+17 mV ahead after the same data and 17 mV behind after the opposite data, measured at its far wordline's rise
+against a read from a full precharge. A history deck of the core (two extracted columns, rows 15 and 0 read in
+turn at every code) gives these terms at each corner, and the model adds the term of the read before to every
+read, in the ladder comparison and in the population. Writes and idle cycles leave no history in the model. At
+the other corners the terms stay within 2 mV. The model's code-3 sigma is the cell-current draw on the nominal
+differential with the replica draw on the slew. It falls short of the bitline deck's at ss, whose reads of row
+15 follow a read of the opposite data, so that its spread carries the spread of the history, which the model
+draws with no mismatch. That row is open.
 
 The model's offset sigma (9.2 mV to 11.2 mV) lies above that of the offset bench (8.4 mV to 9.1 mV, section 4).
 Its staircase resolves each copy to half of a 4 mV step, and its amplifiers see a precharge cell and a bitline
@@ -736,13 +799,13 @@ Two figures of this revision are not met. They stand in the project's pending li
      - Six attempts, recorded in the design note on average power. The best, a gated wordline path with a
        replica latch, drew 0.5685 mW in the core but failed the code-3 read at ss, and isolating the amplifiers
        through writes saved nothing. Section 4.1 gives the split.
-   * - Model far-row differential against the ladder deck, ss_1v08_100c
-     - 1.09 of the allowed error, code 3 at 188.5 mV against 169.9 mV (`signoff sim` of the model bench on this
-       revision, model and transistors, column extracted)
-     - 1
-     - One attempt. The model starts every read from a full precharge, and the ladder's code-3 read follows a
-       read of the opposite data (section 6).
+   * - Model code-3 differential sigma against two bitline runs, ss_1v08_100c
+     - 0.723 (5.64 mV against 7.80 mV, `signoff sim` of the model bench on revision 1ae6aec, model and
+       transistors, column extracted)
+     - 0.75 to 1.33
+     - One attempt, the history terms. The bitline deck's spread at ss carries the spread of the bitline history,
+       which the model draws with no mismatch (section 6).
 
 The stretch target of 2.0 ns read access at typical is met (1.78 ns). The specification's aim of 30 minutes for
-a CI run is not met, as the README records. The model command takes 344 s to 358 s of CPU a corner, over
+a CI run is not met, as the README records. The model command takes 406 s to 422 s of CPU a corner, over
 the 5 minutes set for it.

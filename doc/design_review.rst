@@ -254,8 +254,9 @@ drawn column's asymmetries holds the figures.
 ==============================================
 
 Findings 30 to 45 come from runs of revision cf3f47f and from the power-by-block bench, finding 46 from runs
-of the write and ladder benches on the write replica, and finding 47 from the pin-timing bench. The table gives
-each case with the fix that this revision carries, or states that it is still open, and the run that covers it.
+of the write and ladder benches on the write replica, finding 47 from the pin-timing bench and finding 48
+from the model bench. The table gives each case with the fix that this revision carries, or states that it is
+still open, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -390,9 +391,8 @@ each case with the fix that this revision carries, or states that it is still op
      - major
      - The SAE delay is the sum of blocks measured each in its own deck, and the ladder deck on the core is the
        reference. Rows hold dv0 to dv3 against the ladder deck, the nominal code of the model and of the macro at
-       1, and the write window against one write on the core. Open at ss, where the model's code-3 differential
-       is 10% high because it starts every read from a full precharge. The code-3 sigma is compared with two
-       seeded runs of the bitline deck.
-     - ``signoff sim`` of the model bench at tt and ss (``model_agreement``, ``model_differential``,
-       ``model_nominal_code``, ``model_sigma``, ``model_write_window``) and the ``macro_cal_code`` row, with
-       ``model_differential`` pending at ss.
+       1, and the write window against one write on the core. A history deck gives the bitline imbalance left by
+       a read at each code, which the model adds to the read after it. The code-3 sigma is compared with two
+       seeded runs of the bitline deck, and is open at ss, where the deck's spread carries the history's.
+     - The rows ``model_agreement``, ``model_differential``, ``model_nominal_code``, ``model_write_window`` and
+       ``macro_cal_code`` at every corner, and ``model_sigma``, pending at ss.

@@ -28,8 +28,8 @@ lists the decks in the order in which they run.
    * - timing
      - timing_control from a kit-driven CLK, with the replica column on DWL, the row decoder on WL_EN, and on
        WL15 the extracted far column with its row-15 cell and 15 row-15 cells with the extracted WL15 wiring.
-       A write of row 15 with RDET from a kit driver, then a read.
-     - t_clk_dwl_ps, t_clk_wl_ps, and for the write t_clk_dwl_write_ps, t_clk_wl_write_ps, t_rdet_wl_off_ps
+       A write of row 15, ended by the write replica inside the timing control, then a read.
+     - t_clk_dwl_ps, t_clk_wl_ps, and for the write t_clk_wl_write_ps and write_window_ps off WL15
    * - replica
      - replica_column with its DWL driver and wire as in the timing control, the replica precharge control
        and the RDET load.
@@ -43,6 +43,10 @@ lists the decks in the order in which they run.
        each column with its own SAE edge at the code-0 or the code-3 sense time of the blocks. Run twice,
        first to find WL15 and the SAE drivers' delay.
      - slew_mv_ps, t_dead_ps
+   * - history
+     - The core's timing path with two extracted columns at the 5 ns cycle, reading rows 15 and 0 in turn at
+       codes 0, 1, 2, 3 and 3. One column holds the opposite data in the two rows, the other the same.
+     - history_same_mv_0 to 3, history_opposite_mv_0 to 3, against far_start_mv of the far-read deck
    * - sense
      - 40 drawn amplifiers taken from the extracted column with the wiring of their nets, each with a
        precharge cell and the input stage of its output latch, SAE from the delay line's SAE driver.
@@ -99,11 +103,12 @@ checks that every SAE pulse starts after its precharge and ends 0.2 ns before th
 3. Results
 ----------
 
-The datasheet gives the figures of one `signoff sim` run of the model bench at tt_1v20_25c and at ss_1v08_100c
+The datasheet gives the figures of one `signoff sim` run of the model bench at each corner on revision 1ae6aec
 (section 6, 'Real-number model'). The block sum lies within 0.4% of the ladder deck's CLK to SAE at every code
-at both corners. Of the 344 s of CPU at tt, the ladder deck takes 107 s, the two bitline runs 106 s, the write on
-the core 34 s, the four nominal block decks 20 s and the 1,000 seeded macros 12 s. A standalone run of one
-bitline deck at ss took 44 s, against 53 s to 56 s inside the command with a second command running beside it.
+at every corner. Of the 406 s of CPU at tt, the ladder deck takes 107 s, the two bitline runs 121 s, the history
+deck 35 s, the write on the core 31 s and the nominal block decks about 25 s, with all five corners running at
+once. A standalone run of one bitline deck at ss took 44 s, against 53 s to 56 s inside the command with a second
+command running beside it.
 
 4. Unequal amplifier load
 -------------------------
