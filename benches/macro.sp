@@ -94,8 +94,9 @@ cload15 DOUT15 0 20f
 * Four calibration marches, the user march, the alternating phase and their
 * idle cycles end by 1.80 us. The run stops once the tester has finished, so a
 * corner that calibrates in one march does not simulate the time that four
-* marches would take. FINISHED is compared at 0.9 V, above the 0.66 V that an
-* unknown bridge output gives at 1.32 V.
+* marches would take. The run stops at 1.0 V on FINISHED, above the 0.99 V at
+* which the end-of-run check counts a high level at 1.32 V, so the last point
+* always counts, and above the 0.66 V that an unknown bridge output gives.
 *
 * 36 reads are due, 32 in the user march and 4 in the alternating phase. Each
 * due read that the tester did not check counts as a wrong word. When the
@@ -115,7 +116,7 @@ save CLK PHASE FINISHED VSUP vcore#branch CAL_DONE CAL_PASS CAL_CODE0 CAL_CODE1
 + MERR0 MERR1 MERR2 MERR3 MERR4 MERR5 MERR6 MERR7 HERR0 HERR1 HERR2 HERR3 HERR4 HERR5 HERR6 HERR7
 + RCHK0 RCHK1 RCHK2 RCHK3 RCHK4 RCHK5 RCHK6 RCHK7
 + xcore.xdelay.sel0 xcore.xdelay.sel1 xcore.xdelay.sel2 xcore.xdelay.sel3
-stop when v(finished) > 0.9
+stop when v(finished) > 1.0
 tran 50p 1.85u 0 20p
 
 * logic levels at the end of the run
