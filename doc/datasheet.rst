@@ -234,12 +234,11 @@ found no unknown output bit in 18 runs with 23 releases.
 4. Electrical figures
 =====================
 
-The table below gives the figures of the CI run (``make test``) on a clean clone of revision b9ead32 at the five
-corners. Its delay-line bench ran too short at ss, so that corner's delay step comes from a single run of the
-mended bench. This revision ends writes through a write replica in place of that revision's write timer, and its
-input latches have resized enable drivers, so its write margins come from ``signoff sim`` runs of the write bench
-on this revision, and the other figures are those of b9ead32 until the next CI run. Figures elsewhere that name run 08ca0d7 come from the CI
-run of that earlier revision.
+The table below gives the figures of the CI run (``make test``) on a clean clone of revision 1ae6aec at the five
+corners. At ff the macro's tester checked all 36 reads with no wrong word and no hold event, but the run stopped
+just below the level at which its end-of-run check counts FINISHED, so the bench failed the run as cut short. The
+macro bench now stops at a higher level (design note 'Macro run at ff counted as unfinished'). Figures elsewhere
+that name run 08ca0d7 or b9ead32 come from the CI runs of those earlier revisions.
 Corners are named by process, supply and temperature, and the slow and fast corners carry worst-case and
 best-case passives. "Extracted" means the drawn column from its extraction (capacitance only) with the other
 blocks as schematics with estimated wire loads, and every macro figure is on transistors.
@@ -258,7 +257,7 @@ blocks as schematics with estimated wire loads, and every macro figure is on tra
    * - Words read wrong after calibration, of 36 reads (0)
      - 0
      - 0
-     - 0
+     - 36, run counted unfinished
      - 0
      - 0
      - extracted
@@ -272,30 +271,30 @@ blocks as schematics with estimated wire loads, and every macro figure is on tra
    * - DOUT changes during writes and idle cycles (0)
      - 0
      - 0
-     - 0
+     - 1, run counted unfinished
      - 0
      - 0
      - extracted
    * - Clock to DOUT at the chosen code, ns (4.0)
-     - 1.78
+     - 1.77
      - 2.96
-     - 1.18
+     - 1.17
      - 2.30
-     - 1.60
+     - 1.59
      - extracted
    * - Average power at 200 MHz, mW (0.5 at tt)
-     - 0.637
-     - 0.497
-     - 0.811
-     - 0.509
-     - 0.806
+     - 0.622
+     - 0.488
+     - 0.797
+     - 0.496
+     - 0.792
      - extracted
    * - Bitline differential at code 3, mean minus 3 sigma, mV (90)
-     - 186.1
-     - 135.0
-     - 196.7
-     - 194.0
-     - 171.6
+     - 187.0
+     - 140.8
+     - 197.0
+     - 193.7
+     - 173.4
      - extracted
    * - Sense-amplifier offset sigma, mV (15)
      - 8.71
@@ -312,46 +311,46 @@ blocks as schematics with estimated wire loads, and every macro figure is on tra
      - 161.8
      - schematic
    * - Code-0 window W0, ps (0 or more)
-     - 190.8
-     - 346.4
-     - 119.8
-     - 219.0
-     - 205.4
+     - 187.4
+     - 342.2
+     - 117.4
+     - 215.7
+     - 202.4
      - extracted
    * - Code-0 differential on nominal devices, mV (15, project row)
-     - 25.0
-     - 28.2
-     - 19.2
-     - 25.7
-     - 26.0
+     - 24.0
+     - 27.5
+     - 18.2
+     - 24.8
+     - 25.2
      - extracted
    * - Clock to the last of 16 DOUT bits at code 3, ns (4.0, project row)
-     - 2.16
+     - 2.15
      - 3.58
      - 1.44
-     - 2.80
+     - 2.79
      - 1.93
      - extracted
    * - Read margin at code 3, ps (0 or more)
-     - 2466
-     - 819
-     - 3320
-     - 1800
-     - 2709
+     - 2467
+     - 821
+     - 3319
+     - 1799
+     - 2711
      - extracted
    * - SAE low ahead of the next edge at code 3, ps (0 or more)
-     - 2473
-     - 865
+     - 2474
+     - 868
      - 3305
-     - 1744
-     - 2746
+     - 1745
+     - 2749
      - extracted
    * - Write margin at mean plus 4.5 sigma, ps (0 or more)
-     - 368.9
-     - 646.8
-     - 222.8
-     - 401.0
-     - 357.0
+     - 331
+     - 624
+     - 163
+     - 364
+     - 317
      - extracted
 
 The bitline differential is taken at SAE at code 3 on the far row (row 15), as the smallest of the 16 columns
@@ -794,18 +793,18 @@ Two figures of this revision are not met. They stand in the project's pending li
      - Limit
      - Attempts
    * - Average power at 200 MHz, alternating writes and reads, tt_1v20_25c
-     - 0.637 mW (run b9ead32, extracted)
+     - 0.622 mW (CI run of 1ae6aec, extracted)
      - 0.5 mW
-     - Six attempts, recorded in the design note on average power. The best, a gated wordline path with a
+     - Seven attempts, recorded in the design note on average power. The best, a gated wordline path with a
        replica latch, drew 0.5685 mW in the core but failed the code-3 read at ss, and isolating the amplifiers
-       through writes saved nothing. Section 4.1 gives the split.
+       through writes saved nothing. The write replica, which keeps DWL still on writes, took the macro from
+       0.637 mW to 0.622 mW. Section 4.1 gives the split.
    * - Model code-3 differential sigma against two bitline runs, ss_1v08_100c
-     - 0.723 (5.64 mV against 7.80 mV, `signoff sim` of the model bench on revision 1ae6aec, model and
-       transistors, column extracted)
+     - 0.723 (5.64 mV against 7.80 mV, CI run of 1ae6aec, model and transistors, column extracted)
      - 0.75 to 1.33
      - One attempt, the history terms. The bitline deck's spread at ss carries the spread of the bitline history,
        which the model draws with no mismatch (section 6).
 
-The stretch target of 2.0 ns read access at typical is met (1.78 ns). The specification's aim of 30 minutes for
+The stretch target of 2.0 ns read access at typical is met (1.77 ns). The specification's aim of 30 minutes for
 a CI run is not met, as the README records. The model command takes 406 s to 422 s of CPU a corner, over
 the 5 minutes set for it.

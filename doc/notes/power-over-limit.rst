@@ -50,8 +50,12 @@ Six attempts have been made. None meets the limit.
    amplifiers and output latches, and the series devices and the WR_ISO driver cost the same again (design
    note 'Amplifier isolation through writes').
 
-The core kept for this revision is the landed loop with the wire loads taken from the extracted wordline and the
-read wordline ended at the selected tap. The datasheet's power-by-block table gives its split, and the power row
+7. The write replica, which ends writes in place of the write timer and lets DWL rise on reads only (design note
+   'Write timer short at ff, 1.32 V and 100 C'): 0.593 mW on the power bench against 0.618 mW for the write
+   timer, and 0.622 mW on the macro bench in the CI run of 1ae6aec, against 0.637 mW in that of b9ead32.
+
+The core kept for this revision is the landed loop with the wire loads taken from the extracted wordline, the
+read wordline ended at the selected tap and writes ended by the write replica. The datasheet's power-by-block table gives its split, and the power row
 stays pending with the macro bench's figure of the CI run.
 
 The split shows where the rest lies. The amplifier outputs fall to 0 V on every read and are restored through

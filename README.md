@@ -35,43 +35,42 @@ wordline has fallen.
 The table below gives the figures measured on the present design. The source column says where each comes from:
 "extracted" is the drawn bit column from its extraction (capacitance only) with the other blocks as schematics
 with estimated wire loads, and "schematic" is a bench that holds no column. The CI run is `make test` on a clean
-clone of revision b9ead32, whose design is that of this revision apart from the latch-enable drivers of the
-input latches. Those were resized later, and the ladder and write benches at ss gave the same figures after
-the change. Its delay-line bench ran too short at ss, which
-the next revision mends (design note 'Delay-line bench too short at ss'), and the figure given for it is from a
-single run of that bench. Figures of the schematic column before it was
-drawn, and the reasons that they moved, are in the design note on the extracted column's figures. Crossing
-figures are in doc/crossings.rst, and the datasheet (doc/datasheet.rst) gives every figure at each corner.
+clone of revision 1ae6aec. Its design is that of this revision, whose only later change to a bench is the level
+at which the macro run stops (design note 'Macro run at ff counted as unfinished'). Figures of the schematic
+column before it was drawn, and the reasons that they moved, are in the design note on the extracted column's
+figures. Crossing figures are in doc/crossings.rst, and the datasheet (doc/datasheet.rst) gives every figure at
+each corner.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Post-calibration march and alternating phase, words read wrong (36 reads due) | 0 at every corner | 0 words | extracted | CI run, macro, each corner |
+| Post-calibration march and alternating phase, words read wrong (36 reads due) | 0 at tt, ss, sf and fs. At ff the tester checked all 36 reads with none wrong, but the run stopped below the level its end-of-run check counts, so the row failed with 36 (bench mended since, design note 'Macro run at ff counted as unfinished') | 0 words | extracted | CI run of 1ae6aec, macro, each corner |
 | Calibration pass and chosen code | pass, code 1 at every corner | pass | extracted | the same runs |
-| DOUT held through writes and idle cycles, selected tap against CAL_CODE | 0 changes, taps match, at every corner | 0 changes, match | extracted | the same runs |
-| Clock-to-DOUT access at the chosen code | 1.78 ns (tt), 2.96 ns (ss), 1.18 ns (ff), 2.30 ns (sf), 1.60 ns (fs) | 4.0 ns, stretch 2.0 ns at tt | extracted | the same runs |
-| Average power at 200 MHz, alternating writes and reads | 0.637 mW at tt, not met (pending after six attempts) | 0.5 mW | extracted | CI run, macro, tt_1v20_25c |
+| DOUT held through writes and idle cycles, selected tap against CAL_CODE | 0 changes, taps match, at tt, ss, sf and fs. At ff the tester saw no hold event, and the row failed for the same cut-short run | 0 changes, match | extracted | the same runs |
+| Clock-to-DOUT access at the chosen code | 1.77 ns (tt), 2.96 ns (ss), 1.17 ns (ff), 2.30 ns (sf), 1.59 ns (fs) | 4.0 ns, stretch 2.0 ns at tt | extracted | the same runs |
+| Average power at 200 MHz, alternating writes and reads | 0.622 mW at tt, not met (pending after seven attempts) | 0.5 mW | extracted | CI run of 1ae6aec, macro, tt_1v20_25c |
 | Core energy by block at tt, code 1, nine accesses | 3.354 pJ a read, 2.655 pJ a write (2.879 pJ with the write timer), 0.593 mW (datasheet section 4.1) | none | extracted | `make power` on the write replica and on 803e6bc |
-| Bitline differential at code 3, far row 15, smallest of 16 columns, 20 mismatch samples a corner | 135.0 mV (ss) to 196.7 mV (ff) as mean minus 3 sigma (at ss mean 155.5 mV, sigma 6.8 mV) | 90 mV | extracted | CI run, bitline |
-| Code 0 on the nominal far cell | 25.0 mV at tt, 19.2 mV (ff) to 28.2 mV (ss) over five corners | 20 mV to 40 mV at tt, 15 mV or more at every corner (project row) | extracted | CI run, ladder |
-| Code-0 window W0 (far wordline to SAE) | 119.8 ps (ff) to 346.4 ps (ss) | 0 ps or more | extracted | the same run |
+| Bitline differential at code 3, far row 15, smallest of 16 columns, 20 mismatch samples a corner | 140.8 mV (ss) to 197.0 mV (ff) as mean minus 3 sigma | 90 mV | extracted | CI run of 1ae6aec, bitline |
+| Code 0 on the nominal far cell | 24.0 mV at tt, 18.2 mV (ff) to 27.5 mV (ss) over five corners | 20 mV to 40 mV at tt, 15 mV or more at every corner (project row) | extracted | CI run of 1ae6aec, ladder |
+| Code-0 window W0 (far wordline to SAE) | 117.4 ps (ff) to 342.2 ps (ss) | 0 ps or more | extracted | the same run |
 | Read access at code 3, last of 16 DOUT bits, both edges | 1.44 ns (ff) to 3.58 ns (ss) | 4.0 ns (project row) | extracted | the same run |
-| Read margin at code 3, output latch set to latest precharge start | 819 ps (ss) to 3320 ps (ff) | 0 ps or more | extracted | the same run |
-| SAE low ahead of the next rising edge at code 3 | 865 ps (ss) to 3305 ps (ff) | 0 ps or more | extracted | the same run |
-| Write margin, far-cell flip to wordline fall, mean minus 4.5 sigma of 32 flips with mismatch, lower of -20 C and 100 C | 222.8 ps (ff), 368.9 ps (tt), 357.0 ps (fs), 401.0 ps (sf), 646.8 ps (ss), each at 100 C | 0 ps or more | extracted | `signoff sim` of the write bench on the write replica, each corner |
-| Flip time of the far cell at 100 C, mean and sigma | 1108.4 and 35.8 ps (tt), 1371.8 and 39.1 ps (ss), 999.2 and 39.1 ps (ff) | none | extracted | the same runs |
-| Sense-amplifier offset sigma, 40 mismatch samples, macro configuration | 8.36 mV to 9.14 mV over five corners (mean 2.93 mV to 4.20 mV) | 15 mV | extracted | CI run, sa_offset |
-| Sense-amplifier offset sigma and mean, 40 mismatch samples, the column alone | sigma and mean within their rows at every corner (SIGNOFF PASS) | sigma 15 mV, mean within 5 mV | extracted | CI run, column configuration |
-| Column DRC errors, LVS, area | 0, match, 391.87 um2 | 0, match | layout | CI run, column configuration |
-| Smallest delay step, with chain, tap and SAE wire loads | 119.9 ps (ff) to 312.7 ps (ss) | 80 ps | schematic | CI run, delay_line; ss from the single run after the mend |
-| Planted fault, delay taps out of order | caught by delay_step | must fail | schematic | CI run, faults |
-| Planted fault, latch cross-coupling swapped in the layout script | caught by LVS | must fail | layout | CI run, column faults |
-| Model sense-enable delay against the ladder deck's core, worst code | 0.31% (tt), 0.39% (ss) | 10% | model and transistors, column extracted | `signoff sim` of the model bench on this revision, tt and ss |
-| Model far-row differential against the ladder deck, codes 0 to 3, worst error over 3 mV or 10% | 0.78 (tt); 1.09 at ss, not met (code 3 188.5 mV against 169.9 mV) | 1 | model and transistors, column extracted | the same runs |
-| CAL_CODE of the nominal model macro | 1 at tt and ss | 1, as the transistor macro | model | the same runs |
-| Model write window against one write of row 15 on the core | 1.5% (tt), 1.7% (ss) | 10% | model and transistors, column extracted | the same runs |
-| Model code-3 differential sigma over that of 32 far cells in two seeded bitline runs | 1.02 (tt, 6.11 mV against 5.99 mV), 1.09 (ss, 5.61 mV against 5.14 mV) | 0.75 to 1.33 | model and transistors, column extracted | the same runs |
-| Seeded model macros a corner, uncalibrated, reads wrong at the chosen code | 1,000, 0, 0 at every corner | 1,000 or more, 0, 0 | model | CI run, model, each corner, and the two runs above |
-| Model parameters: offset mean and sigma, cell-current sigma, replica sigma, flip time | offset mean 1.8 mV to 4.0 mV and sigma 9.2 mV to 11.2 mV, cell current 2.7% to 3.0%, replica 1.2 ps to 3.8 ps, flip time 642 ps (ff) to 1529 ps (ss) with sigma 17 ps to 35 ps | every sigma above 0 | extracted (40 mismatch copies a deck) | CI run of 08ca0d7, model (not read off the b9ead32 run) |
+| Read margin at code 3, output latch set to latest precharge start | 821 ps (ss) to 3319 ps (ff) | 0 ps or more | extracted | the same run |
+| SAE low ahead of the next rising edge at code 3 | 868 ps (ss) to 3305 ps (ff) | 0 ps or more | extracted | the same run |
+| Write margin, far-cell flip to wordline fall, mean minus 4.5 sigma of 32 flips with mismatch, lower of -20 C and 100 C | 162.8 ps (ff), 331.3 ps (tt), 317.5 ps (fs), 363.7 ps (sf), 624.2 ps (ss), each at 100 C | 0 ps or more | extracted | CI run of 1ae6aec, write |
+| Flip time of the far cell at 100 C, mean and sigma | 1104.1 and 44.5 ps (tt), 1365.5 and 44.6 ps (ss), 995.8 and 52.7 ps (ff) | none | extracted | the same runs |
+| Pin rule at ss, 1.08 V, 100 C and -20 C, one mismatch sample: probes failing with every change 0.5 ns before or 0.3 ns after CLK | 0 of 12 | 0 probes | extracted | CI run of 1ae6aec, pin_rule |
+| Sense-amplifier offset sigma, 40 mismatch samples, macro configuration | 8.36 mV to 9.14 mV over five corners | 15 mV | extracted | CI run of 1ae6aec, sa_offset |
+| Sense-amplifier offset sigma and mean, 40 mismatch samples, the column alone | sigma and mean within their rows at every corner (SIGNOFF PASS) | sigma 15 mV, mean within 5 mV | extracted | CI run of 1ae6aec, column configuration |
+| Column DRC errors, LVS, area | 0, match, 391.87 um2 | 0, match | layout | CI run of 1ae6aec, column configuration |
+| Smallest delay step, with chain, tap and SAE wire loads | 119.9 ps (ff) to 312.7 ps (ss) | 80 ps | schematic | CI run of 1ae6aec, delay_line |
+| Planted fault, delay taps out of order | caught by delay_step | must fail | schematic | FAULTS_RUN |
+| Planted fault, latch cross-coupling swapped in the layout script | caught by LVS | must fail | layout | CI run of 1ae6aec, column faults |
+| Model sense-enable delay against the ladder deck's core, worst code | 0.04% (ff) to 0.36% (ss) | 10% | model and transistors, column extracted | CI run of 1ae6aec, model, each corner |
+| Model far-row differential against the ladder deck with bitline history, codes 0 to 3, worst error over 3 mV or 10% | 0.09 (tt) to 0.63 (fs) | 1 | model and transistors, column extracted | the same runs |
+| CAL_CODE of the nominal model macro and of the transistor macro | 1 at every corner, both | 1 | model; extracted | the same runs, and the macro runs |
+| Model write window against one write of row 15 on the core | 4.2% (fs) to 6.9% (sf) | 10% | model and transistors, column extracted | the same runs |
+| Model code-3 differential sigma over that of 32 far cells in two seeded bitline runs | 0.875 (tt), 0.896 (ff), 0.785 (sf), 0.891 (fs); 0.723 at ss, not met (5.64 mV against 7.80 mV) | 0.75 to 1.33 | model and transistors, column extracted | the same runs |
+| Seeded model macros a corner, uncalibrated, reads wrong at the chosen code | 1,000, 0, 0 at every corner | 1,000 or more, 0, 0 | model | the same runs |
+| Model parameters: offset mean and sigma, cell-current sigma, replica sigma, flip time | offset mean 1.8 mV to 4.0 mV and sigma 9.2 mV to 11.2 mV, cell current 2.7% to 3.0%, replica 1.2 ps to 3.8 ps, flip time 642 ps (ff) to 1529 ps (ss) with sigma 17 ps to 35 ps | every sigma above 0 | extracted (40 mismatch copies a deck) | the same runs |
 | Planted fault, unequal sense-amplifier load | caught by model_calibration (1,000 macros uncalibrated at every corner in the CI run, and 1,000 at tt on this revision) | must fail | model | CI run, faults; `signoff sim` at tt on a patched copy of this revision |
 | Controller Icarus testbench | 12 passed, 0 failed | all pass | logic | `make rtl-test` in the CI run |
 | Controller bench around the model, cases and failures | 10 cases, 0 failures | at least 4 cases, 0 failures | model (typical case file) | CI run, controller |
