@@ -179,24 +179,25 @@ corner whose code 0 fails adds a march of 69 cycles.
 
 | Run | tt | ss | ff | sf | fs |
 |---|---:|---:|---:|---:|---:|
-| Macro bench (minutes) | 59.9 | 56.8 | 71.4 | 58.9 | 61.5 |
-| Model command (s of CPU) | 211 | 229 | 209 | 221 | 218 |
+| Macro bench (minutes) | 61.7 | 54.9 | 71.0 | 58.1 | 62.5 |
+| Model command (s of CPU) | 449 | 463 | 430 | 403 | 392 |
 
 The ff macro run takes about 20% more steps a cycle than the ss run, and it sets the wall time, since the five
 macro runs start first. The bitline bench runs two reads and ends 0.8 ns after SAE (100 samples, about 59 s
-each), and the ladder bench one run a corner (about 2 minutes). The column's configuration runs beside the
-macro's on one core at a lower priority. In the model command of this revision the ladder deck takes about 110 s
-of CPU, the two bitline runs about 107 s, the write on the core about 34 s, the block decks about 20 s and the
-1,000 seeded macros about 12 s, and the whole command 344 s at tt and 358 s at ss (`signoff sim` of the model
-bench, two corners at once, not the CI run). This is over the 5 CPU-minutes set for the command, and without the
-bitline runs it took 219 s and 230 s. The flow takes about 3 minutes on one core, and the reset
-test and the controller bench a few seconds each.
+each), the ladder bench one run a corner (about 2 minutes) and the pin_rule bench two decks at ss (about 6
+minutes of CPU). The column's configuration runs beside the macro's on one core at a lower priority. In the model
+command the ladder deck takes about 110 s of CPU, the two bitline runs about 120 s, the history deck about 35 s,
+the write on the core about 32 s, the block decks about 25 s and the 1,000 seeded macros about 12 s. This is over
+the 5 CPU-minutes set for the command. The flow takes about 3 minutes on one core, and the reset test and the
+controller bench a few seconds each.
 
-That CI run took 81.1 minutes of wall time on 8 cores, about 649 core-minutes at most, with SIGNOFF FAIL for the macro, because its delay-line bench ran too short at ss (mended in the next revision and rerun at ss alone, 312.7 ps), which also left the tap fault unable to fail, with the power and ff write rows open, and SIGNOFF PASS for the column.
-The specification rows took 71.4 minutes and the planted faults of the macro 9.5 minutes after them, most of
-it the unequal-load fault rerunning the model command at five corners. This is over the specification's aim of 30
-minutes and the project's own aim of 60 minutes, and the pending list records it. A 2-core machine would need over
-four hours, past the 120 minutes of a CI run, so CI assumes 8 cores.
+In that CI run the specification rows of the macro took 71.0 minutes, with SIGNOFF FAIL for the macro because its
+ff run was counted as unfinished (section 1), the power and model_sigma rows open, the three planted faults
+caught, and SIGNOFF PASS for the column. The faults took 26.3 minutes and the whole run 103 minutes of wall time,
+because a second CI run of the next revision started beside it as the rows ended. In the CI run of b9ead32,
+with nothing beside it, the faults took 9.5 minutes and the whole run 81.1 minutes. Both are over the
+specification's aim of 30 minutes, and the pending list records it. A 2-core machine would need over four hours,
+past the 120 minutes of a CI run, so CI assumes 8 cores.
 
 ## 6 The drawn column
 
