@@ -62,7 +62,7 @@ each corner.
 | Sense-amplifier offset sigma and mean, 40 mismatch samples, the column alone | sigma and mean within their rows at every corner (SIGNOFF PASS) | sigma 15 mV, mean within 5 mV | extracted | CI run of 1ae6aec, column configuration |
 | Column DRC errors, LVS, area | 0, match, 391.87 um2 | 0, match | layout | CI run of 1ae6aec, column configuration |
 | Smallest delay step, with chain, tap and SAE wire loads | 119.9 ps (ff) to 312.7 ps (ss) | 80 ps | schematic | CI run of 1ae6aec, delay_line |
-| Planted fault, delay taps out of order | caught by delay_step | must fail | schematic | FAULTS_RUN |
+| Planted fault, delay taps out of order | caught by delay_step (-343 ps to -131 ps) | must fail | schematic | CI run of 1ae6aec, faults |
 | Planted fault, latch cross-coupling swapped in the layout script | caught by LVS | must fail | layout | CI run of 1ae6aec, column faults |
 | Model sense-enable delay against the ladder deck's core, worst code | 0.04% (ff) to 0.36% (ss) | 10% | model and transistors, column extracted | CI run of 1ae6aec, model, each corner |
 | Model far-row differential against the ladder deck with bitline history, codes 0 to 3, worst error over 3 mV or 10% | 0.09 (tt) to 0.63 (fs) | 1 | model and transistors, column extracted | the same runs |
@@ -71,13 +71,13 @@ each corner.
 | Model code-3 differential sigma over that of 32 far cells in two seeded bitline runs | 0.875 (tt), 0.896 (ff), 0.785 (sf), 0.891 (fs); 0.723 at ss, not met (5.64 mV against 7.80 mV) | 0.75 to 1.33 | model and transistors, column extracted | the same runs |
 | Seeded model macros a corner, uncalibrated, reads wrong at the chosen code | 1,000, 0, 0 at every corner | 1,000 or more, 0, 0 | model | the same runs |
 | Model parameters: offset mean and sigma, cell-current sigma, replica sigma, flip time | offset mean 1.8 mV to 4.0 mV and sigma 9.2 mV to 11.2 mV, cell current 2.7% to 3.0%, replica 1.2 ps to 3.8 ps, flip time 642 ps (ff) to 1529 ps (ss) with sigma 17 ps to 35 ps | every sigma above 0 | extracted (40 mismatch copies a deck) | the same runs |
-| Planted fault, unequal sense-amplifier load | caught by model_calibration (1,000 macros uncalibrated at every corner in the CI run, and 1,000 at tt on this revision) | must fail | model | CI run, faults; `signoff sim` at tt on a patched copy of this revision |
-| Controller Icarus testbench | 12 passed, 0 failed | all pass | logic | `make rtl-test` in the CI run |
-| Controller bench around the model, cases and failures | 10 cases, 0 failures | at least 4 cases, 0 failures | model (typical case file) | CI run, controller |
-| Planted fault, controller code wraps past code 3 | caught by controller_bench (2 failed cases) | must fail | model | CI run, faults |
-| Controller reset test, unknown output bits after the synchronizer releases (18 runs, 23 releases) | 0 | 0 | logic (Icarus) | CI run, reset |
-| Controller through the stock flow, router violations | 0 | 0 | layout (OpenROAD) | CI run, flow |
-| Controller worst slack with a 5% derate, slow and fast corners | setup 0.261 ns (slow), hold 0.112 ns (fast) | 0 ns or more | layout (OpenROAD and OpenSTA) | CI run, flow |
+| Planted fault, unequal sense-amplifier load | caught by model_calibration (1,000 macros uncalibrated at every corner) | must fail | model | CI run of 1ae6aec, faults |
+| Controller Icarus testbench | 12 passed, 0 failed | all pass | logic | `make rtl-test` in the CI run of 1ae6aec |
+| Controller bench around the model, cases and failures | 10 cases, 0 failures | at least 4 cases, 0 failures | model (typical case file) | CI run of 1ae6aec, controller |
+| Planted fault, controller code wraps past code 3 | caught by controller_bench (2 failed cases) | must fail | model | CI run of 1ae6aec, faults |
+| Controller reset test, unknown output bits after the synchronizer releases (18 runs, 23 releases) | 0 | 0 | logic (Icarus) | CI run of 1ae6aec, reset |
+| Controller through the stock flow, router violations | 0 | 0 | layout (OpenROAD) | CI run of 1ae6aec, flow |
+| Controller worst slack with a 5% derate, slow and fast corners | setup 0.261 ns (slow), hold 0.112 ns (fast) | 0 ns or more | layout (OpenROAD and OpenSTA) | CI run of 1ae6aec, flow |
 
 ## 2 Use
 
@@ -115,26 +115,26 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pend
 The ladder is the bitline differential of the far cell at each code. Code 0 is set aggressive enough that the
 worst of a die's 16 sense amplifiers fails it on part of the dies, and code 3 must leave 90 mV on the weakest
 cell. The table below gives the ladder on nominal devices (ladder bench, extracted column) and the smallest
-delay step (delay-line bench, schematic) in the CI run named in section 1. The slew is the rise of the
-differential from code 0 to code 1 over the first step.
+delay step (delay-line bench, schematic) in the CI run named in section 1. The slew is the far cell's
+differential slope at SAE from the model command's far-read deck in the same run.
 
 | Corner | Slew (mV/ps) | Smallest step (ps) | Code 0 (mV) | Code 3 (mV) | W0 (ps) |
 |---|---:|---:|---:|---:|---:|
-| tt 1.20 V 25 C | 0.31 | 186.4 | 25.0 | 212.9 | 190.8 |
-| ss 1.08 V 100 C | 0.16 | 312.7 | 28.2 | 169.9 | 346.4 |
-| ff 1.32 V -20 C | 0.52 | 119.9 | 19.2 | 225.6 | 119.8 |
-| sf 1.08 V -20 C | 0.25 | 245.7 | 25.7 | 225.2 | 219.0 |
-| fs 1.32 V 100 C | 0.33 | 161.8 | 26.0 | 194.5 | 205.4 |
+| tt 1.20 V 25 C | 0.31 | 186.4 | 24.0 | 211.4 | 187.4 |
+| ss 1.08 V 100 C | 0.16 | 312.7 | 27.5 | 169.5 | 342.2 |
+| ff 1.32 V -20 C | 0.50 | 119.9 | 18.2 | 224.8 | 117.4 |
+| sf 1.08 V -20 C | 0.25 | 245.7 | 24.8 | 224.0 | 215.7 |
+| fs 1.32 V 100 C | 0.32 | 161.8 | 25.2 | 193.2 | 202.4 |
 
 On nominal devices code 0 passes at every corner, so the macro bench keeps code 1 everywhere. With mismatch the
 offset sigma of the extracted column is 8.36 mV to 9.14 mV, so the worst of 16 columns fails code 0 on part of
 the dies and calibration then keeps code 2. The table below gives the codes chosen by the model's 1,000 seeded
-macros a corner in the same run (its block decks read the timing path of this revision). No macro was left uncalibrated, and none chose code 0 or 3.
+macros a corner in the same run, with the bitline history of section 6 of the datasheet. No macro was left uncalibrated, and none chose code 0 or 3.
 
 | Chosen code | tt | ss | ff | sf | fs |
 |---|---:|---:|---:|---:|---:|
-| 1 | 362 | 847 | 18 | 487 | 382 |
-| 2 | 638 | 153 | 982 | 513 | 618 |
+| 1 | 501 | 865 | 37 | 690 | 355 |
+| 2 | 499 | 135 | 963 | 310 | 645 |
 
 Code 0 does not scale with the cell current, because the code-0 window is the replica discharge time less two
 gate delays. The replica discharges 16 cells into a bitline with the junction load of a data bitline, so code 0
