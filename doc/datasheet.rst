@@ -92,8 +92,8 @@ The macro's pins are listed below. CAL_CODE 0 is the shortest delay and 3 the lo
 3. Timing
 =========
 
-The pin timing is given below. Setup and hold are the design rule at the pins. Access is the worst figure of
-the macro bench over the five corners (section 4).
+The pin timing is given below. Setup and hold are the design rule at the pins. Access is the worst figure at
+code 3 over the five corners (section 4), with each DOUT loaded by a kit gate input and 20 fF.
 
 .. list-table::
    :header-rows: 1
@@ -116,9 +116,9 @@ the macro bench over the five corners (section 4).
      - ns
      - at the pins. LAT_OPEN falls 0.09 ns (ff) to 0.20 ns (ss) after CLK, and G 0.48 ns at ss
    * - Clock to DOUT at the chosen code
-     - 2.96
+     - 3.58
      - ns
-     - limit 4.0 ns
+     - code 3, the longest that calibration keeps; 2.96 ns at code 1
    * - Calibration, code 0 passing
      - 71
      - cycles
@@ -805,6 +805,7 @@ Two figures of this revision are not met. They stand in the project's pending li
      - One attempt, the history terms. The bitline deck's spread at ss carries the spread of the bitline history,
        which the model draws with no mismatch (section 6).
 
-The stretch target of 2.0 ns read access at typical is met (1.77 ns). The specification's aim of 30 minutes for
+The stretch target of 2.0 ns read access at typical is met by dies that keep code 1 (1.77 ns on nominal
+devices). Dies that keep code 2 or 3 miss it (2.15 ns at code 3). The specification's aim of 30 minutes for
 a CI run is not met, as the README records. The model command takes 406 s to 422 s of CPU a corner, over
 the 5 minutes set for it.

@@ -396,3 +396,8 @@ still open, and the run that covers it.
        seeded runs of the bitline deck, and is open at ss, where the deck's spread carries the history's.
      - The rows ``model_agreement``, ``model_differential``, ``model_nominal_code``, ``model_write_window`` and
        ``macro_cal_code`` at every corner, and ``model_sigma``, pending at ss.
+   * - 49
+     - The datasheet quotes code-1 access on nominal devices (2.96 ns at ss), though many dies keep code 2.
+     - minor
+     - Access is quoted at code 3 (3.58 ns at ss), the stretch as met at code 1 only.
+     - The ``code3_access`` row.

@@ -46,7 +46,7 @@ each corner.
 | Post-calibration march and alternating phase, words read wrong (36 reads due) | 0 at tt, ss, sf and fs. At ff the tester checked all 36 reads with none wrong, but the run stopped below the level its end-of-run check counts, so the row failed with 36 (bench mended since, design note 'Macro run at ff counted as unfinished') | 0 words | extracted | CI run of 1ae6aec, macro, each corner |
 | Calibration pass and chosen code | pass, code 1 at every corner | pass | extracted | the same runs |
 | DOUT held through writes and idle cycles, selected tap against CAL_CODE | 0 changes, taps match, at tt, ss, sf and fs. At ff the tester saw no hold event, and the row failed for the same cut-short run | 0 changes, match | extracted | the same runs |
-| Clock-to-DOUT access at the chosen code | 1.77 ns (tt), 2.96 ns (ss), 1.17 ns (ff), 2.30 ns (sf), 1.59 ns (fs) | 4.0 ns, stretch 2.0 ns at tt | extracted | the same runs |
+| Clock-to-DOUT access at the chosen code | 1.77 ns (tt), 2.96 ns (ss), 1.17 ns (ff), 2.30 ns (sf), 1.59 ns (fs), code 1, nominal devices | 4.0 ns, stretch 2.0 ns at tt, stretch met at code 1 only | extracted | the same runs |
 | Average power at 200 MHz, alternating writes and reads | 0.622 mW at tt, not met (pending after seven attempts) | 0.5 mW | extracted | CI run of 1ae6aec, macro, tt_1v20_25c |
 | Core energy by block at tt, code 1, nine accesses | 3.354 pJ a read, 2.655 pJ a write (2.879 pJ with the write timer), 0.593 mW (datasheet section 4.1) | none | extracted | `make power` on the write replica and on 803e6bc |
 | Bitline differential at code 3, far row 15, smallest of 16 columns, 20 mismatch samples a corner | 140.8 mV (ss) to 197.0 mV (ff) as mean minus 3 sigma | 90 mV | extracted | CI run of 1ae6aec, bitline |
